@@ -1,0 +1,161 @@
+"""Layout generator of the DAC unit cell `ampdac_unit` (pins OUT SW RF VSS), klayout.db.
+
+Two SG13_dev `nmos` PCells, each one drawn device with no m: the current source (CS,
+gate RF, source VSS) and the switch (gate SW, drain OUT) stacked on the CS drain. The two
+PCells abut so that the CS drain and the switch source share one diffusion and one
+contact column (the net `mid`). Sizes come from designs/ampdac/sizing.json.
+
+Frame of the cell (not flipped), width CW and height CH, origin at the bottom left:
+- RF: half of a horizontal Metal2 line along the bottom edge; a row flipped in y below
+  draws the other half, so row pairs share one RF line.
+- OUT: half of a horizontal Metal2 line along the top edge, shared in the same way.
+- VSS: the substrate tie (ptap1 PCell) and a Metal1 strap at the left edge, and a via
+  stack Metal1 to Metal5 in every cell, touching the left edge so that a neighbour
+  flipped in x merges with it. Its Metal5 pad leaves room for a TopVia1 (0.42 um, 0.1 um
+  enclosure) up to the TopMetal1/TopMetal2 plane of the matrix.
+- SW: a stack from the gate pad up to a Metal3 pad, where a control line lands.
+- The OUT strap (Metal2) touches the right edge, so a neighbour flipped in x merges.
+"""
+import argparse
+import json
+from pathlib import Path
+
+import klayout.db as db
+
+from larvix.layout.pcells import (LayoutError, box, boxes, label, new_layout, pcell,
+                                  rect, shapes_bbox, um)
+
+ROOT = Path(__file__).resolve().parents[2]
+SIZING = ROOT / "designs" / "ampdac" / "sizing.json"
+
+RF_HALF = 0.25    # half width of the shared RF line (Metal2)
+OUT_HALF = 0.30   # half width of the shared OUT line (Metal2)
+YA = 0.75         # bottom of the device diffusion
+X_CS = 1.00       # left edge of the CS diffusion (ptap 0..0.78, pSD to 0.81, pSD.d 0.18)
+
+
+def snap_up(x, step=0.1):
+    return round(-(-round(x / 0.005) * 0.005 // step) * step, 3)
+
+
+def read_sizing(path=SIZING):
+    try:
+        data = json.loads(Path(path).read_text())
+        cs, sw = data["cs"], data["sw"]
+        return float(cs["w_um"]), float(cs["l_um"]), float(sw["w_um"]), float(sw["l_um"])
+    except FileNotFoundError:
+        raise LayoutError(f"missing sizing file {path}: run `make size`") from None
+    except (KeyError, ValueError, TypeError) as err:
+        raise LayoutError(f"unreadable sizing file {path}: {err}") from None
+
+
+def gate_x(ly, cell):
+    """Left and right x of a PCell's gate poly, in um."""
+    x1, _, x2, _ = shapes_bbox(ly, cell, "GatPoly")
+    return x1, x2
+
+
+def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
+    if abs(cs_w - sw_w) > 1e-9:
+        raise LayoutError("the unit's frame assumes equal CS and switch widths")
+    w = cs_w
+    top = ly.create_cell(name)
+    cs = pcell(ly, "nmos", w=f"{cs_w}u", l=f"{cs_l}u", ng="1")
+    sw = pcell(ly, "nmos", w=f"{sw_w}u", l=f"{sw_l}u", ng="1")
+    tie = pcell(ly, "ptap1", w="0.78u", l=f"{w}u")
+
+    # CS diffusion from X_CS; the switch shifted so its source contacts sit on the CS drain's.
+    cs_cont = boxes(ly, cs, "Cont")
+    sw_cont = boxes(ly, sw, "Cont")
+    shift = max(c[0] for c in cs_cont) - min(c[0] for c in sw_cont)
+    x_sw = X_CS + shift
+    top.insert(db.CellInstArray(cs.cell_index(), db.Trans(db.Point(um(X_CS), um(YA)))))
+    top.insert(db.CellInstArray(sw.cell_index(), db.Trans(db.Point(um(x_sw), um(YA)))))
+    tx1, ty1, tx2, ty2 = shapes_bbox(ly, tie, "Activ")
+    top.insert(db.CellInstArray(tie.cell_index(), db.Trans(db.Point(um(-tx1), um(YA - ty1)))))
+
+    g1, g2 = gate_x(ly, cs)
+    cs_g1, cs_g2 = X_CS + g1, X_CS + g2
+    s1, s2 = gate_x(ly, sw)
+    sw_g1, sw_g2 = x_sw + s1, x_sw + s2
+    d_x1 = max(c[0] for c in sw_cont) + x_sw          # switch drain contact column
+    act_right = x_sw + shapes_bbox(ly, sw, "Activ")[2]
+    ytop = YA + w
+
+    # Heights: the SW stack sits between the diffusion and the OUT line.
+    sw_y1 = ytop + 0.20
+    sw_m2_y2 = sw_y1 + 0.48
+    ch = snap_up(sw_m2_y2 + 0.24 + OUT_HALF)
+    cw = snap_up(act_right + 0.07 + 0.30 + 0.105)
+
+    # RF: CS gate poly down to a contact, Metal1 pad, Via1 onto the RF line.
+    gc = (cs_g1 + cs_g2) / 2
+    px1, px2 = min(cs_g1, gc - 0.15), max(cs_g2, gc + 0.15)
+    if YA - 0.46 < 0.14:
+        raise LayoutError("RF contact too close to the diffusion (Cnt.e)")
+    rect(ly, top, "GatPoly", px1, 0.23, px2, YA)
+    rect(ly, top, "Cont", gc - 0.08, 0.30, gc + 0.08, 0.46)
+    rect(ly, top, "Metal1", px1, 0.0, px2, 0.51)
+    rect(ly, top, "Via1", gc - 0.095, 0.03, gc + 0.095, 0.22)
+    rect(ly, top, "Metal2", 0.0, 0.0, cw, RF_HALF)
+    label(ly, top, "Metal2", "RF", 0.0, 0.0, cw, RF_HALF)
+
+    # VSS: Metal1 from the tie over to the CS source column; via stack to Metal5.
+    rect(ly, top, "Metal1", 0.0, YA, X_CS + 0.23, ytop)
+    vy = YA + w / 2
+    for lay in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        rect(ly, top, lay, 0.0, vy - 0.31, 0.70, vy + 0.31)
+    rect(ly, top, "Metal1", 0.0, vy - 0.31, 0.70, vy + 0.31)
+    for via in ("Via1", "Via2", "Via3", "Via4"):
+        for cx in (0.145, 0.555):
+            for cy in (vy - 0.21, vy + 0.21):
+                rect(ly, top, via, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+    label(ly, top, "Metal5", "VSS", 0.0, vy - 0.31, 0.70, vy + 0.31)
+
+    # OUT: Metal1 widened right of the drain contacts, Via1s, Metal2 strap to the OUT line.
+    rect(ly, top, "Metal1", d_x1, YA, d_x1 + 0.30, ytop)
+    vx = d_x1 + 0.06
+    n_v = max(1, int((w - 0.10) // 0.41))
+    for k in range(n_v):
+        y0 = YA + 0.10 + 0.41 * k
+        rect(ly, top, "Via1", vx, y0, vx + 0.19, y0 + 0.19)
+    rect(ly, top, "Metal2", d_x1 + 0.01, YA, cw, ch)
+    rect(ly, top, "Metal2", 0.0, ch - OUT_HALF, cw, ch)
+    label(ly, top, "Metal2", "OUT", 0.0, ch - OUT_HALF, cw, ch)
+
+    # SW: switch gate poly up to a pad left of the gate's right edge, then Metal1 to the
+    # left, clear of the drain column, Via1, Metal2, Via2, Metal3 pad.
+    if sw_g2 - 0.30 - cs_g2 < 0.18:
+        raise LayoutError("SW gate pad too close to the CS gate (Gat.b)")
+    rect(ly, top, "GatPoly", sw_g2 - 0.30, ytop + 0.18, sw_g2, ytop + 0.50)
+    rect(ly, top, "GatPoly", sw_g1, ytop, sw_g2, ytop + 0.50)
+    ccx = sw_g2 - 0.15
+    rect(ly, top, "Cont", ccx - 0.08, ytop + 0.26, ccx + 0.08, ytop + 0.42)
+    sx1 = cs_g1 + 0.26
+    rect(ly, top, "Metal1", sx1, sw_y1, ccx + 0.13, sw_y1 + 0.40)
+    rect(ly, top, "Via1", sx1 + 0.055, sw_y1 + 0.06, sx1 + 0.245, sw_y1 + 0.25)
+    rect(ly, top, "Metal2", sx1, sw_y1, sx1 + 0.30, sw_m2_y2)
+    rect(ly, top, "Via2", sx1 + 0.055, sw_y1 + 0.23, sx1 + 0.245, sw_y1 + 0.42)
+    rect(ly, top, "Metal3", sx1, sw_y1, sx1 + 0.30, sw_m2_y2)
+    label(ly, top, "Metal3", "SW", sx1, sw_y1, sx1 + 0.30, sw_m2_y2)
+    top.set_property("frame_um", f"{cw} {ch}")
+    return top, cw, ch
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Draw ampdac_unit (klayout.db, SG13_dev PCells)")
+    ap.add_argument("--sizing", default=str(SIZING))
+    ap.add_argument("--gds", default=str(ROOT / "build" / "gds" / "ampdac_unit.gds"))
+    args = ap.parse_args(argv)
+    cs_w, cs_l, sw_w, sw_l = read_sizing(args.sizing)
+    ly = new_layout()
+    top, cw, ch = draw_unit(ly, cs_w, cs_l, sw_w, sw_l)
+    out = Path(args.gds)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    print(f"ampdac_unit: CS {cs_w}/{cs_l} um, switch {sw_w}/{sw_l} um, "
+          f"frame {cw:.2f} x {ch:.2f} um = {cw * ch:.2f} um2 -> {out}")
+
+
+if __name__ == "__main__":
+    main()
