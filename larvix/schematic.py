@@ -76,6 +76,23 @@ def unit_sym():
     return s, pins
 
 
+def tile_sch(pins, n=3):
+    """The 3x3 tile of the layout's tiling test: OUT, RF, VSS shared, SW1..SW9 apart."""
+    c = counter()
+    s = HEADER + text(NOTE, -300, -400)
+    s += text(f"ampdac_unit_tile: {n} x {n} units sharing OUT, RF and VSS, as tiled in the matrix", -300, -360)
+    for k in range(n * n):
+        x0, y0 = 300 * (k % n), 200 * (k // n)
+        s += f"C {{ampdac_unit.sym}} {x0} {y0} 0 0 {{name=x{k + 1}}}\n"
+        nets = {"OUT": "OUT", "SW": f"SW{k + 1}", "RF": "RF", "VSS": "VSS"}
+        for pin, (x, y) in pins.items():
+            s += label(x0 + x, y0 + y, nets[pin], next(c))
+    ports = [("iopin", "OUT"), ("ipin", "RF"), ("iopin", "VSS")] + [("ipin", f"SW{k + 1}") for k in range(n * n)]
+    for i, (kind, port) in enumerate(ports):
+        s += f"C {{{kind}.sym}} -300 {-200 + 30 * i} 0 0 {{name=p{i + 1} lab={port}}}\n"
+    return s
+
+
 UNIT_TB_CONTROL = """* Unit bench of ampdac_unit: OUT and SW at {vdd}, RF at one fixed DC bias at every corner.
 * Prints the unit current; its post script (larvix.unitbench) prints the saturation margins.
 .control
@@ -111,9 +128,15 @@ def esc(value):
 
 
 def read_sizing(path=SIZING):
-    data = json.loads(Path(path).read_text())
-    return (float(data["cs"]["w_um"]), float(data["cs"]["l_um"]),
-            float(data["sw"]["w_um"]), float(data["sw"]["l_um"]))
+    """CS and switch W and L in um; a missing or garbled file is an error."""
+    try:
+        data = json.loads(Path(path).read_text())
+        return (float(data["cs"]["w_um"]), float(data["cs"]["l_um"]),
+                float(data["sw"]["w_um"]), float(data["sw"]["l_um"]))
+    except FileNotFoundError:
+        raise ValueError(f"missing sizing file {path}: run `make size`") from None
+    except (KeyError, TypeError, ValueError) as err:
+        raise ValueError(f"unreadable sizing file {path}: {err}") from None
 
 
 def main(argv=None):
@@ -128,7 +151,8 @@ def main(argv=None):
     (out / "ampdac_unit.sch").write_text(unit_sch(*sizes))
     (out / "ampdac_unit.sym").write_text(sym)
     (out / "ampdac_unit_tb.sch").write_text(unit_tb_sch(pins))
-    print(f"wrote ampdac_unit.sch, ampdac_unit.sym, ampdac_unit_tb.sch in {out}")
+    (out / "ampdac_unit_tile.sch").write_text(tile_sch(pins))
+    print(f"wrote ampdac_unit.sch, ampdac_unit.sym, ampdac_unit_tb.sch, ampdac_unit_tile.sch in {out}")
 
 
 if __name__ == "__main__":

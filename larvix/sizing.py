@@ -14,6 +14,8 @@ import argparse
 import json
 import math
 import sys
+import tomllib
+from pathlib import Path
 
 from larvix import kit
 
@@ -22,7 +24,23 @@ L_CS_UM = 0.6             # um, first cut
 L_SW_UM = 0.13            # um, the kit's minimum lv length
 W_STEP_UM = 0.1           # um, W grid
 W_MAX_UM = 1000.0         # um, no unit is wider
-DNL_LIMIT_LSB = 0.5       # the specification's dnl row
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ampdac.limits.toml"
+
+
+def spec_max(row, path=LIMITS):
+    """The bound `max` of one [[spec]] row of the locked specification."""
+    try:
+        with open(path, "rb") as fh:
+            data = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise ValueError(f"cannot read the specification {path}: {err}") from None
+    for spec in data.get("spec", []):
+        if spec.get("name") == row and "max" in spec:
+            return float(spec["max"])
+    raise ValueError(f"{path}: no [[spec]] row {row} with a max")
+
+
+DNL_LIMIT_LSB = spec_max("dnl")   # the specification's dnl row
 DNL_SIGMAS = 4.0          # DNL row at 4 sigma
 MONO_SIGMAS = 6.0         # monotonicity at 6 sigma (the Larvix architecture, section 8)
 STEP_VARIANCE = 31 / 2    # worst DNL step variance in units of sigma_u^2

@@ -101,3 +101,16 @@ def test_cut_far_from_plan_fails(nmos, monkeypatch, tmp_path):
     out = tmp_path / "sizing.json"
     assert sizing.main(["--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_dnl_limit_is_the_specifications(tmp_path):
+    assert sizing.spec_max("dnl") == 0.5
+    assert sizing.DNL_LIMIT_LSB == sizing.spec_max("dnl")
+    with pytest.raises(ValueError, match="no \\[\\[spec\\]\\] row nodnl"):
+        sizing.spec_max("nodnl")
+    with pytest.raises(ValueError, match="cannot read"):
+        sizing.spec_max("dnl", tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[spec]\nname = ")
+    with pytest.raises(ValueError, match="cannot read"):
+        sizing.spec_max("dnl", bad)

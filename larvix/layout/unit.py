@@ -28,9 +28,10 @@ from larvix.layout.pcells import (LayoutError, box, boxes, label, new_layout, pc
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "designs" / "ampdac" / "sizing.json"
 
-RF_HALF = 0.25    # half width of the shared RF line (Metal2)
+RF_HALF = 0.36    # half width of the shared RF line (Metal2)
 OUT_HALF = 0.30   # half width of the shared OUT line (Metal2)
 YA = 0.75         # bottom of the device diffusion
+VSS_PAD = 0.80    # width of the VSS via-stack pads at the left edge
 X_CS = 1.00       # left edge of the CS diffusion (ptap 0..0.78, pSD to 0.81, pSD.d 0.18)
 
 
@@ -96,21 +97,20 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
     rect(ly, top, "GatPoly", px1, 0.23, px2, YA)
     rect(ly, top, "Cont", gc - 0.08, 0.30, gc + 0.08, 0.46)
     rect(ly, top, "Metal1", px1, 0.0, px2, 0.51)
-    rect(ly, top, "Via1", gc - 0.095, 0.03, gc + 0.095, 0.22)
+    # Via1 0.12 um off the edge: the twin of the row flipped below is 0.24 um away (V1.b).
+    rect(ly, top, "Via1", gc - 0.095, 0.12, gc + 0.095, 0.31)
     rect(ly, top, "Metal2", 0.0, 0.0, cw, RF_HALF)
-    label(ly, top, "Metal2", "RF", 0.0, 0.0, cw, RF_HALF)
 
     # VSS: Metal1 from the tie over to the CS source column; via stack to Metal5.
     rect(ly, top, "Metal1", 0.0, YA, X_CS + 0.23, ytop)
+    # Vias 0.115 um off the edge: the twin of the column flipped beside is 0.23 um away (Vn.b).
     vy = YA + w / 2
-    for lay in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        rect(ly, top, lay, 0.0, vy - 0.31, 0.70, vy + 0.31)
-    rect(ly, top, "Metal1", 0.0, vy - 0.31, 0.70, vy + 0.31)
+    for lay in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        rect(ly, top, lay, 0.0, vy - 0.31, VSS_PAD, vy + 0.31)
     for via in ("Via1", "Via2", "Via3", "Via4"):
-        for cx in (0.145, 0.555):
+        for cx in (0.21, 0.62):
             for cy in (vy - 0.21, vy + 0.21):
                 rect(ly, top, via, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-    label(ly, top, "Metal5", "VSS", 0.0, vy - 0.31, 0.70, vy + 0.31)
 
     # OUT: Metal1 widened right of the drain contacts, Via1s, Metal2 strap to the OUT line.
     rect(ly, top, "Metal1", d_x1, YA, d_x1 + 0.30, ytop)
@@ -121,7 +121,6 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
         rect(ly, top, "Via1", vx, y0, vx + 0.19, y0 + 0.19)
     rect(ly, top, "Metal2", d_x1 + 0.01, YA, cw, ch)
     rect(ly, top, "Metal2", 0.0, ch - OUT_HALF, cw, ch)
-    label(ly, top, "Metal2", "OUT", 0.0, ch - OUT_HALF, cw, ch)
 
     # SW: switch gate poly up to a pad left of the gate's right edge, then Metal1 to the
     # left, clear of the drain column, Via1, Metal2, Via2, Metal3 pad.
@@ -137,24 +136,84 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
     rect(ly, top, "Metal2", sx1, sw_y1, sx1 + 0.30, sw_m2_y2)
     rect(ly, top, "Via2", sx1 + 0.055, sw_y1 + 0.23, sx1 + 0.245, sw_y1 + 0.42)
     rect(ly, top, "Metal3", sx1, sw_y1, sx1 + 0.30, sw_m2_y2)
-    label(ly, top, "Metal3", "SW", sx1, sw_y1, sx1 + 0.30, sw_m2_y2)
-    top.set_property("frame_um", f"{cw} {ch}")
-    return top, cw, ch
+    ports = {"RF": ("Metal2", (0.0, 0.0, cw, RF_HALF)),
+             "VSS": ("Metal5", (0.0, vy - 0.31, VSS_PAD, vy + 0.31)),
+             "OUT": ("Metal2", (0.0, ch - OUT_HALF, cw, ch)),
+             "SW": ("Metal3", (sx1, sw_y1, sx1 + 0.30, sw_m2_y2))}
+    for port, (layer, xy) in ports.items():
+        label(ly, top, layer, port, *xy)
+    return top, cw, ch, ports
+
+
+def flip(c, r, cw, ch):
+    """Placement of tile (c, r): odd columns mirrored in x, odd rows mirrored in y, so that
+    neighbours share the VSS edge, the OUT strap, the RF line and the OUT line."""
+    mx, my = c % 2 == 1, r % 2 == 1
+    x0 = um((c + 1) * cw) if mx else um(c * cw)
+    y0 = um((r + 1) * ch) if my else um(r * ch)
+    if mx and my:
+        return db.Trans(2, False, x0, y0)
+    if mx:
+        return db.Trans(2, True, x0, y0)
+    if my:
+        return db.Trans(0, True, x0, y0)
+    return db.Trans(0, False, x0, y0)
+
+
+def draw_tile(ly, unit, ports, cw, ch, n=3, name="ampdac_unit_tile"):
+    """n x n units, flipped as in the matrix, with its own port labels: OUT, RF and VSS on
+    the bottom-left unit, and SW1..SW(n*n) numbered row by row from the bottom left."""
+    top = ly.create_cell(name)
+    for r in range(n):
+        for c in range(n):
+            t = flip(c, r, cw, ch)
+            top.insert(db.CellInstArray(unit.cell_index(), t))
+            sw = t * box(*ports["SW"][1])
+            label(ly, top, "Metal3", f"SW{r * n + c + 1}", *[v * 0.001 for v in
+                  (sw.left, sw.bottom, sw.right, sw.top)])
+    # The matrix joins its RF lines and its OUT lines at its edge; the tile does the same
+    # with two Metal3 straps right of the last column.
+    x_rf = n * cw + 0.40
+    x_out = x_rf + 0.80
+    for k in range(n + 1):
+        y = k * ch
+        half = RF_HALF if k % 2 == 0 else OUT_HALF
+        y1, y2 = max(0.0, y - half), min(n * ch, y + half)
+        xs = x_rf if k % 2 == 0 else x_out
+        rect(ly, top, "Metal2", n * cw, y1, xs + 0.40, y2)
+        yc = (y1 + y2) / 2
+        rect(ly, top, "Via2", xs + 0.105, yc - 0.095, xs + 0.295, yc + 0.095)
+    rect(ly, top, "Metal3", x_rf, 0.0, x_rf + 0.40, n * ch)
+    rect(ly, top, "Metal3", x_out, 0.0, x_out + 0.40, n * ch)
+    # VSS: where the matrix has its TopMetal plane, the tile joins the via stacks with a
+    # Metal5 line along each row and one up the left edge.
+    _, (_, vy1, vx2, vy2) = ports["VSS"]
+    for r in range(n):
+        y1, y2 = (r * ch + vy1, r * ch + vy2) if r % 2 == 0 else ((r + 1) * ch - vy2, (r + 1) * ch - vy1)
+        rect(ly, top, "Metal5", 0.0, y1, n * cw, y2)
+    rect(ly, top, "Metal5", 0.0, vy1, vx2, (n - 1) * ch + (vy2 if n % 2 else ch - vy1))
+    for port in ("OUT", "RF", "VSS"):
+        layer, (x1, y1, x2, y2) = ports[port]
+        label(ly, top, layer, port, x1, y1, x2, y2)
+    return top
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Draw ampdac_unit (klayout.db, SG13_dev PCells)")
+    ap = argparse.ArgumentParser(description="Draw ampdac_unit and its 3x3 tile (klayout.db, SG13_dev PCells)")
     ap.add_argument("--sizing", default=str(SIZING))
-    ap.add_argument("--gds", default=str(ROOT / "build" / "gds" / "ampdac_unit.gds"))
+    ap.add_argument("--out", default=str(ROOT / "build" / "gds"), help="folder of the GDS files")
     args = ap.parse_args(argv)
-    cs_w, cs_l, sw_w, sw_l = read_sizing(args.sizing)
+    sizes = read_sizing(args.sizing)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     ly = new_layout()
-    top, cw, ch = draw_unit(ly, cs_w, cs_l, sw_w, sw_l)
-    out = Path(args.gds)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    print(f"ampdac_unit: CS {cs_w}/{cs_l} um, switch {sw_w}/{sw_l} um, "
-          f"frame {cw:.2f} x {ch:.2f} um = {cw * ch:.2f} um2 -> {out}")
+    unit, cw, ch, ports = draw_unit(ly, *sizes)
+    ly.write(str(out / "ampdac_unit.gds"))
+    tile = draw_tile(ly, unit, ports, cw, ch)
+    tile.write(str(out / "ampdac_unit_tile.gds"))
+    print(f"ampdac_unit: CS {sizes[0]}/{sizes[1]} um, switch {sizes[2]}/{sizes[3]} um, "
+          f"frame {cw:.2f} x {ch:.2f} um = {cw * ch:.2f} um2 -> {out}/ampdac_unit.gds")
+    print(f"ampdac_unit_tile: 3 x 3 units flipped as in the matrix -> {out}/ampdac_unit_tile.gds")
 
 
 if __name__ == "__main__":
