@@ -1,0 +1,58 @@
+# Larvix
+
+Larvix sizes, draws and proves segmented current-steering unit-cell arrays on IHP SG13G2
+1.2 V CMOS. It sizes the unit from the kit's own mismatch models, writes the xschem
+schematic, places SG13_dev PCells with klayout.db, and judges the result after
+extraction over corners and Monte Carlo. Its first block is the 8-bit amplitude DAC of a
+polar transmitter (4 thermometer + 4 binary bits, two 16x16 matrices with dummy rings,
+2-fold interpolation), under designs/ampdac/.
+
+## Two commands on a fresh machine
+
+    make ampdac     # the main job: size, draw and sign off the DAC on its default specification
+    make test       # the tests: pytest of the engine, then the sign-off run
+
+Both make the project's virtual environment under build/venv first (`make setup`, from
+pyproject.toml). Nothing else is installed by hand.
+
+## What the project needs on the machine
+
+- `signoff`, the sign-off command of this machine. It judges DRC, LVS, extraction, the
+  specification's rows over corners and mismatch, and the planted faults. Its last line
+  is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+  that failed stands on signoff/pending, the one list of unmet items, with its reason.
+- The kit: IHP SG13G2 under $PDK_ROOT (default /opt/pdk). The machine's PDK variable names
+  another kit; the Makefile sets PDK=ihp-sg13g2 where xschem reads it.
+- ngspice, xschem, KLayout, Magic and netgen on PATH (signoff calls the last three).
+- Python 3.11 with venv; make, patch, rsync and git (.ci/run installs those four from
+  Debian's packages where they are missing).
+
+## The flow
+
+    make size        designs/ampdac/sizing.json: first-cut unit W/L from the kit's mismatch parameters
+    make schematic   xschem views written by larvix.schematic, netlisted by xschem into designs/ampdac/netlist/
+    make layout      build/gds/*.gds drawn by larvix.layout (GDS is never committed)
+    make place       designs/ampdac/docs/placement_map.png: the matrix map
+    make signoff     signoff run signoff/ampdac.toml
+
+The specification is locked: signoff/ampdac.limits.toml and signoff/chargepump.limits.toml
+are equal copies of the project's locked files, and signoff/pending may only drop or
+narrow the locked rows (and add rows whose reason starts with 'tool:'). signoff/ampdac.toml
+holds the implementation's part: cells, benches and the project's own rows.
+
+## What exists and what does not
+
+Built: the unit cell `ampdac_unit` (schematic, layout, unit bench over five corners and at
+1.08 V, drc, lvs and RC extraction in `signoff run`), its 3x3 tiling test
+`ampdac_unit_tile`, the kit reader, the first-cut sizing, the matrix map and the image
+theory. See designs/ampdac/docs/unit.md and docs/design-review.md.
+
+Not built: everything on signoff/pending, each with its reason (the matrix, the core, the
+block, their benches and faults, the Pelgrom fit, the prediction test, the segmentation
+study, the views, the charge pump).
+
+## CI
+
+`.ci/run` installs what it uses, makes a fresh virtual environment, runs `make test` with
+an empty HOME, and prints signoff/pending. On 2026-12-19 it took 42 s on a clean clone on
+an 8-core machine (75 tests, then the sign-off run, SIGNOFF OPEN).
