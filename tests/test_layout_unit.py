@@ -89,3 +89,19 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
     with pytest.raises(pcells.LayoutError, match="missing kit folder"):
         pcells.load_pcells()
+
+
+def test_picture_refuses_missing_or_garbled_input(tmp_path):
+    from larvix.layout import picture
+    with pytest.raises(pcells.LayoutError, match="missing layout"):
+        picture.picture(tmp_path / "none.gds", tmp_path / "x.png")
+    bad = tmp_path / "bad.png"
+    bad.write_bytes(b"not a png at all")
+    with pytest.raises(pcells.LayoutError, match="not a PNG"):
+        picture.name_generator(bad, "x")
+
+
+def test_committed_pictures_name_their_generator():
+    for name in ("ampdac_unit", "ampdac_unit_tile"):
+        data = open(f"designs/ampdac/docs/{name}.png", "rb").read()
+        assert b"Software\0larvix.layout.picture (make pictures) from " + name.encode() in data

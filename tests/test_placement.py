@@ -146,3 +146,10 @@ def test_check_catches_a_bad_segment_order(m):
     bad = damaged(m, lambda b: b.segment_order.__setitem__(0, b.segment_order[1]))
     with pytest.raises(ValueError, match="permutation"):
         P.check_map(bad)
+
+
+def test_linear_gradient_inl_equals_the_hand_figure(m):
+    # Every segment and B1..B3 cancel a linear gradient; only B0 at (7, 7), half a cell off
+    # centre along each axis, is left. For any direction its error is 1/30 LSB of a 1 LSB
+    # peak-to-peak gradient, and the endpoint INL peaks at code 1: (1/30) x (1 - 1/255).
+    assert P.gradient_inl(m, "linear") == pytest.approx((1 / 30) * (254 / 255), rel=1e-9)

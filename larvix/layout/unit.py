@@ -18,12 +18,13 @@ Frame of the cell (not flipped), width CW and height CH, origin at the bottom le
 """
 import argparse
 import json
+import math
 from pathlib import Path
 
 import klayout.db as db
 
-from larvix.layout.pcells import (LayoutError, box, boxes, label, new_layout, pcell,
-                                  rect, shapes_bbox, um)
+from larvix.layout.pcells import (LAYERS, LayoutError, box, boxes, label, new_layout,
+                                  pcell, rect, shapes_bbox, um)
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "designs" / "ampdac" / "sizing.json"
@@ -32,11 +33,14 @@ RF_HALF = 0.36    # half width of the shared RF line (Metal2)
 OUT_HALF = 0.30   # half width of the shared OUT line (Metal2)
 YA = 0.75         # bottom of the device diffusion
 VSS_PAD = 0.80    # width of the VSS via-stack pads at the left edge
+TV1_X = 0.47      # centre of the TopVia1 room on the Metal5 pad: 0.1 um enclosure (TV1.c) on
+                  # the pad, 0.52 um to the twin of the column flipped beside (TV1.b 0.42)
 X_CS = 1.00       # left edge of the CS diffusion (ptap 0..0.78, pSD to 0.81, pSD.d 0.18)
 
 
 def snap_up(x, step=0.1):
-    return round(-(-round(x / 0.005) * 0.005 // step) * step, 3)
+    """x rounded up to the frame's 0.1 um step."""
+    return round(math.ceil(x / step - 1e-9) * step, 3)
 
 
 def read_sizing(path=SIZING):
@@ -87,7 +91,9 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
     sw_y1 = ytop + 0.20
     sw_m2_y2 = sw_y1 + 0.48
     ch = snap_up(sw_m2_y2 + 0.24 + OUT_HALF)
-    cw = snap_up(act_right + 0.07 + 0.30 + 0.105)
+    # Right edge: the drain's Metal1 ends 0.07 um past the diffusion; 0.4 um more keeps the
+    # twin flipped in x clear of it and of its diffusion (Act.b 0.21, M1.b 0.18).
+    cw = snap_up(act_right + 0.07 + 0.40)
 
     # RF: CS gate poly down to a contact, Metal1 pad, Via1 onto the RF line.
     gc = (cs_g1 + cs_g2) / 2
@@ -161,8 +167,9 @@ def flip(c, r, cw, ch):
 
 
 def draw_tile(ly, unit, ports, cw, ch, n=3, name="ampdac_unit_tile"):
-    """n x n units, flipped as in the matrix, with its own port labels: OUT, RF and VSS on
-    the bottom-left unit, and SW1..SW(n*n) numbered row by row from the bottom left."""
+    """n x n units, flipped as in the matrix, with its own port labels: OUT and RF on the
+    bottom-left unit, VSS on the TopMetal1 plane, and SW1..SW(n*n) numbered row by row
+    from the bottom left."""
     top = ly.create_cell(name)
     for r in range(n):
         for c in range(n):
@@ -185,14 +192,17 @@ def draw_tile(ly, unit, ports, cw, ch, n=3, name="ampdac_unit_tile"):
         rect(ly, top, "Via2", xs + 0.105, yc - 0.095, xs + 0.295, yc + 0.095)
     rect(ly, top, "Metal3", x_rf, 0.0, x_rf + 0.40, n * ch)
     rect(ly, top, "Metal3", x_out, 0.0, x_out + 0.40, n * ch)
-    # VSS: where the matrix has its TopMetal plane, the tile joins the via stacks with a
-    # Metal5 line along each row and one up the left edge.
-    _, (_, vy1, vx2, vy2) = ports["VSS"]
+    # VSS: the TopMetal1 plane of design review DR1 over the tile, a TopVia1 on every
+    # unit's Metal5 pad, the pin on the plane.
+    _, (_, vy1, _, vy2) = ports["VSS"]
+    tv = box(TV1_X - 0.21, (vy1 + vy2) / 2 - 0.21, TV1_X + 0.21, (vy1 + vy2) / 2 + 0.21)
     for r in range(n):
-        y1, y2 = (r * ch + vy1, r * ch + vy2) if r % 2 == 0 else ((r + 1) * ch - vy2, (r + 1) * ch - vy1)
-        rect(ly, top, "Metal5", 0.0, y1, n * cw, y2)
-    rect(ly, top, "Metal5", 0.0, vy1, vx2, (n - 1) * ch + (vy2 if n % 2 else ch - vy1))
-    for port in ("OUT", "RF", "VSS"):
+        for c in range(n):
+            top.shapes(ly.layer(*LAYERS["TopVia1"])).insert(flip(c, r, cw, ch) * tv)
+    # The plane reaches 0.5 um past the frame: TopMetal1 encloses TopVia1 by 0.42 um (TV1.d).
+    rect(ly, top, "TopMetal1", -0.5, -0.5, n * cw + 0.5, n * ch + 0.5)
+    label(ly, top, "TopMetal1", "VSS", -0.5, -0.5, n * cw + 0.5, 1.5)
+    for port in ("OUT", "RF"):
         layer, (x1, y1, x2, y2) = ports[port]
         label(ly, top, layer, port, x1, y1, x2, y2)
     return top

@@ -1,0 +1,56 @@
+"""PNG picture of a GDS cell with the kit's layer colours (klayout.lay, no window).
+
+Run: python -m larvix.layout.picture GDS PNG [--width 900]
+"""
+import argparse
+import os
+import struct
+import zlib
+from pathlib import Path
+
+import klayout.lay as lay
+
+from larvix.layout.pcells import KIT, LayoutError
+
+
+def picture(gds, png, width=900):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LayoutError(f"missing layout {gds}: run `make layout`")
+    lyp = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    if not lyp.is_file():
+        raise LayoutError(f"missing layer properties {lyp}")
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.zoom_fit()
+    bbox = view.active_cellview().cell.dbbox()
+    height = max(200, int(width * bbox.height() / max(bbox.width(), 1e-9)))
+    view.save_image(str(png), width, height)
+    name_generator(png, f"larvix.layout.picture (make pictures) from {gds.name}")
+
+
+def name_generator(png, text):
+    """Put a tEXt chunk 'Software: TEXT' right after the PNG's header chunk."""
+    data = Path(png).read_bytes()
+    if data[:8] != b"\x89PNG\r\n\x1a\n" or data[12:16] != b"IHDR":
+        raise LayoutError(f"{png} is not a PNG file")
+    end = 8 + 12 + struct.unpack(">I", data[8:12])[0]
+    body = b"tEXt" + b"Software\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body))
+    Path(png).write_bytes(data[:end] + chunk + data[end:])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds")
+    ap.add_argument("png")
+    ap.add_argument("--width", type=int, default=900)
+    args = ap.parse_args(argv)
+    picture(args.gds, args.png, args.width)
+    print(f"picture of {args.gds} -> {args.png}")
+
+
+if __name__ == "__main__":
+    main()

@@ -31,10 +31,19 @@ layout's bounding box is 9.99 um2, as `signoff run` reports it (the tie's pSD re
   column flipped in x shares it.
 - SW: gate pad, Metal1, Via1, Metal2, Via2 and a Metal3 pad where a control line lands.
 
+![ampdac_unit](ampdac_unit.png)
+
 `ampdac_unit_tile` is nine units flipped in x and y as the matrix will place them, with
-Metal3 straps that join its RF lines and its OUT lines at its right edge and Metal5 lines
-that join its VSS stacks. It exists to prove the tiling: every shared edge (VSS column,
-OUT strap, RF line, OUT line) occurs in it.
+Metal3 straps that join its RF lines and its OUT lines at its right edge, a TopVia1 on
+every unit's Metal5 pad and a TopMetal1 plane over all of them (the plane of design
+review DR1, without its TopMetal2 half). It exists to prove the tiling: every shared edge
+(VSS column, OUT strap, RF line, OUT line) occurs in it, and the stack up to the plane
+fits every unit.
+
+![ampdac_unit_tile](ampdac_unit_tile.png)
+
+Both pictures are made by `make pictures` (larvix.layout.picture) from the GDS of
+`make layout`.
 
 ## Sign-off
 
