@@ -13,7 +13,7 @@ polar transmitter (4 thermometer + 4 binary bits, two 16x16 matrices with dummy 
     make test       # the tests: pytest of the engine, then the sign-off run
 
 Both make the project's virtual environment under build/venv first (`make setup`, from
-pyproject.toml). Nothing else is installed by hand.
+pyproject.toml). Nothing else needs installing.
 
 ## What the project needs on the machine
 
@@ -54,5 +54,6 @@ study, the views, the charge pump).
 ## CI
 
 `.ci/run` installs what it uses, makes a fresh virtual environment, runs `make test` with
-an empty HOME, and prints signoff/pending. On 2026-12-19 it took 42 s on a clean clone on
-an 8-core machine (75 tests, then the sign-off run, SIGNOFF OPEN).
+an empty HOME, and prints signoff/pending, then its own wall time. On a clean clone of
+commit 1ee5b1a, 2026-12-19, it took 41 s on an 8-core machine and 45 s held to two cores
+(86 tests, then the sign-off run, SIGNOFF OPEN).

@@ -13,7 +13,7 @@ signoff/ampdac.toml` as run by `make test` in CI.
 | DR1 VSS IR drop lands in INL at ff | The unit leaves room for the VSS stack: a via stack Metal1 to Metal5 in every cell, with a Metal5 pad that holds a TopVia1; drc of ampdac_unit and ampdac_unit_tile in signoff run. The unit_current row (at most 40 uA, so 512 units stay within the 20.5 mA that VSS and OUT are sized for) in signoff run. | open: the TopMetal1/TopMetal2 plane and its resistance come with the matrix; the IR term in the INL budget and the hand INL beside the extracted static run at ff come with the core |
 | DR2 one testbench for signoff and CACE | The unit bench is drawn once, in signoff's form (fed from {vdd}; tests/test_schematic.py checks the deck). | open: the CACE template target and its same-figure test come with the datasheet (views:cace) |
 | DR3 the Verilog-A model before the sign-off that judges it | nothing yet | open: the model, its table from the extracted core, and the ramp bench (views:veriloga, ampdac:spec:model_ramp) |
-| DR4 transient benches overrun CI | The unit bench is one `.op` per corner; .ci/run prints its own wall time (42 s on an 8-core machine for this issue's state). | open: per-bench point counts, wall times and core-minutes come with the core's static bench |
+| DR4 transient benches overrun CI | The unit bench is one `.op` per corner; .ci/run prints its own wall time (45 s held to two cores on a clean clone of commit 1ee5b1a). | open: per-bench point counts, wall times and core-minutes come with the core's static bench |
 | DR5 image margin is the bank-to-bank delay | larvix.spectrum holds the theory printed beside the image bench; tests/test_spectrum.py checks it against the plan's 14.0, 11.9 and 9.7 dB. | open: the block, its banks and the image bench |
 | DR6 settling in INTERP = 1 timed to the final value | nothing yet | open: settling.py and the settle bench come with the block |
 | DR7 the A/(WL) fault absorbed by the refit | nothing yet | open: the Pelgrom fit over W/L spanning 30x and the prediction test (larvix:pelgrom, larvix:prediction) |

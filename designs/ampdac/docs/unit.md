@@ -47,11 +47,11 @@ Both pictures are made by `make pictures` (larvix.layout.picture) from the GDS o
 
 ## Sign-off
 
-`signoff run signoff/ampdac.toml` on 2026-12-19 (commit of this report; 8-core machine)
-passed drc, lvs and pex ("rc") for ampdac_unit and drc and lvs for ampdac_unit_tile
-(18 devices and 12 ports match); wiring 1.77 fF for the unit. The run ended in SIGNOFF
-OPEN: the matrix, core and block are not drawn yet and stand on signoff/pending with
-their reasons.
+The run that made every figure below: `.ci/run` (which calls `make test`, then
+`signoff run signoff/ampdac.toml`) on a clean clone of commit 1ee5b1a, 2026-12-19. It
+passed drc, lvs and pex ("rc") for ampdac_unit (wiring 1.77 fF) and for ampdac_unit_tile
+(18 devices and 12 ports match). The run ended in SIGNOFF OPEN: the matrix, core and
+block are not drawn yet and stand on signoff/pending with their reasons.
 
 ## Unit bench
 
@@ -90,6 +90,10 @@ tests/test_unitbench.py shows a doubled and a halved gm failing it.
 
 ## Run times
 
-- `signoff run signoff/ampdac.toml`: 7 to 11 s wall on this 8-core machine (drc about
-  9 s, lvs and pex 1 to 2 s, the unit bench 2 s for ten `.op` runs).
-- `.ci/run` on a clean clone: see the CI section of the README.
+Clean clones of commit 1ee5b1a, 2026-12-19, on this 8-core machine; "2 cores" is the same
+run held to two cores with `taskset -c 0,1`.
+
+| run | 8 cores | 2 cores |
+|---|---|---|
+| `signoff run signoff/ampdac.toml` (drc about 9 s of it) | 11 s | 18 s |
+| `.ci/run` (venv, 86 tests, sign-off) | 41 s | 45 s |
