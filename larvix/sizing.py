@@ -25,6 +25,20 @@ L_SW_UM = 0.13            # um, the kit's minimum lv length
 W_STEP_UM = 0.1           # um, W grid
 W_MAX_UM = 1000.0         # um, no unit is wider
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ampdac.limits.toml"
+SIZING_JSON = Path(__file__).resolve().parents[1] / "designs" / "ampdac" / "sizing.json"
+
+
+def read_unit(path=SIZING_JSON):
+    """CS and switch (W, L) in um from the sizing file that `make size` writes; the one
+    reader of that file. A missing or garbled file is an error."""
+    try:
+        data = json.loads(Path(path).read_text())
+        return (float(data["cs"]["w_um"]), float(data["cs"]["l_um"]),
+                float(data["sw"]["w_um"]), float(data["sw"]["l_um"]))
+    except FileNotFoundError:
+        raise ValueError(f"missing sizing file {path}: run `make size`") from None
+    except (KeyError, TypeError, ValueError) as err:
+        raise ValueError(f"unreadable sizing file {path}: {err}") from None
 
 
 def spec_max(row, path=LIMITS):

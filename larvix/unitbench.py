@@ -14,14 +14,13 @@ designs/ampdac/sizing.json, the switch the switch length. It prints, as "name = 
 
 Anything missing, garbled or ambiguous is an error (exit 1), never a zero.
 """
-import json
 import math
 import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-SIZING = ROOT / "designs" / "ampdac" / "sizing.json"
+from larvix import sizing
+
 NEEDED = ("l", "vds", "vdss", "vgs", "vth", "ids", "gm")
 
 
@@ -96,14 +95,13 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run_dir = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        size = json.loads(SIZING.read_text())
-        cs_l, sw_l = float(size["cs"]["l_um"]), float(size["sw"]["l_um"])
+        _, cs_l, _, sw_l = sizing.read_unit()
         table = run_dir / "unit_op.txt"
         if not table.is_file():
             raise BenchError(f"missing {table}: the bench's .op did not write its table")
         for key, val in figures(parse_show(table.read_text()), cs_l, sw_l).items():
             print(f"{key} = {val:.6g}")
-    except (BenchError, OSError, KeyError, ValueError) as err:
+    except (BenchError, OSError, ValueError) as err:
         print(f"unitbench: {err}", file=sys.stderr)
         return 1
     return 0

@@ -3,13 +3,14 @@ its port labels, the edges it shares when tiled, and its refusals."""
 import klayout.db as db
 import pytest
 
+from larvix import sizing
 from larvix.layout import pcells, unit
 
 
 @pytest.fixture(scope="module")
 def drawn():
     ly = pcells.new_layout()
-    sizes = unit.read_sizing()
+    sizes = sizing.read_unit()
     top, cw, ch, ports = unit.draw_unit(ly, *sizes)
     return ly, top, cw, ch, ports, sizes
 
@@ -64,15 +65,6 @@ def test_flip_keeps_each_tile_in_its_slot(c, r):
     bottom = t * db.Point(pcells.um(1.0), 0)
     assert (left.x == pcells.um(c * cw)) == (c % 2 == 0)
     assert (bottom.y == pcells.um(r * ch)) == (r % 2 == 0)
-
-
-def test_missing_or_garbled_sizing_fails(tmp_path):
-    with pytest.raises(pcells.LayoutError, match="missing sizing"):
-        unit.read_sizing(tmp_path / "none.json")
-    bad = tmp_path / "bad.json"
-    bad.write_text("{not json")
-    with pytest.raises(pcells.LayoutError, match="unreadable"):
-        unit.read_sizing(bad)
 
 
 def test_off_grid_and_unequal_widths_fail():

@@ -2,9 +2,8 @@
 import re
 from pathlib import Path
 
-import pytest
 
-from larvix import schematic
+from larvix import schematic, sizing
 
 XS = Path("designs/ampdac/xschem")
 NET = Path("designs/ampdac/netlist")
@@ -17,7 +16,7 @@ def test_committed_views_are_the_generators(tmp_path):
 
 
 def test_unit_netlist_matches_sizing():
-    cs_w, cs_l, sw_w, sw_l = schematic.read_sizing()
+    cs_w, cs_l, sw_w, sw_l = sizing.read_unit()
     text = (NET / "ampdac_unit.spice").read_text()
     assert ".subckt ampdac_unit OUT SW RF VSS" in text
     devs = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos w=(\S+)u l=(\S+)u ng=1 m=1$", text, re.M)
@@ -35,12 +34,3 @@ def test_bench_deck_feeds_from_vdd_and_names_its_generator():
 
 def test_escape_of_attribute_values():
     assert schematic.esc('a {vdd} "q" \\') == 'a \\{vdd\\} \\"q\\" \\\\'
-
-
-def test_missing_or_garbled_sizing_fails(tmp_path):
-    with pytest.raises(ValueError, match="missing sizing"):
-        schematic.read_sizing(tmp_path / "none.json")
-    bad = tmp_path / "bad.json"
-    bad.write_text('{"cs": {"w_um": 1.0}}')
-    with pytest.raises(ValueError, match="unreadable"):
-        schematic.read_sizing(bad)

@@ -114,3 +114,15 @@ def test_dnl_limit_is_the_specifications(tmp_path):
     bad.write_text("[[spec]\nname = ")
     with pytest.raises(ValueError, match="cannot read"):
         sizing.spec_max("dnl", bad)
+
+
+def test_read_unit_gives_the_committed_sizes_and_refuses_bad_files(tmp_path):
+    # The one reader of sizing.json, used by the schematic, the layout and the unit bench.
+    assert sizing.read_unit() == (1.0, 0.6, 1.0, 0.13)
+    with pytest.raises(ValueError, match="missing sizing"):
+        sizing.read_unit(tmp_path / "none.json")
+    for text in ("{not json", '{"cs": {"w_um": 1.0}}', '{"cs": {"w_um": "x", "l_um": 0.6}, "sw": {}}'):
+        bad = tmp_path / "bad.json"
+        bad.write_text(text)
+        with pytest.raises(ValueError, match="unreadable"):
+            sizing.read_unit(bad)

@@ -3,7 +3,7 @@
 Two SG13_dev `nmos` PCells, each one drawn device with no m: the current source (CS,
 gate RF, source VSS) and the switch (gate SW, drain OUT) stacked on the CS drain. The two
 PCells abut so that the CS drain and the switch source share one diffusion and one
-contact column (the net `mid`). Sizes come from designs/ampdac/sizing.json.
+contact column (the net `mid`). Sizes come from designs/ampdac/sizing.json (larvix.sizing.read_unit).
 
 Frame of the cell (not flipped), width CW and height CH, origin at the bottom left:
 - RF: half of a horizontal Metal2 line along the bottom edge; a row flipped in y below
@@ -17,17 +17,16 @@ Frame of the cell (not flipped), width CW and height CH, origin at the bottom le
 - The OUT strap (Metal2) touches the right edge, so a neighbour flipped in x merges.
 """
 import argparse
-import json
 import math
 from pathlib import Path
 
 import klayout.db as db
 
-from larvix.layout.pcells import (LAYERS, LayoutError, box, boxes, label, new_layout,
+from larvix import sizing
+from larvix.layout.pcells import (DBU, LAYERS, LayoutError, box, boxes, label, new_layout,
                                   pcell, rect, shapes_bbox, um)
 
 ROOT = Path(__file__).resolve().parents[2]
-SIZING = ROOT / "designs" / "ampdac" / "sizing.json"
 
 RF_HALF = 0.36    # half width of the shared RF line (Metal2)
 OUT_HALF = 0.30   # half width of the shared OUT line (Metal2)
@@ -41,17 +40,6 @@ X_CS = 1.00       # left edge of the CS diffusion (ptap 0..0.78, pSD to 0.81, pS
 def snap_up(x, step=0.1):
     """x rounded up to the frame's 0.1 um step."""
     return round(math.ceil(x / step - 1e-9) * step, 3)
-
-
-def read_sizing(path=SIZING):
-    try:
-        data = json.loads(Path(path).read_text())
-        cs, sw = data["cs"], data["sw"]
-        return float(cs["w_um"]), float(cs["l_um"]), float(sw["w_um"]), float(sw["l_um"])
-    except FileNotFoundError:
-        raise LayoutError(f"missing sizing file {path}: run `make size`") from None
-    except (KeyError, ValueError, TypeError) as err:
-        raise LayoutError(f"unreadable sizing file {path}: {err}") from None
 
 
 def gate_x(ly, cell):
@@ -176,7 +164,7 @@ def draw_tile(ly, unit, ports, cw, ch, n=3, name="ampdac_unit_tile"):
             t = flip(c, r, cw, ch)
             top.insert(db.CellInstArray(unit.cell_index(), t))
             sw = t * box(*ports["SW"][1])
-            label(ly, top, "Metal3", f"SW{r * n + c + 1}", *[v * 0.001 for v in
+            label(ly, top, "Metal3", f"SW{r * n + c + 1}", *[v * DBU for v in
                   (sw.left, sw.bottom, sw.right, sw.top)])
     # The matrix joins its RF lines and its OUT lines at its edge; the tile does the same
     # with two Metal3 straps right of the last column.
@@ -210,10 +198,10 @@ def draw_tile(ly, unit, ports, cw, ch, n=3, name="ampdac_unit_tile"):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Draw ampdac_unit and its 3x3 tile (klayout.db, SG13_dev PCells)")
-    ap.add_argument("--sizing", default=str(SIZING))
+    ap.add_argument("--sizing", default=str(sizing.SIZING_JSON))
     ap.add_argument("--out", default=str(ROOT / "build" / "gds"), help="folder of the GDS files")
     args = ap.parse_args(argv)
-    sizes = read_sizing(args.sizing)
+    sizes = sizing.read_unit(args.sizing)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     ly = new_layout()
