@@ -17,7 +17,7 @@ unit bench below measures 6.2 to 7.6 /V.
 
 ## Layout
 
-Drawn by larvix/layout/unit.py with klayout.db. Frame 3.30 x 3.00 um (9.90 um2); the
+Drawn by larvix/layout/unit.py with klayout.db. Frame 3.30 x 3.00 um (9.90 um2, as `make layout` prints it); the
 layout's bounding box is 9.99 um2, as `signoff run` reports it (the tie's pSD reaches
 0.03 um past the left edge, where the neighbour flipped in x shares it).
 
