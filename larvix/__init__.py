@@ -1,2 +1,1 @@
-"""Larvix: sizes, draws and characterises segmented current-steering unit-cell arrays
-on IHP SG13G2 from the kit's own mismatch models."""
+"""Larvix: current-steering unit-cell arrays on IHP SG13G2."""

@@ -1,16 +1,4 @@
-"""Kit access for Larvix: paths and lv MOS mismatch parameters read from the kit's files.
-
-Everything comes from the ngspice model files under $PDK_ROOT/<kit>/libs.tech/ngspice/models.
-Nothing is retyped. A missing kit, file or parameter, or a value that does not parse,
-raises KitError naming the file and the parameter.
-
-Meaning of the one-device mismatch parameters (sg13g2_moslv_mismatch.lib), in SI units as
-the kit writes them. The kit draws, per instance of width w and length l (metres), m copies:
-  delvto ~ N(0, delvto_mm / sqrt(m*l*w*1e12))  -> delvto_mm is A_VT in V um
-  factuo ~ N(1, factuo_mm / sqrt(m*l*w*1e12))  -> factuo_mm is A_beta, relative, per um
-  w ~ N(w, dw_mm), l ~ N(l, dl_mm)             -> dW and dL in metres, not area-scaled,
-                                                  one draw for all m copies
-"""
+"""Kit paths and lv MOS mismatch parameters, read from the kit's ngspice model files."""
 import os
 import re
 from pathlib import Path
@@ -21,7 +9,7 @@ MISMATCH_LIB = "sg13g2_moslv_mismatch.lib"
 MOD_MISMATCH_LIB = "sg13g2_moslv_mod_mismatch.lib"
 CORNER_LIB = "cornerMOSlv.lib"
 DEVICES = ("nmos", "pmos")
-# Output key -> suffix of the kit parameter sg13g2_lv_<device>_<suffix>.
+# output key, kit parameter suffix
 KEYS = {"delvto_v_um": "delvto_mm", "factuo_um": "factuo_mm", "dw_m": "dw_mm", "dl_m": "dl_mm"}
 
 

@@ -1,26 +1,4 @@
-"""Matrix map of ampdac_array: which unit cell sits where (the Larvix architecture, section 4).
-
-16x16 active cells (r = row 0..15 from the bottom, c = column 0..15 from the left) in a ring
-of dummies (r or c in {-1, 16}). Cell (r, c) lies on cyclic diagonal d = (c - r) mod 16.
-x = r - 7.5 and y = c - 7.5.
-- d = 0: binary cells in pairs (i, i), (15 - i, 15 - i). B0 at (7, 7), the spare (a unit
-  tied off, always off) at (8, 8). B1, B2 and B3 take 1, 2 and 4 of the other 7 pairs: of the
-  105 splits, the first with the smallest INL under the radial bowl x^2 + y^2.
-- d = 1..15: segments T1..T15, T1 on first. A cyclic diagonal holds every row and column
-  once, so any f(x) + g(y) (linear, radial bowl) sums alike on all of them. The cross term
-  x*y of a quadratic is the one part a diagonal sees, alike on d and 16 - d. Greedy order on
-  the bowl (x + y)^2: each step takes the remaining diagonal whose 16 codes (that segment
-  on, the binary bits at every value) have the smallest largest |INL| against the endpoint
-  line; on a tie, the side of the centre diagonal (d < 8 or d > 8) not taken last, then the
-  smaller d. No randomness.
-- gradient_inl: largest |endpoint INL| in LSB over the 8-bit codes of one matrix, to first
-  order, for a gradient of 1 LSB (one unit current) peak-to-peak over the 16x16 cells, worst
-  over directions 0, 15, ..., 165 degrees (quadratic: also the radial bowl). It scales with
-  the gradient: 1 % peak-to-peak gives 0.01 times the figure.
-
-Generator note: `python -m larvix.placement --png designs/ampdac/docs/placement_map.png`
-draws the map and prints the segment order and gradient INL.
-"""
+"""Matrix map of ampdac_array and its gradient INL."""
 import argparse
 import json
 from dataclasses import dataclass
@@ -144,7 +122,7 @@ def build_map(order=None):
 
 
 def check_map(m):
-    """Raise ValueError with the cause when the map breaks a rule of section 4."""
+    """Raise ValueError with the cause when the map breaks one of its rules."""
     if set(m.owner) != ACTIVE | RING:
         raise ValueError("map positions are not the 16x16 cells and their dummy ring")
     for cell, who in m.owner.items():

@@ -1,15 +1,4 @@
-"""First-cut unit size of the amplitude DAC from the kit's mismatch parameters.
-
-Closed form of the Larvix architecture, section 4. One unit's current error:
-  sigma_u^2 = (gm/ID * A_VT)^2 / (W L) + A_beta^2 / (W L) + (dW / W)^2 + (dL / L)^2
-with A_VT, A_beta, dW, dL read from the kit (larvix.kit). The worst DNL step of the block
-(15 binary units off, one 16-unit segment on, both matrices averaged) has sigma
-sigma_u * sqrt(31/2) LSB. |DNL| <= 0.5 LSB at 4 sigma sets sigma_u. The CS length is fixed
-at 0.6 um and W is the smallest multiple of 0.1 um that meets the target. gm/ID is an input
-(6 /V, the plan's assumption) until the Monte Carlo fit replaces it.
-
-Run: python -m larvix.sizing [--out designs/ampdac/sizing.json]
-"""
+"""First-cut unit size of the amplitude DAC from the kit's mismatch parameters."""
 import argparse
 import json
 import math
@@ -19,7 +8,7 @@ from pathlib import Path
 
 from larvix import kit
 
-GM_OVER_ID = 6.0          # /V, the plan's assumption
+GM_OVER_ID = 6.0          # /V, assumed until the Monte Carlo fit
 L_CS_UM = 0.6             # um, first cut
 L_SW_UM = 0.13            # um, the kit's minimum lv length
 W_STEP_UM = 0.1           # um, W grid
@@ -42,7 +31,7 @@ def read_unit(path=SIZING_JSON):
 
 
 def spec_max(row, path=LIMITS):
-    """The bound `max` of one [[spec]] row of the locked specification."""
+    """The `max` bound of one [[spec]] row of the limits file."""
     try:
         with open(path, "rb") as fh:
             data = tomllib.load(fh)
@@ -54,12 +43,12 @@ def spec_max(row, path=LIMITS):
     raise ValueError(f"{path}: no [[spec]] row {row} with a max")
 
 
-DNL_LIMIT_LSB = spec_max("dnl")   # the specification's dnl row
+DNL_LIMIT_LSB = spec_max("dnl")   # LSB, the limits file's dnl row
 DNL_SIGMAS = 4.0          # DNL row at 4 sigma
-MONO_SIGMAS = 6.0         # monotonicity at 6 sigma (the Larvix architecture, section 8)
+MONO_SIGMAS = 6.0         # monotonicity at 6 sigma
 STEP_VARIANCE = 31 / 2    # worst DNL step variance in units of sigma_u^2
-PLAN_W_UM, PLAN_L_UM = 1.0, 0.6   # the plan's cut, WL near 0.6 um2
-PLAN_FACTOR = 1.5         # the cut is near the plan within this factor of WL
+PLAN_W_UM, PLAN_L_UM = 1.0, 0.6   # um, hand-estimate cut, WL 0.6 um2
+PLAN_FACTOR = 1.5         # largest WL ratio to the hand-estimate cut
 KEYS = ("delvto_v_um", "factuo_um", "dw_m", "dl_m")
 
 
@@ -117,7 +106,7 @@ def size_unit(params, gm_over_id=GM_OVER_ID, l_um=L_CS_UM):
 
 
 def near_plan(wl_um2):
-    """True when the cut's WL is within PLAN_FACTOR of the plan's W L."""
+    """True when the cut's WL is within PLAN_FACTOR of PLAN_W_UM x PLAN_L_UM."""
     plan = PLAN_W_UM * PLAN_L_UM
     return plan / PLAN_FACTOR <= wl_um2 <= plan * PLAN_FACTOR
 

@@ -1,14 +1,4 @@
-"""Sinc theory of the amplitude DAC's image (the Larvix architecture, sections 4 and 5).
-
-- Zero-order hold at f_clk: the image of a tone at f_tone sits at f_clk - f_tone, at
-  20 log10(|sinc(f_image / f_clk)| / |sinc(f_tone / f_clk)|) dBc.
-- 2-fold interpolation by two banks whose copies of one code are tau apart multiplies
-  each component at f by |cos(pi f tau)|; the image gain is
-  20 log10(|cos(pi f_tone tau)| / |cos(pi f_image tau)|) dB.
-
-The DFT of the image bench comes with that bench; this module holds the theory it is
-printed beside. Run: python -m larvix.spectrum --tau-ns 12.5 [--duty 0.45]
-"""
+"""Sinc theory of the amplitude DAC's image."""
 import argparse
 import math
 

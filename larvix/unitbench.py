@@ -1,19 +1,4 @@
-"""Post script of the unit bench (designs/ampdac/xschem/ampdac_unit_tb.sch).
-
-The bench's `.op` writes ngspice's `show` table of the two devices of ampdac_unit to
-unit_op.txt in its run folder ($SIGNOFF_DIR). Device names are not kept by extraction,
-so each device is told by its drawn length: the current source has the CS length of
-designs/ampdac/sizing.json, the switch the switch length. It prints, as "name = number":
-
-  cs_margin_v, sw_margin_v   saturation margin Vds - Vdsat (PSP's vdss) of each device
-  cs_vov_v                   Vgs - Vth of the current source
-  cs_gm_over_id              gm/ID of the current source, 1/V
-  unit_hand_ua               square law from the printed operating point: I = gm x Vov / 2
-  unit_sim_ua                the simulated drain current of the current source
-  hand_ratio                 unit_hand_ua / unit_sim_ua
-
-Anything missing, garbled or ambiguous is an error (exit 1), never a zero.
-"""
+"""Post script of the unit bench ampdac_unit_tb."""
 import math
 import os
 import sys
@@ -35,7 +20,7 @@ def parse_show(text):
         words = line.split()
         if not words:
             continue
-        if words[0].endswith(":"):               # a block header: " PSP103VA: A simulator ..."
+        if words[0].endswith(":"):               # block header, " PSP103VA: A simulator ..."
             in_psp, block = words[0].startswith("PSP103"), None
         elif words[0] == "device":
             block = [{"name": n} for n in words[1:]] if in_psp else None

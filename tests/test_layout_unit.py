@@ -1,5 +1,4 @@
-"""Tests of the unit-cell layout generator (larvix.layout.unit): the devices it places,
-its port labels, the edges it shares when tiled, and its refusals."""
+"""Tests of the unit-cell layout generator (larvix.layout.unit)."""
 import klayout.db as db
 import pytest
 
@@ -43,12 +42,12 @@ def test_shared_edges_for_tiling(drawn):
     ly, top, cw, ch, *_ = drawn
     m2 = region(ly, top, "Metal2")
     um = pcells.um
-    # RF line along the bottom edge, OUT line along the top, OUT strap at the right edge.
+    # RF line, OUT line and OUT strap
     assert not (m2 & db.Region(pcells.box(0, 0, cw, 0.2))).is_empty()
     assert (db.Region(pcells.box(0, 0, cw, unit.RF_HALF)) - m2).is_empty()
     assert (db.Region(pcells.box(0, ch - unit.OUT_HALF, cw, ch)) - m2).is_empty()
     assert any(p.bbox().right == um(cw) and p.bbox().height() > um(1.0) for p in m2.each())
-    # VSS via-stack pads touch the left edge on every metal up to Metal5.
+    # VSS pads at the left edge
     for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
         assert any(p.bbox().left == 0 for p in region(ly, top, layer).each()), layer
 
@@ -59,8 +58,7 @@ def test_flip_keeps_each_tile_in_its_slot(c, r):
     t = unit.flip(c, r, cw, ch)
     frame = t * pcells.box(0, 0, cw, ch)
     assert frame == pcells.box(c * cw, r * ch, (c + 1) * cw, (r + 1) * ch)
-    # The unit's own left edge (VSS) lands on the tile's left edge only in even columns,
-    # and its bottom edge (RF) on the tile's bottom only in even rows.
+    # VSS edge at the slot's left only in even columns, RF edge at its bottom only in even rows
     left = t * db.Point(0, pcells.um(1.0))
     bottom = t * db.Point(pcells.um(1.0), 0)
     assert (left.x == pcells.um(c * cw)) == (c % 2 == 0)

@@ -1,7 +1,4 @@
-"""Tests of the ampdac_array matrix map (larvix.placement; the Larvix architecture, section 4).
-
-The map's rules hold, and check_map rejects copies of the map damaged inside each test.
-"""
+"""Tests of the ampdac_array matrix map (larvix.placement) and of check_map."""
 import copy
 import json
 
@@ -149,7 +146,6 @@ def test_check_catches_a_bad_segment_order(m):
 
 
 def test_linear_gradient_inl_equals_the_hand_figure(m):
-    # Every segment and B1..B3 cancel a linear gradient; only B0 at (7, 7), half a cell off
-    # centre along each axis, is left. For any direction its error is 1/30 LSB of a 1 LSB
-    # peak-to-peak gradient, and the endpoint INL peaks at code 1: (1/30) x (1 - 1/255).
+    # Only B0, half a cell off centre, is left of a linear gradient, so the worst endpoint
+    # INL is (1/30) x (1 - 1/255) LSB, at code 1.
     assert P.gradient_inl(m, "linear") == pytest.approx((1 / 30) * (254 / 255), rel=1e-9)

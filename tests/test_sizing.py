@@ -38,7 +38,7 @@ def test_chosen_w_is_smallest(nmos):
 
 
 def test_just_past_the_limit(nmos):
-    # delvto at which W = 1.0 um lands exactly on the target.
+    # delvto that puts W = 1.0 um on the target
     t2 = sizing.sigma_target() ** 2
     rest = sum(sizing.terms(dict(nmos, delvto_v_um=0.0), 1.0, 0.6))
     edge = math.sqrt((t2 - rest) * 0.6) / 6.0
@@ -117,7 +117,7 @@ def test_dnl_limit_is_the_specifications(tmp_path):
 
 
 def test_read_unit_gives_the_committed_sizes_and_refuses_bad_files(tmp_path):
-    # The one reader of sizing.json, used by the schematic, the layout and the unit bench.
+    # the one reader of sizing.json
     assert sizing.read_unit() == (1.0, 0.6, 1.0, 0.13)
     with pytest.raises(ValueError, match="missing sizing"):
         sizing.read_unit(tmp_path / "none.json")

@@ -1,4 +1,4 @@
-"""Tests of the image theory (larvix.spectrum) against the figures of the plan."""
+"""Tests of the image theory (larvix.spectrum)."""
 import math
 
 import pytest
@@ -7,18 +7,18 @@ from larvix import spectrum
 
 
 def test_plan_figures():
-    # The Larvix architecture, section 4: 14.0 dB at 12.5 ns, 11.9 at 12.0, 9.7 at 11.3.
+    # interpolation gain at three tau
     assert spectrum.interp_gain_db(12.5e-9) == pytest.approx(14.0, abs=0.05)
     assert spectrum.interp_gain_db(12.0e-9) == pytest.approx(11.9, abs=0.05)
     assert spectrum.interp_gain_db(11.3e-9) == pytest.approx(9.7, abs=0.05)
-    # Section 5: the ZOH image at -16.9 dBc; interpolation at T/2 adds -14.0 dB.
+    # ZOH image, and interpolation at T/2
     assert spectrum.zoh_image_dbc() == pytest.approx(-16.9, abs=0.05)
     ratio = 20 * math.log10(math.sin(math.pi / 16) / math.cos(math.pi / 16))
     assert -spectrum.interp_gain_db(12.5e-9) == pytest.approx(ratio, abs=0.01)
 
 
 def test_duty_cycle_case_of_the_second_review():
-    # A 45/55 clock: tau 11.25 ns gives 9.56 dB; 0.3 ns of skew on top gives 8.78 dB.
+    # 45/55 clock, then 0.3 ns of skew on top
     tau = spectrum.tau_of_duty(0.45)
     assert tau == pytest.approx(11.25e-9)
     assert spectrum.tau_of_duty(0.55) == pytest.approx(tau)

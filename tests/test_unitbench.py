@@ -1,5 +1,4 @@
-"""Tests of the unit bench's post script (larvix.unitbench): parsing ngspice's `show`
-table, telling the devices apart, and the hand check of the unit current."""
+"""Tests of the unit bench's post script (larvix.unitbench)."""
 import pytest
 
 from larvix import unitbench as ub
@@ -32,7 +31,7 @@ def test_fixture_of_a_signoff_run():
 
 
 def test_device_order_does_not_matter():
-    # Current source in the first column, then in the last: the same figures.
+    # current source first, then last
     first = ub.figures(ub.parse_show(table()), 0.6, 0.13)
     swapped = table().replace("6e-07", "X").replace("1.3e-07", "6e-07").replace("X", "1.3e-07")
     # In the swapped table the 0.6 um device has the switch's operating point.
@@ -44,7 +43,7 @@ def test_device_order_does_not_matter():
 
 def test_hand_check_agrees_and_catches_a_factor_of_two():
     fig = ub.figures(ub.parse_show(table()), 0.6, 0.13)
-    # Square law: I = gm Vov / 2 = 135.306 uS x 0.271062 V / 2 = 18.338 uA.
+    # square law, I = gm Vov / 2 = 135.306 uS x 0.271062 V / 2 = 18.338 uA
     assert fig["unit_hand_ua"] == pytest.approx(135.306 * (0.549711 - 0.278649) / 2, rel=1e-6)
     assert 0.67 <= fig["hand_ratio"] <= 1.5
     doubled = ub.figures(ub.parse_show(table(gma="0.000270612")), 0.6, 0.13)

@@ -1,9 +1,4 @@
-"""Access to the IHP SG13G2 SG13_dev PCells and layers from plain klayout.db.
-
-The kit's PCell library loads in plain Python once its two folders are on sys.path
-(the kit's klayout/python folder and pycell4klayout-api/source/python beneath it).
-Everything here is in micrometres; the database unit is 1 nm.
-"""
+"""SG13_dev PCells and layers of the kit from plain klayout.db, in micrometres."""
 import os
 import sys
 from pathlib import Path
@@ -13,7 +8,7 @@ import klayout.db as db
 KIT = "ihp-sg13g2"
 DBU = 0.001
 
-# (layer, datatype) of the kit's layer map (sg13g2.map and sg13g2.lyp of the kit).
+# kit layer map, (layer, datatype)
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -21,10 +16,10 @@ LAYERS = {
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
-# Text (label) layers of the metals: purpose 25.
+# label layers, purpose 25
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25),
         "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
-# Pin shapes (purpose 2) drawn under each label.
+# pin layers, purpose 2
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2),
        "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2)}
 

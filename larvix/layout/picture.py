@@ -1,7 +1,4 @@
-"""PNG picture of a GDS cell with the kit's layer colours (klayout.lay, no window).
-
-Run: python -m larvix.layout.picture GDS PNG [--width 900]
-"""
+"""PNG picture of a GDS cell with the kit's layer colours (klayout.lay, no window)."""
 import argparse
 import os
 import struct

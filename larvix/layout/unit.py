@@ -1,21 +1,4 @@
-"""Layout generator of the DAC unit cell `ampdac_unit` (pins OUT SW RF VSS), klayout.db.
-
-Two SG13_dev `nmos` PCells, each one drawn device with no m: the current source (CS,
-gate RF, source VSS) and the switch (gate SW, drain OUT) stacked on the CS drain. The two
-PCells abut so that the CS drain and the switch source share one diffusion and one
-contact column (the net `mid`). Sizes come from designs/ampdac/sizing.json (larvix.sizing.read_unit).
-
-Frame of the cell (not flipped), width CW and height CH, origin at the bottom left:
-- RF: half of a horizontal Metal2 line along the bottom edge; a row flipped in y below
-  draws the other half, so row pairs share one RF line.
-- OUT: half of a horizontal Metal2 line along the top edge, shared in the same way.
-- VSS: the substrate tie (ptap1 PCell) and a Metal1 strap at the left edge, and a via
-  stack Metal1 to Metal5 in every cell, touching the left edge so that a neighbour
-  flipped in x merges with it. Its Metal5 pad leaves room for a TopVia1 (0.42 um, 0.1 um
-  enclosure) up to the TopMetal1/TopMetal2 plane of the matrix.
-- SW: a stack from the gate pad up to a Metal3 pad, where a control line lands.
-- The OUT strap (Metal2) touches the right edge, so a neighbour flipped in x merges.
-"""
+"""Layout of the DAC unit cell ampdac_unit and its 3x3 tile, drawn with klayout.db."""
 import argparse
 import math
 from pathlib import Path
@@ -32,8 +15,8 @@ RF_HALF = 0.36    # half width of the shared RF line (Metal2)
 OUT_HALF = 0.30   # half width of the shared OUT line (Metal2)
 YA = 0.75         # bottom of the device diffusion
 VSS_PAD = 0.80    # width of the VSS via-stack pads at the left edge
-TV1_X = 0.47      # centre of the TopVia1 room on the Metal5 pad: 0.1 um enclosure (TV1.c) on
-                  # the pad, 0.52 um to the twin of the column flipped beside (TV1.b 0.42)
+TV1_X = 0.47      # centre of the TopVia1 room, 0.1 um inside the pad (TV1.c) and 0.52 um
+                  # from the twin in the column flipped beside (TV1.b 0.42)
 X_CS = 1.00       # left edge of the CS diffusion (ptap 0..0.78, pSD to 0.81, pSD.d 0.18)
 
 
@@ -57,7 +40,7 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
     sw = pcell(ly, "nmos", w=f"{sw_w}u", l=f"{sw_l}u", ng="1")
     tie = pcell(ly, "ptap1", w="0.78u", l=f"{w}u")
 
-    # CS diffusion from X_CS; the switch shifted so its source contacts sit on the CS drain's.
+    # The switch is shifted so that its source contacts land on the CS drain contacts.
     cs_cont = boxes(ly, cs, "Cont")
     sw_cont = boxes(ly, sw, "Cont")
     shift = max(c[0] for c in cs_cont) - min(c[0] for c in sw_cont)
@@ -75,15 +58,15 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
     act_right = x_sw + shapes_bbox(ly, sw, "Activ")[2]
     ytop = YA + w
 
-    # Heights: the SW stack sits between the diffusion and the OUT line.
+    # SW stack and frame height
     sw_y1 = ytop + 0.20
     sw_m2_y2 = sw_y1 + 0.48
     ch = snap_up(sw_m2_y2 + 0.24 + OUT_HALF)
-    # Right edge: the drain's Metal1 ends 0.07 um past the diffusion; 0.4 um more keeps the
-    # twin flipped in x clear of it and of its diffusion (Act.b 0.21, M1.b 0.18).
+    # The right edge lies 0.4 um past the drain's Metal1, which ends 0.07 um past the
+    # diffusion, to keep the twin flipped in x clear of both (Act.b 0.21, M1.b 0.18).
     cw = snap_up(act_right + 0.07 + 0.40)
 
-    # RF: CS gate poly down to a contact, Metal1 pad, Via1 onto the RF line.
+    # RF gate to the RF line
     gc = (cs_g1 + cs_g2) / 2
     px1, px2 = min(cs_g1, gc - 0.15), max(cs_g2, gc + 0.15)
     if YA - 0.46 < 0.14:
@@ -91,13 +74,13 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
     rect(ly, top, "GatPoly", px1, 0.23, px2, YA)
     rect(ly, top, "Cont", gc - 0.08, 0.30, gc + 0.08, 0.46)
     rect(ly, top, "Metal1", px1, 0.0, px2, 0.51)
-    # Via1 0.12 um off the edge: the twin of the row flipped below is 0.24 um away (V1.b).
+    # Via1 sits 0.12 um off the edge to be 0.24 um from its twin in the row flipped below (V1.b).
     rect(ly, top, "Via1", gc - 0.095, 0.12, gc + 0.095, 0.31)
     rect(ly, top, "Metal2", 0.0, 0.0, cw, RF_HALF)
 
-    # VSS: Metal1 from the tie over to the CS source column; via stack to Metal5.
+    # VSS strap and via stack
     rect(ly, top, "Metal1", 0.0, YA, X_CS + 0.23, ytop)
-    # Vias 0.115 um off the edge: the twin of the column flipped beside is 0.23 um away (Vn.b).
+    # Vias sit 0.115 um off the edge to be 0.23 um from their twins in the column beside (Vn.b).
     vy = YA + w / 2
     for lay in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
         rect(ly, top, lay, 0.0, vy - 0.31, VSS_PAD, vy + 0.31)
@@ -106,7 +89,7 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
             for cy in (vy - 0.21, vy + 0.21):
                 rect(ly, top, via, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
-    # OUT: Metal1 widened right of the drain contacts, Via1s, Metal2 strap to the OUT line.
+    # OUT strap to the OUT line
     rect(ly, top, "Metal1", d_x1, YA, d_x1 + 0.30, ytop)
     vx = d_x1 + 0.06
     n_v = max(1, int((w - 0.10) // 0.41))
@@ -116,8 +99,8 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
     rect(ly, top, "Metal2", d_x1 + 0.01, YA, cw, ch)
     rect(ly, top, "Metal2", 0.0, ch - OUT_HALF, cw, ch)
 
-    # SW: switch gate poly up to a pad left of the gate's right edge, then Metal1 to the
-    # left, clear of the drain column, Via1, Metal2, Via2, Metal3 pad.
+    # SW stack up to Metal3
+    # The gate pad's Metal1 runs to the left to stay clear of the drain column.
     if sw_g2 - 0.30 - cs_g2 < 0.18:
         raise LayoutError("SW gate pad too close to the CS gate (Gat.b)")
     rect(ly, top, "GatPoly", sw_g2 - 0.30, ytop + 0.18, sw_g2, ytop + 0.50)
@@ -166,8 +149,7 @@ def draw_tile(ly, unit, ports, cw, ch, n=3, name="ampdac_unit_tile"):
             sw = t * box(*ports["SW"][1])
             label(ly, top, "Metal3", f"SW{r * n + c + 1}", *[v * DBU for v in
                   (sw.left, sw.bottom, sw.right, sw.top)])
-    # The matrix joins its RF lines and its OUT lines at its edge; the tile does the same
-    # with two Metal3 straps right of the last column.
+    # RF and OUT straps right of the last column
     x_rf = n * cw + 0.40
     x_out = x_rf + 0.80
     for k in range(n + 1):
@@ -180,14 +162,14 @@ def draw_tile(ly, unit, ports, cw, ch, n=3, name="ampdac_unit_tile"):
         rect(ly, top, "Via2", xs + 0.105, yc - 0.095, xs + 0.295, yc + 0.095)
     rect(ly, top, "Metal3", x_rf, 0.0, x_rf + 0.40, n * ch)
     rect(ly, top, "Metal3", x_out, 0.0, x_out + 0.40, n * ch)
-    # VSS: the TopMetal1 plane of design review DR1 over the tile, a TopVia1 on every
-    # unit's Metal5 pad, the pin on the plane.
+    # VSS plane and TopVia1s
     _, (_, vy1, _, vy2) = ports["VSS"]
     tv = box(TV1_X - 0.21, (vy1 + vy2) / 2 - 0.21, TV1_X + 0.21, (vy1 + vy2) / 2 + 0.21)
     for r in range(n):
         for c in range(n):
             top.shapes(ly.layer(*LAYERS["TopVia1"])).insert(flip(c, r, cw, ch) * tv)
-    # The plane reaches 0.5 um past the frame: TopMetal1 encloses TopVia1 by 0.42 um (TV1.d).
+    # The plane reaches 0.5 um past the frame, since TopMetal1 encloses TopVia1 by 0.42 um
+    # (TV1.d).
     rect(ly, top, "TopMetal1", -0.5, -0.5, n * cw + 0.5, n * ch + 0.5)
     label(ly, top, "TopMetal1", "VSS", -0.5, -0.5, n * cw + 0.5, 1.5)
     for port in ("OUT", "RF"):
