@@ -1,32 +1,87 @@
 # ampdac_unit: the DAC's unit cell
 
-The unit cell of the amplitude DAC (pins OUT SW RF VSS): a current source (CS) and a
-switch, both `sg13_lv_nmos`, each one SG13_dev `nmos` PCell with no `m`. The switch is
-stacked on the CS drain: the two PCells abut so that the CS drain and the switch source
-share one diffusion and one contact column (net `mid`).
+The unit cell of the amplitude DAC (pins OUT SW RF VSS) is a current source (CS, gate RF,
+source VSS) and a switch (gate SW, drain OUT), both `sg13_lv_nmos`, each one SG13_dev
+`nmos` PCell with no `m`. The switch is stacked on the CS drain. The two PCells abut so
+that the CS drain and the switch source share one diffusion and one contact column (net
+`mid`).
 
 ## Size
 
-`make size` (larvix.sizing, the closed form of the Larvix architecture, section 4) gives
-CS W/L = 1.0/0.6 um and switch W/L = 1.0/0.13 um, from the kit's lv NMOS parameters
-(delvto 3.9 mV um, factuo 0.5 % um, dW 4 nm, dL 2 nm) at an assumed gm/ID of 6 /V:
-sigma_u = 3.133 %, worst DNL step sigma 0.123 LSB, so |DNL| <= 0.5 LSB at 4.05 sigma and
-monotonicity at 8.1 sigma. The arithmetic is printed by `make size`; the result is
-designs/ampdac/sizing.json. The Monte Carlo fit replaces the assumed gm/ID later; the
-unit bench below measures 6.2 to 7.6 /V.
+`make size` (larvix.sizing) sizes the unit with the closed form of the Larvix
+architecture, section 4. The relative current error of one unit is
+
+    sigma_u^2 = (gm/ID x A_VT)^2 / (W L) + A_beta^2 / (W L) + (dW / W)^2 + (dL / L)^2
+
+with W and L in um. The four mismatch parameters are read from the kit's model files
+(larvix.kit), and gm/ID is assumed to be 6 /V until the Monte Carlo fit replaces it. The
+worst DNL step of the block turns 15 binary units off and one 16-unit segment on, with
+both matrices averaged, so its sigma is sigma_u x sqrt(31/2) LSB. The dnl row of the
+specification (0.5 LSB) must hold at 4 sigma, which sets the target for sigma_u. We fix
+the CS length at 0.6 um and take the smallest W on a 0.1 um grid that meets the target.
+The switch gets the same W at the kit's minimum length, 0.13 um. `make size` fails when
+the cut's WL lies more than a factor 1.5 from the hand estimate of 0.6 um2 (W 1.0, L
+0.6 um), because then the kit parameters or the formula are not what we expect.
+
+The kit draws the mismatch of every lv MOS instance of width W and length L from four
+parameters of sg13g2_moslv_mismatch.lib. larvix.kit reads them and first checks that
+sg13g2_moslv_mod_mismatch.lib still scales the first two with 1/sqrt(m W L), W L in um2.
+
+| kit parameter | symbol | nmos value | what the kit draws |
+|---|---|---|---|
+| `sg13g2_lv_nmos_delvto_mm` | A_VT | 3.9 mV um | threshold shift, N(0, A_VT / sqrt(m W L)) |
+| `sg13g2_lv_nmos_factuo_mm` | A_beta | 0.5 % um | relative current factor, N(1, A_beta / sqrt(m W L)) |
+| `sg13g2_lv_nmos_dw_mm` | dW | 4 nm | drawn width, N(W, dW), not scaled with area |
+| `sg13g2_lv_nmos_dl_mm` | dL | 2 nm | drawn length, N(L, dL), not scaled with area |
+
+Note that the kit draws dW and dL once for all m copies of an instance, which is not the
+mismatch of separate devices. This is why a unit never uses `m`.
+
+The values above and the results below were printed by `python -m larvix.sizing` (the
+command of `make size`) at commit d4d93a0. The result is written to
+designs/ampdac/sizing.json.
+
+| figure | value |
+|---|---|
+| target | sigma_u <= 3.175 % |
+| CS W/L | 1.0/0.6 um (W 0.9 um gives 3.303 %, above the target) |
+| switch W/L | 1.0/0.13 um |
+| sigma_u | 3.133 % |
+| worst DNL step sigma | 0.1233 LSB |
+| DNL margin | 4.05 sigma (target 4) |
+| monotonic margin | 8.11 sigma (target 6) |
+
+The unit bench below measures a CS gm/ID of 6.2 to 7.6 /V against the assumed 6 /V.
+
+## Schematic
+
+`make schematic` runs larvix.schematic, which writes four xschem views from the sizes in
+sizing.json: the unit's schematic and symbol, the unit bench `ampdac_unit_tb` and the
+3x3 tile `ampdac_unit_tile`. xschem then netlists them into designs/ampdac/netlist/. LVS
+compares the layouts of the unit and the tile with their netlists, and the bench's netlist
+is the deck of the unit bench. We draw no wires. Every pin of a placed symbol carries a
+net label (lab_pin) at the pin's own point, so the connections read as text. Each view
+says in a text line that it is generated and by which command, and each netlist's title
+line names its source.
 
 ## Layout
 
-Drawn by larvix/layout/unit.py with klayout.db. Frame 3.30 x 3.00 um (9.90 um2, as `make layout` prints it); the
-layout's bounding box is 9.99 um2, as `signoff run` reports it (the tie's pSD reaches
-0.03 um past the left edge, where the neighbour flipped in x shares it).
+We draw the unit with plain klayout.db (larvix.layout.unit), with no KLayout window. The
+kit's PCell library SG13_dev loads in plain Python once two folders of the kit are on
+sys.path, libs.tech/klayout/python and pycell4klayout-api/source/python beneath it, and
+larvix.layout.pcells puts them there. Coordinates are in micrometres on the kit's 5 nm
+grid (database unit 1 nm), with the origin at the frame's bottom left.
+
+Frame 3.30 x 3.00 um (9.90 um2, as `make layout` prints it); the layout's bounding box
+is 9.99 um2, as `signoff run` reports it (the tie's pSD reaches 0.03 um past the left
+edge, where the neighbour flipped in x shares it).
 
 - RF: the lower half of a 0.72 um Metal2 line along the bottom edge; OUT: the upper half
   of a 0.60 um Metal2 line along the top edge. A row flipped in y shares each line.
 - VSS: a ptap1 tie beside the CS source, a Metal1 strap, and a via stack Metal1 to Metal5
-  at the left edge (pads 0.80 x 0.62 um). The Metal5 pad holds a TopVia1 (0.42 um with
-  0.1 um enclosure) up to the TopMetal1/TopMetal2 plane of design review DR1, which the
-  matrix draws.
+  at the left edge (pads 0.80 x 0.62 um), where the neighbour flipped in x merges with
+  it. The Metal5 pad holds a TopVia1 (0.42 um with 0.1 um enclosure) up to the
+  TopMetal1/TopMetal2 plane of design review DR1, which the matrix draws.
 - OUT: a Metal2 strap from the switch drain to the OUT line, at the right edge, so that a
   column flipped in x shares it.
 - SW: gate pad, Metal1, Via1, Metal2, Via2 and a Metal3 pad where a control line lands.
@@ -57,11 +112,24 @@ block are not drawn yet and stand on signoff/pending with their reasons.
 
 designs/ampdac/xschem/ampdac_unit_tb.sch, netlisted by xschem to
 designs/ampdac/netlist/ampdac_unit_tb.spice. OUT and SW at {vdd}; RF at 0.55 V at every
-corner (the RF driver's DC level). One `.op`; the deck prints `unit_ua`, and its post
-script (larvix.unitbench) reads ngspice's `show` table and prints the saturation margins
-Vds - Vdsat (PSP's `vdss`) of both devices. Extraction renumbers the devices, so the post
-script tells them apart by drawn length. Figures from the same run, on the RC-extracted
-unit:
+corner (the RF driver's DC level). The deck runs one `.op`, prints `unit_ua` and writes
+ngspice's `show` table of the two devices to unit_op.txt in its run folder. Its post
+script (larvix.unitbench) reads that table and prints the figures below as "name =
+number". Extraction renumbers the devices, so the post script tells them apart by drawn
+length (the CS and switch lengths of sizing.json). A missing, garbled or ambiguous table
+is an error, never a zero.
+
+| figure | meaning |
+|---|---|
+| `cs_margin_v` | saturation margin Vds - Vdsat of the CS in V (Vdsat is PSP's `vdss`) |
+| `sw_margin_v` | the same margin of the switch |
+| `cs_vov_v` | Vgs - Vth of the CS, V |
+| `cs_gm_over_id` | gm/ID of the CS, 1/V |
+| `unit_hand_ua` | square-law current from the printed operating point, gm x Vov / 2, uA |
+| `unit_sim_ua` | simulated drain current of the CS, uA |
+| `hand_ratio` | `unit_hand_ua` / `unit_sim_ua` |
+
+Figures from the same run, on the RC-extracted unit:
 
 | corner | vdd (V) | unit current (uA) | CS margin (V) | switch margin (V) | CS gm/ID (1/V) |
 |---|---|---|---|---|---|
@@ -76,8 +144,8 @@ unit:
 Rows of signoff/ampdac.toml: both margins at least 50 mV at each corner's supply and at
 1.08 V (worst 0.172 V, the CS at ss_1v08_125); unit current at most 40 uA (VSS and OUT
 are sized for 20.5 mA, 512 units); the hand check below. At 1.08 V the CS margin is 0.17
-to 0.19 V at every corner: the switch source sits near vdd - (Vth + Vov) of the switch,
-as the plan says.
+to 0.19 V at every corner, because the switch source sits near vdd - (Vth + Vov) of the
+switch, as the Larvix architecture, section 4, expects.
 
 ## Hand check of the unit current
 
