@@ -32,7 +32,7 @@ class Map:
     def to_json(self):
         rows = [[self.owner[r, c] for c in range(-1, N + 1)] for r in range(N, -2, -1)]
         return json.dumps({
-            "what": "ampdac_array matrix map (the Larvix architecture, section 4)",
+            "what": "ampdac_array matrix map",
             "generator": "python -m larvix.placement",
             "rows_top_to_bottom": "first row r = 16, last r = -1; first column c = -1",
             "segment_order": self.segment_order, "rows": rows}, indent=1)

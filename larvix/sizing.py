@@ -120,7 +120,7 @@ def arithmetic(params, res):
     s0 = f"{100 * sigma_unit(params, w0, l, g):.3f} %" if w0 > 0 else "none (W at the grid minimum)"
     plan = "near" if near_plan(res["wl_um2"]) else "NOT near"
     return [
-        "larvix.sizing: first-cut unit size, closed form (the Larvix architecture, section 4)",
+        "larvix.sizing: first-cut unit size, closed form",
         f"kit ihp-sg13g2 lv nmos: A_VT {1e3 * params['delvto_v_um']:.4g} mV um, A_beta "
         f"{100 * params['factuo_um']:.4g} % um, dW {1e9 * params['dw_m']:.4g} nm, "
         f"dL {1e9 * params['dl_m']:.4g} nm",
