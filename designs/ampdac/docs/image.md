@@ -4,7 +4,8 @@ The amplitude DAC holds each code for one period of its 40 MHz code clock, so a 
 leaves an image at 35 MHz. The block reduces that image with 2-fold interpolation, in which
 two matrices take the same code a delay tau apart. larvix.spectrum holds the theory of
 both cases. The image bench will print it beside its measurement, but the block and its
-bench are not built yet.
+bench are not built yet, so every figure on this page is a formula evaluated by the module
+and none comes from a simulation.
 
 ## Zero-order hold
 
@@ -39,12 +40,12 @@ These figures and the -16.9 dBc above were printed by
 
 ## Duty cycle
 
-The banks take opposite edges of the clock, so tau is the shorter phase of the clock plus
-any internal skew, and without skew tau = min(duty, 1 - duty) / f_clk. A 45/55 clock gives
-tau = 11.25 ns and 9.56 dB. With 0.3 ns of skew on top, tau = 10.95 ns and the gain falls to
-8.78 dB, below the row. The block's datasheet must therefore state the permitted duty
-cycle, and the image bench must run at the duty limit that shortens tau (the project's
-review table, second review, case 2).
+The banks take opposite edges of the clock, so tau is the shorter phase of the clock,
+moved by any internal skew. Without skew, tau = min(duty, 1 - duty) / f_clk, and a 45/55
+clock gives tau = 11.25 ns and 9.56 dB. With 0.3 ns of skew that shortens tau further,
+tau = 10.95 ns and the gain falls to 8.78 dB, below the row. The block's datasheet must
+therefore state the permitted duty cycle, and the image bench must run at the duty limit
+that shortens tau (the project's review table, second review, case 2).
 
 | case | tau (ns) | image gain (dB) |
 |---|---|---|

@@ -36,29 +36,31 @@ smallest INL under the radial bowl. The picture shows the result: B1 on (2, 2) a
 
 The diagonals d = 1..15 hold the segments T1 to T15, and code turns T1 on first. Since
 every diagonal sees a linear gradient and the bowl alike, only the cross term can favour
-one order over another. We build the order greedily against the bowl (x + y)^2. Each step
-takes the remaining diagonal whose 16 codes (that segment on, the binary bits at every
-value) give the smallest largest |INL| against the endpoint line. On a tie it prefers the
-side of the centre diagonal (d < 8 or d > 8) that was not taken last, then the smaller d.
-Nothing is random, so every run gives the same map.
+one order over another. We build the order greedily against the bowl (x + y)^2. At each
+step we try every diagonal still free as the next segment, run through its 16 codes with
+the binary bits at every value, and keep the diagonal whose worst |INL| against the
+endpoint line is smallest. A tie goes to the side of the centre diagonal (d < 8 or d > 8)
+that was not taken last, then to the smaller d. Nothing is random, so every run gives the
+same map.
 
-check_map refuses a map in which a cell has no owner or two, a dummy stands inside the
-ring or a unit in it, a segment or bit owns the wrong number of cells, a cell lies off its
-diagonal, a segment's centroid is not the centre, a bit's centroid is more than half a
-cell from it, a bit (or B0 with the spare) is not symmetric about the centre, or the
-segment order is not a permutation of 1..15.
+check_map refuses a map in which a cell has no owner or two, a dummy stands among the
+active cells or a unit in the ring, a segment or bit owns the wrong number of cells, a
+cell lies off its diagonal, a segment's centroid is not the centre, a bit's centroid is
+more than half a cell from it, a bit (or B0 with the spare) is not symmetric about the
+centre, or the segment order is not a permutation of 1..15.
 
 ## Gradient INL
 
-`gradient_inl` is the largest |endpoint INL| in LSB over the 8-bit codes of one matrix,
-to first order, for a gradient of 1 LSB (one unit current) peak to peak over the 16x16
-cells. It takes the worst of the directions 0, 15, ..., 165 degrees, and for a quadratic
-gradient also the radial bowl. The figure scales with the gradient, so a gradient of 1 %
-peak to peak gives 0.01 times it.
+`gradient_inl` gives the worst |endpoint INL| of one matrix over all 256 codes, in LSB and
+to first order, when a gradient of 1 LSB (one unit current) peak to peak lies across the
+16x16 cells. It tries the directions 0, 15, ..., 165 degrees and keeps the worst, and for
+a quadratic gradient it also tries the radial bowl. The figure scales with the gradient,
+so a gradient of 1 % peak to peak gives 0.01 times it.
 
 `python -m larvix.placement` at commit d4d93a0 printed the segment order (d for T1 to
 T15) 8 3 12 13 4 14 5 2 11 6 15 10 1 9 7 and these figures, beside those of the plain
-order d = 1..15:
+order d = 1..15. They are first-order figures of the map alone, since no layout or
+simulation of the matrix exists yet.
 
 | gradient, 1 LSB peak to peak | chosen order | plain order |
 |---|---|---|

@@ -34,8 +34,8 @@ sg13g2_moslv_mod_mismatch.lib still scales the first two with 1/sqrt(m W L), W L
 | `sg13g2_lv_nmos_dw_mm` | dW | 4 nm | drawn width, N(W, dW), not scaled with area |
 | `sg13g2_lv_nmos_dl_mm` | dL | 2 nm | drawn length, N(L, dL), not scaled with area |
 
-Note that the kit draws dW and dL once for all m copies of an instance, which is not the
-mismatch of separate devices. This is why a unit never uses `m`.
+Note that the kit makes one dW and one dL draw per instance and gives it to all m copies,
+so m copies do not mismatch like separate devices. This is why a unit never uses `m`.
 
 The values above and the results below were printed by `python -m larvix.sizing` (the
 command of `make size`) at commit d4d93a0. The result is written to
