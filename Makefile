@@ -1,9 +1,7 @@
-# Larvix flow: size, schematic, layout and sign-off of the amplitude DAC (ampdac).
-# `make ampdac` is the main job on its default specification; `make test` runs the tests,
-# sign-off included. Every step reads what the step before wrote to a file.
+# Larvix flow of the amplitude DAC: size, schematic, layout, sign-off
 
 # The project's Python runs from a virtual environment under build/, made by `make setup`
-# from pyproject.toml (numpy, scipy, klayout, matplotlib, pytest).
+# from pyproject.toml (numpy, scipy, klayout, matplotlib; pytest and docutils for the tests).
 BASE_PYTHON ?= python3
 VENV     := build/venv
 PYTHON   ?= $(VENV)/bin/python

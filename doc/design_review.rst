@@ -1,0 +1,145 @@
+Design review table
+===================
+
+We keep one row for every failing case that a review of the Larvix plan has found. Cases
+DR1 to DR10 and LU.b come from the design review of the Larvix plan (its findings and its
+"Also seen" list), with the severity given there. Cases SR1 and SR2 come from the second
+review of the plan. Severity is high when a binding row, a fault catch or the CI time limit
+fails, medium when a hand-over view or a study fails, and low for a stretch row.
+
+The last column names what covers the case in the repository as it stands. A part that is
+not built yet is named by its row on signoff/pending, where it stays until the part runs.
+"signoff run" is ``signoff run signoff/ampdac.toml`` as ``make test`` runs it in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - A shared VSS resistance lowers every Vgs by the code's current times R and bows the
+       transfer curve. Endpoint INL is 63.75 x gm/ID x I_FS x R, about 7.9 LSB per ohm at
+       ff, where both matrices sink up to 20.5 mA. DNL hardly moves, so a DNL budget alone
+       misses it.
+     - high
+     - VSS is a TopMetal1/TopMetal2 plane over the matrices with a via stack in every cell,
+       and its effective resistance from the pin to every source is budgeted at 20 to 40
+       mOhm. The sizing carries the IR term in its INL budget, and the hand INL is printed
+       beside the extracted static run at ff.
+     - The unit's via stack to Metal5 with room for a TopVia1, and the TopMetal1 plane over
+       ampdac_unit_tile: drc, lvs and pex of both cells in signoff run. The unit_current
+       row (at most 40 uA a unit) in signoff run. The plane's resistance comes with the
+       matrix (ampdac:pex:ampdac_array), the hand INL at ff with the core (ampdac:spec:inl).
+   * - DR2
+     - A bench drawn for CACE carries CACE tokens that signoff cannot read, and a bench
+       drawn for signoff gives CACE nothing to substitute.
+     - medium
+     - Every bench is drawn once in signoff's form. A make target derives the CACE template
+       from it, and a test shows that both give the same figure at tt.
+     - The unit bench is drawn once in signoff's form (tests/test_schematic.py reads its
+       netlist). The CACE template and its test come with the datasheet (views:cace).
+   * - DR3
+     - On a clean clone the Verilog-A model does not exist when signoff judges it, so the
+       ramp row cannot run. A model fitted at schematic level is 2.2 LSB off at code 255,
+       and a point-by-point compare reads the latch delay as 1 LSB errors.
+     - high
+     - The flow extracts the core, characterises it at tt, writes the model's table and
+       compiles it before ``signoff run``. The ramp is compared at the end of each code
+       period, in a named INTERP mode.
+     - Nothing yet. Open as views:veriloga and ampdac:spec:model_ramp.
+   * - DR4
+     - Transient benches and the code ramp on the extracted core overrun the time of CI.
+       The first estimate of all benches is about 140 core-minutes.
+     - high
+     - CI ends within 60 minutes, which is 120 core-minutes on a 2-core machine, and we
+       plan for 80. Every bench prints its cost, the ramp is a ``.dc`` of 256 codes plus 16
+       code periods of transient, the image bench runs one 200 ns period a mode, and every
+       deck saves only what its post script reads. A bench over its share is made cheaper,
+       and no row, corner or sample is dropped.
+     - .ci/run stops ``make test`` at 60 minutes from its own start with a message and
+       prints its wall time (tests/test_ci_limit.py runs a copy past and within a short
+       limit). Each bench's core-minutes come with the core's static bench (ampdac:spec:dnl).
+   * - DR5
+     - The image gain rests on the delay tau between the banks' copies of a code.
+       Transparent latches behind the decoder lose up to 1.2 ns at ss, and the gain falls
+       from 14.0 dB at 12.5 ns to 9.7 dB at 11.3 ns.
+     - high
+     - Edge-triggered banks fed from one registered word, matched clock paths with the
+       INTERP select in both, and abs(tau - T/2) budgeted at 0.3 ns. The image bench prints
+       tau and the theory gain at that tau.
+     - larvix.spectrum holds the theory, and tests/test_spectrum.py checks it against 14.0,
+       11.9 and 9.7 dB. The banks and the image bench come with the block
+       (ampdac:spec:image).
+   * - DR6
+     - In INTERP = 1 bank B moves 12.5 ns after bank A, so a step timed to its final value
+       takes at least 12.5 ns against a 5 ns limit, whatever the circuit.
+     - high
+     - Each edge that moves the output has its own target, the value before the next edge
+       of either bank, and is timed from its own edge. A two-stair trace with each half
+       settling in 1 ns gives 1 ns, and one half at 5.1 ns fails.
+     - Nothing yet. The settling measurement and the settle bench come with the block
+       (ampdac:spec:settling).
+   * - DR7
+     - At one aspect ratio the kit's dW and dL terms scale as 1/(WL), like the area term,
+       so a refit under the wrong law A/(WL) stays within 1.35x of Monte Carlo and the
+       fault passes.
+     - high
+     - One shared law serves fit and prediction. The fit grid spans W/L by 30x as well as
+       WL, the prediction list holds equal-WL arrays at W/L 0.5 and 5, and the fitted A is
+       printed beside gm/ID times the kit's delvto parameter.
+     - Nothing yet. Open as larvix:pelgrom, larvix:prediction and
+       ampdac:faults:pelgrom_area_not_root.
+   * - DR8
+     - ``set rndseed`` does not reach the kit's mismatch draws, so one device gave a
+       different current in each run, and the fit, the sizing and the fault catch would
+       change from run to run.
+     - high
+     - Every deck of the batch runner carries ``.options seed=N``, and the runner writes
+       its own .spiceinit that loads the OSDI files by absolute path. Tests show the same
+       seed giving equal currents, two seeds giving different ones, and a deck without a
+       seed refused.
+     - signoff sets the seed of its own mismatch runs, and the unit bench draws no
+       mismatch. The batch runner and its tests come with the Pelgrom fit (larvix:pelgrom).
+   * - DR9
+     - The 2.45 GHz bench would take hours a corner on the extracted core, and without
+       ``.save`` one run holds 9.6 GB.
+     - low
+     - Output power from one 6 ns run at code 255, AM/PM from one 40 ns run of 8 codes,
+       ``.save v(out)`` only, both at tt.
+     - Nothing yet. Open as stretch:pout_2g45 and stretch:ampm.
+   * - DR10
+     - The prediction test's array Monte Carlo, as full sweeps of 3 sizes and 40 samples,
+       run clean and under the fault, costs about 69 minutes on 2 cores.
+     - medium
+     - One ``.op`` a sample with each unit's drain on its own 0 V source, summed into the
+       256-code curve in numpy, and compared once with a full sweep of the same sample.
+     - Nothing yet. Open as larvix:prediction.
+   * - LU.b
+     - A bare array of PCells fails the kit's LU.b rule, because its rows have no
+       substrate tie within the rule's distance.
+     - high
+     - Every unit draws its own ptap1 tie beside the current source.
+     - drc of ampdac_unit and of ampdac_unit_tile, nine units flipped as the matrix places
+       them, in signoff run. The matrix itself is open as ampdac:drc:ampdac_array.
+   * - SR1
+     - The ramp compares model and block only over codes 120 to 136, where segment T8 alone
+       switches. A block whose thermometer lines are swapped in schematic and layout alike
+       passes LVS and every row.
+     - high
+     - The ramp bench runs the extracted block across all 15 segment boundaries, both
+       sides of each, and compares the absolute current with the model.
+     - Nothing yet. The rule stands in the reason of ampdac:spec:model_ramp.
+   * - SR2
+     - The banks take opposite clock edges, so tau is one phase of the user's clock. A
+       45/55 clock gives tau 11.25 ns and an image gain of 9.56 dB, and 0.3 ns of skew on
+       top gives 8.78 dB, against a row of 10 dB (the plan's formula, printed by
+       ``python -m larvix.spectrum --duty 0.45 --tau-ns 10.95``).
+     - high
+     - The datasheet states the permitted CLK duty cycle, the tau budget includes it, and
+       the image bench runs at the duty limit that shortens tau.
+     - tests/test_spectrum.py holds 9.56 and 8.78 dB. The bench at the duty limit stands
+       in the reason of ampdac:spec:image.

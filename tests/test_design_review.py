@@ -1,0 +1,88 @@
+"""Tests of the review table doc/design_review.rst."""
+from pathlib import Path
+
+import docutils.core
+import docutils.nodes
+import docutils.utils
+import pytest
+
+TABLE = Path(__file__).resolve().parents[1] / "doc" / "design_review.rst"
+COLUMNS = ("Case", "Failing case", "Severity", "Fix or reason for none", "Covered by")
+# Severities as the design review of the plan gives them; LU.b, SR1 and SR2 each fail a
+# binding row or a sign-off check, so they are high.
+SEVERITY = {"DR1": "high", "DR2": "medium", "DR3": "high", "DR4": "high", "DR5": "high",
+            "DR6": "high", "DR7": "high", "DR8": "high", "DR9": "low", "DR10": "medium",
+            "LU.b": "high", "SR1": "high", "SR2": "high"}
+
+
+def rows(text):
+    """Rows of the one table in an RST text, as dicts by column; a parse problem raises."""
+    settings = {"report_level": 5, "halt_level": 2, "warning_stream": False}
+    try:
+        tree = docutils.core.publish_doctree(text, settings_overrides=settings)
+    except docutils.utils.SystemMessage as err:
+        raise ValueError(f"the review table does not parse: {err}") from None
+    tables = list(tree.findall(docutils.nodes.table))
+    if len(tables) != 1:
+        raise ValueError(f"expected one table, found {len(tables)}")
+    header, *body = [[entry.astext().strip() for entry in row.findall(docutils.nodes.entry)]
+                     for row in tables[0].findall(docutils.nodes.row)]
+    if tuple(header) != COLUMNS:
+        raise ValueError(f"columns {header}, expected {list(COLUMNS)}")
+    return [dict(zip(COLUMNS, cells)) for cells in body]
+
+
+def check(text):
+    """Raise ValueError unless every case has one complete row with its severity."""
+    found = {}
+    for row in rows(text):
+        case = row["Case"]
+        if case in found:
+            raise ValueError(f"case {case} has two rows")
+        found[case] = row
+        empty = [column for column in COLUMNS if not row[column]]
+        if empty:
+            raise ValueError(f"case {case!r}: empty {', '.join(empty)}")
+    if set(found) != set(SEVERITY):
+        raise ValueError(f"missing {sorted(set(SEVERITY) - set(found))}, "
+                         f"unknown {sorted(set(found) - set(SEVERITY))}")
+    for case, severity in SEVERITY.items():
+        if found[case]["Severity"] != severity:
+            raise ValueError(f"case {case}: severity {found[case]['Severity']!r}, expected {severity}")
+
+
+def test_the_table_holds_every_case():
+    check(TABLE.read_text())
+    assert len(rows(TABLE.read_text())) == len(SEVERITY)
+
+
+def test_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        check((TABLE.parent / "no_such_table.rst").read_text())
+
+
+def replace_once(text, old, new):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+GARBLED = {
+    "a row without its last cell": lambda t: replace_once(
+        t, "     - Nothing yet. Open as larvix:prediction.\n", ""),
+    "an empty severity": lambda t: replace_once(t, "     - low\n", "     -\n"),
+    "an empty covering cell": lambda t: replace_once(
+        t, "     - Nothing yet. Open as larvix:prediction.\n", "     -\n"),
+    "an unknown severity": lambda t: replace_once(t, "     - low\n", "     - lowish\n"),
+    "a swapped severity": lambda t: replace_once(t, "     - low\n", "     - high\n"),
+    "a missing case": lambda t: replace_once(t, "   * - DR7\n", "   * - DR7b\n"),
+    "a case twice": lambda t: replace_once(t, "   * - DR7\n", "   * - DR6\n"),
+    "a renamed column": lambda t: replace_once(t, "     - Covered by\n", "     - Tests\n"),
+    "no table": lambda t: t.split(".. list-table::")[0],
+    "two tables": lambda t: t + "\n" + t[t.index(".. list-table::"):],
+}
+
+
+@pytest.mark.parametrize("damage", GARBLED, ids=list(GARBLED))
+def test_garbled_table_fails(damage):
+    with pytest.raises(ValueError):
+        check(GARBLED[damage](TABLE.read_text()))
