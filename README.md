@@ -45,7 +45,8 @@ holds the implementation's part: cells, benches and the project's own rows.
 Built: the unit cell `ampdac_unit` (schematic, layout, unit bench over five corners and at
 1.08 V, drc, lvs and RC extraction in `signoff run`), its 3x3 tiling test
 `ampdac_unit_tile`, the kit reader, the first-cut sizing, the matrix map and the image
-theory. See designs/ampdac/docs/unit.md and docs/design-review.md.
+theory. See designs/ampdac/docs/unit.md. The review table, doc/design_review.rst, gives each
+failing case that a review of the plan found, its severity, its fix and what covers it.
 
 Not built: everything on signoff/pending, each with its reason (the matrix, the core, the
 block, their benches and faults, the Pelgrom fit, the prediction test, the segmentation
@@ -54,6 +55,8 @@ study, the views, the charge pump).
 ## CI
 
 `.ci/run` installs what it uses, makes a fresh virtual environment, runs `make test` with
-an empty HOME, and prints signoff/pending, then its own wall time. On a clean clone of
+an empty HOME, and prints signoff/pending, then its own wall time. CI must end within 60
+minutes: .ci/run stops the run at 60 minutes from its own start and fails with the message
+"over the time limit of CI". On a clean clone of
 commit 1ee5b1a, 2026-12-19, it took 41 s on an 8-core machine and 45 s held to two cores
 (86 tests, then the sign-off run, SIGNOFF OPEN).
