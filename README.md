@@ -45,7 +45,8 @@ holds the implementation's part: cells, benches and the project's own rows.
 Built: the unit cell `ampdac_unit` (schematic, layout, unit bench over five corners and at
 1.08 V, drc, lvs and RC extraction in `signoff run`), its 3x3 tiling test
 `ampdac_unit_tile`, the kit reader, the first-cut sizing, the matrix map and the image
-theory. See designs/ampdac/docs/unit.md. The review table, doc/design_review.rst, gives each
+theory. See designs/ampdac/docs/unit.md (the unit), placement.md (the matrix map) and
+image.md (the image theory). The review table, doc/design_review.rst, gives each
 failing case that a review of the plan found, its severity, its fix and what covers it.
 
 Not built: everything on signoff/pending, each with its reason (the matrix, the core, the

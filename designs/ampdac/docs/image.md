@@ -45,7 +45,7 @@ moved by any internal skew. Without skew, tau = min(duty, 1 - duty) / f_clk, and
 clock gives tau = 11.25 ns and 9.56 dB. With 0.3 ns of skew that shortens tau further,
 tau = 10.95 ns and the gain falls to 8.78 dB, below the row. The block's datasheet must
 therefore state the permitted duty cycle, and the image bench must run at the duty limit
-that shortens tau (the project's review table, second review, case 2).
+that shortens tau (case SR2 of the review table, doc/design_review.rst).
 
 | case | tau (ns) | image gain (dB) |
 |---|---|---|
