@@ -58,6 +58,8 @@ study, the views, the charge pump).
 `.ci/run` installs what it uses, makes a fresh virtual environment, runs `make test` with
 an empty HOME, and prints signoff/pending, then its own wall time. CI must end within 60
 minutes: .ci/run stops the run at 60 minutes from its own start and fails with the message
-"over the time limit of CI". On a clean clone of
-commit 1ee5b1a, 2026-12-19, it took 41 s on an 8-core machine and 45 s held to two cores
-(86 tests, then the sign-off run, SIGNOFF OPEN).
+"over the time limit of CI". On a 2-core machine that is 120 core-minutes, and we plan for
+80. Each bench's core-minutes will be printed from the core's static bench on. On a clean
+clone of commit 9112cd8, 2026-12-19, held to two cores (`taskset -c 0,1`), with an empty
+HOME, .ci/run took 80 s: 100 tests, then the sign-off run (its drc 22 s, its spec rows
+15 s), SIGNOFF OPEN.
