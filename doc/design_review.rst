@@ -4,8 +4,11 @@ Design review table
 We keep one row for every failing case that a review of the Larvix plan has found. Cases
 DR1 to DR10 and LU.b come from the design review of the Larvix plan (its findings and its
 "Also seen" list), with the severity given there. Cases SR1 and SR2 come from the second
-review of the plan. Severity is high when a binding row, a fault catch or the CI time limit
-fails, medium when a hand-over view or a study fails, and low for a stretch row.
+review of the plan. The figures in the failing cases of DR1 to DR10 are the review's own,
+from its ngspice probes at schematic level and on a synthetic RC netlist of both matrices,
+and none of them was run again here. Severity is high when a binding row, a fault catch
+or the CI time limit fails, medium when a hand-over view or a study fails, and low for a
+stretch row.
 
 The last column names what covers the case in the repository as it stands. A part that is
 not built yet is named by its row on signoff/pending, where it stays until the part runs.

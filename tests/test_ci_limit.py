@@ -51,13 +51,13 @@ def running(pid):
 
 
 def test_run_past_the_limit_fails_and_stops_its_children(tmp_path):
-    command, env = ci_copy(tmp_path, limit_s=2, test_s=60)
+    command, env = ci_copy(tmp_path, limit_s=5, test_s=60)
     begin = time.monotonic()
     run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=50)
     assert run.returncode != 0
-    assert "over the time limit of CI (2 s)" in run.stderr
+    assert "over the time limit of CI (5 s)" in run.stderr
     assert time.monotonic() - begin < 40
-    assert re.search(r"wall time of \.ci/run: \d+ s of 2 s", run.stdout)
+    assert re.search(r"wall time of \.ci/run: \d+ s of 5 s", run.stdout)
     assert "larvix:example" in run.stdout
     pid = int((tmp_path / "child.pid").read_text())
     for _ in range(50):

@@ -33,6 +33,7 @@ pyproject.toml). Nothing else needs installing.
     make schematic   xschem views written by larvix.schematic, netlisted by xschem into designs/ampdac/netlist/
     make layout      build/gds/*.gds drawn by larvix.layout (GDS is never committed)
     make place       designs/ampdac/docs/placement_map.png: the matrix map
+    make pictures    designs/ampdac/docs/ampdac_unit.png and ampdac_unit_tile.png from the GDS
     make signoff     signoff run signoff/ampdac.toml
 
 The specification is locked: signoff/ampdac.limits.toml and signoff/chargepump.limits.toml
