@@ -1,0 +1,1 @@
+"""Layout checks of the matrix that no extraction sees."""
