@@ -39,11 +39,11 @@ $(D)/sizing.json: larvix/sizing.py larvix/kit.py signoff/ampdac.limits.toml | $(
 
 # --- schematic: xschem views written by larvix, netlisted by xschem --------------------
 SCH := $(XS_DIR)/ampdac_unit.sch $(XS_DIR)/ampdac_unit.sym $(XS_DIR)/ampdac_unit_tb.sch \
-       $(XS_DIR)/ampdac_unit_tile.sch
-CELLS := ampdac_unit ampdac_unit_tile
+       $(XS_DIR)/ampdac_unit_tile.sch $(XS_DIR)/ampdac_array.sch $(XS_DIR)/ampdac_array.sym
+CELLS := ampdac_unit ampdac_unit_tile ampdac_array
 NETS := $(CELLS:%=$(NET_DIR)/%.spice) $(NET_DIR)/ampdac_unit_tb.spice
 schematic: $(NETS)
-$(SCH) &: larvix/schematic.py $(D)/sizing.json | $(VENV)/.stamp
+$(SCH) &: larvix/schematic.py larvix/placement.py $(D)/sizing.json | $(VENV)/.stamp
 	$(PYTHON) -m larvix.schematic
 $(CELLS:%=$(NET_DIR)/%.spice): $(NET_DIR)/%.spice: $(SCH)
 	@mkdir -p build/xschem-home/.xschem build/xschem $(NET_DIR)
@@ -56,9 +56,11 @@ $(NET_DIR)/ampdac_unit_tb.spice: $(SCH)
 	$(call NETFIX,$(XS_DIR)/ampdac_unit_tb.sch) build/xschem/ampdac_unit_tb.spice > $@
 
 # --- layout: klayout.db with SG13_dev PCells (the schematic netlist first: LVS pairs them)
-layout: schematic $(GDS_DIR)/ampdac_unit.gds
+layout: schematic $(GDS_DIR)/ampdac_unit.gds $(GDS_DIR)/ampdac_array.gds
 $(GDS_DIR)/ampdac_unit.gds $(GDS_DIR)/ampdac_unit_tile.gds &: larvix/layout/unit.py larvix/layout/pcells.py $(D)/sizing.json | $(VENV)/.stamp
 	$(PYTHON) -m larvix.layout.unit --out $(GDS_DIR)
+$(GDS_DIR)/ampdac_array.gds: larvix/layout/array.py larvix/layout/unit.py larvix/layout/pcells.py larvix/placement.py $(D)/sizing.json | $(VENV)/.stamp
+	$(PYTHON) -m larvix.layout.array --out $(GDS_DIR)
 
 # --- the matrix map and its picture -----------------------------------------------------
 place: $(D)/docs/placement_map.png

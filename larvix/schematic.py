@@ -1,8 +1,8 @@
-"""Writes the xschem views of ampdac_unit, its bench and its 3x3 tile."""
+"""Writes the xschem views of ampdac_unit, its bench, its 3x3 tile and the matrix."""
 import argparse
 from pathlib import Path
 
-from larvix import sizing
+from larvix import placement, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM_DIR = ROOT / "designs" / "ampdac" / "xschem"
@@ -86,6 +86,57 @@ def tile_sch(pins, n=3):
     return s
 
 
+ARRAY_PORTS = (["OUT", "RF", "VSS"] + [f"B{k}" for k in range(4)]
+               + [f"T{k}" for k in range(1, 16)])
+
+
+def array_sch(pins, m):
+    """The matrix as placed: 16x16 units and their ring of dummies. An active unit's SW is its
+    segment or bit (the spare's is VSS); a dummy has SW and RF on VSS and its drain on OUT."""
+    c = counter()
+    s = HEADER + text(NOTE, -400, -500)
+    s += text("ampdac_array: 16 x 16 units in a ring of dummies, in map order (row r up, column c right)",
+              -400, -460)
+    for (r, col), who in sorted(m.owner.items()):
+        x0, y0 = 200 * (col + 1), -160 * (r + 1)
+        name = f"x{r + 1}_{col + 1}"
+        if who == "dummy":
+            nets = {"OUT": "OUT", "SW": "VSS", "RF": "VSS", "VSS": "VSS"}
+        else:
+            nets = {"OUT": "OUT", "SW": "VSS" if who == "spare" else who, "RF": "RF", "VSS": "VSS"}
+        s += f"C {{ampdac_unit.sym}} {x0} {y0} 0 0 {{name={name}}}\n"
+        for pin, (x, y) in pins.items():
+            s += label(x0 + x, y0 + y, nets[pin], next(c))
+    for i, port in enumerate(ARRAY_PORTS):
+        kind = "ipin" if port[0] in "BTR" else "iopin"
+        s += f"C {{{kind}.sym}} -400 {-400 + 30 * i} 0 0 {{name=p{i + 1} lab={port}}}\n"
+    return s
+
+
+def array_sym():
+    """Symbol: OUT on top, VSS at the bottom, RF and the controls on the left."""
+    left = ["RF"] + [f"B{k}" for k in range(4)] + [f"T{k}" for k in range(1, 16)]
+    height = 20 * len(left) + 20
+    s = ("v {xschem version=3.4.8RC file_version=1.2}\nG {}\n"
+         "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
+         "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n")
+    s += (f"L 4 -80 0 80 0 {{}}\nL 4 80 0 80 {height} {{}}\nL 4 80 {height} -80 {height} {{}}\n"
+          f"L 4 -80 {height} -80 0 {{}}\nL 4 0 -20 0 0 {{}}\nL 4 0 {height} 0 {height + 20} {{}}\n")
+    # pin order is the netlist's port order
+    places = {"OUT": (0, -20), "VSS": (0, height + 20)}
+    places.update({name: (-100, 20 + 20 * k) for k, name in enumerate(left)})
+    pins = {name: places[name] for name in ARRAY_PORTS}
+    for name, (x, y) in pins.items():
+        kind = "inout" if name in ("OUT", "VSS") else "in"
+        if x < 0:
+            s += f"L 4 -100 {y} -80 {y} {{}}\n"
+        s += f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={kind}}}\n"
+        s += f"T {{{name}}} {x + 4 if x == 0 else -76} {y - 14 if x == 0 else y - 6} 0 0 0.2 0.2 {{}}\n"
+    s += f"T {{@symname}} -60 {height / 2} 0 0 0.25 0.25 {{}}\nT {{@name}} 85 -15 0 0 0.2 0.2 {{}}\n"
+    s += f"T {{{NOTE}}} -80 {height + 30} 0 0 0.1 0.1 {{}}\n"
+    return s
+
+
 UNIT_TB_CONTROL = """* Unit bench of ampdac_unit: OUT and SW at {vdd}, RF at one fixed DC bias at every corner.
 * Prints the unit current; its post script (larvix.unitbench) prints the saturation margins.
 .control
@@ -133,7 +184,12 @@ def main(argv=None):
     (out / "ampdac_unit.sym").write_text(sym)
     (out / "ampdac_unit_tb.sch").write_text(unit_tb_sch(pins))
     (out / "ampdac_unit_tile.sch").write_text(tile_sch(pins))
-    print(f"wrote ampdac_unit.sch, ampdac_unit.sym, ampdac_unit_tb.sch, ampdac_unit_tile.sch in {out}")
+    m = placement.build_map()
+    placement.check_map(m)
+    (out / "ampdac_array.sch").write_text(array_sch(pins, m))
+    (out / "ampdac_array.sym").write_text(array_sym())
+    print(f"wrote ampdac_unit.sch, ampdac_unit.sym, ampdac_unit_tb.sch, ampdac_unit_tile.sch, "
+          f"ampdac_array.sch, ampdac_array.sym in {out}")
 
 
 if __name__ == "__main__":

@@ -18,10 +18,12 @@ LAYERS = {
 }
 # label layers, purpose 25
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25),
-        "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
+        "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25),
+        "TopMetal2": (134, 25)}
 # pin layers, purpose 2
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2),
-       "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2)}
+       "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2),
+       "TopMetal2": (134, 2)}
 
 
 class LayoutError(Exception):

@@ -17,6 +17,7 @@ YA = 0.75         # bottom of the device diffusion
 VSS_PAD = 0.80    # width of the VSS via-stack pads at the left edge
 TV1_X = 0.47      # centre of the TopVia1 room, 0.1 um inside the pad (TV1.c) and 0.52 um
                   # from the twin in the column flipped beside (TV1.b 0.42)
+DUMMY_GAP = 0.21  # RF cut between a dummy and its neighbour (M2.b)
 X_CS = 1.00       # left edge of the CS diffusion (ptap 0..0.78, pSD to 0.81, pSD.d 0.18)
 
 
@@ -31,7 +32,9 @@ def gate_x(ly, cell):
     return x1, x2
 
 
-def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
+def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit", dummy=False):
+    """The unit, or with dummy=True the same devices with RF and SW tied to VSS and the RF
+    line stopped short of the OUT edge, so that the dummy's RF is cut from its neighbour's."""
     if abs(cs_w - sw_w) > 1e-9:
         raise LayoutError("the unit's frame assumes equal CS and switch widths")
     w = cs_w
@@ -76,7 +79,7 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
     rect(ly, top, "Metal1", px1, 0.0, px2, 0.51)
     # Via1 sits 0.12 um off the edge to be 0.24 um from its twin in the row flipped below (V1.b).
     rect(ly, top, "Via1", gc - 0.095, 0.12, gc + 0.095, 0.31)
-    rect(ly, top, "Metal2", 0.0, 0.0, cw, RF_HALF)
+    rect(ly, top, "Metal2", 0.0, 0.0, cw - (DUMMY_GAP if dummy else 0.0), RF_HALF)
 
     # VSS strap and via stack
     rect(ly, top, "Metal1", 0.0, YA, X_CS + 0.23, ytop)
@@ -113,12 +116,19 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit"):
     rect(ly, top, "Metal2", sx1, sw_y1, sx1 + 0.30, sw_m2_y2)
     rect(ly, top, "Via2", sx1 + 0.055, sw_y1 + 0.23, sx1 + 0.245, sw_y1 + 0.42)
     rect(ly, top, "Metal3", sx1, sw_y1, sx1 + 0.30, sw_m2_y2)
+    if dummy:
+        # RF gate pad to the VSS strap, SW pad to the VSS pad
+        rect(ly, top, "Metal1", 0.93, 0.0, px1 + 0.10, 0.51)
+        rect(ly, top, "Metal1", 0.93, 0.0, X_CS + 0.23, YA + 0.05)
+        rect(ly, top, "Metal3", 0.0, sw_y1, sx1 + 0.30, sw_m2_y2)
+        rect(ly, top, "Metal3", 0.0, vy + 0.25, VSS_PAD, sw_y1 + 0.05)
     ports = {"RF": ("Metal2", (0.0, 0.0, cw, RF_HALF)),
              "VSS": ("Metal5", (0.0, vy - 0.31, VSS_PAD, vy + 0.31)),
              "OUT": ("Metal2", (0.0, ch - OUT_HALF, cw, ch)),
              "SW": ("Metal3", (sx1, sw_y1, sx1 + 0.30, sw_m2_y2))}
-    for port, (layer, xy) in ports.items():
-        label(ly, top, layer, port, *xy)
+    if not dummy:
+        for port, (layer, xy) in ports.items():
+            label(ly, top, layer, port, *xy)
     return top, cw, ch, ports
 
 
