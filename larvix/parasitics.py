@@ -11,7 +11,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
-from scipy.sparse.linalg import spsolve
+from scipy.sparse.linalg import splu
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -40,8 +40,10 @@ class Passive(NamedTuple):
 
 
 class Resistance(NamedTuple):
-    mean: float
-    worst: float
+    shared: float
+    worst_shared: float
+    own_path: float
+    all_on: float
     terminals: int
 
 
@@ -177,12 +179,24 @@ def read_netlist(source):
     return netlist
 
 
-def _terminals(netlist, net, device_l):
+def _globs(group):
+    return [g.strip() for g in group.split(",")] if isinstance(group, str) else list(group)
+
+
+def _terminals(netlist, net, device_l, gate=None):
     length = parse_value(device_l)
+    devices = [d for d in netlist.devices
+               if d.length is not None and math.isclose(d.length, length, rel_tol=1e-9)]
+    if gate is not None:
+        globs = _globs(gate)
+        gate_nets = {net_of(d.gate) for d in devices}
+        for glob in globs:
+            if not glob or not any(fnmatchcase(n, glob) for n in gate_nets):
+                raise ValueError(f"no device with l={device_l} has its gate on a net matching {glob!r}")
+        devices = [d for d in devices if any(fnmatchcase(net_of(d.gate), g) for g in globs)]
+
     terminals = []
-    for d in netlist.devices:
-        if d.length is None or not math.isclose(d.length, length, rel_tol=1e-9):
-            continue
+    for d in devices:
         on_net = [node for node in (d.drain, d.source) if net_of(node) == net]
         if len(on_net) != 1:
             raise ValueError(f"device {d.name} (line {d.line}) has {len(on_net)} of drain and source"
@@ -193,9 +207,9 @@ def _terminals(netlist, net, device_l):
     return terminals
 
 
-def effective_resistance(netlist, net, device_l):
-    """Mean and worst voltage of the terminals on net with 1 A shared equally and the port at 0 V."""
-    terminals = _terminals(netlist, net, device_l)
+def transfer_resistance(netlist, net, device_l, gate=None):
+    """Terminal nodes on net and the matrix of volts at terminal i per ampere into terminal k, port at 0 V."""
+    terminals = _terminals(netlist, net, device_l, gate)
 
     # resistors of the net
     resistors = []
@@ -231,21 +245,47 @@ def effective_resistance(netlist, net, device_l):
     if floating:
         raise ValueError(f"terminals not connected to {net} through resistors: {', '.join(floating[:5])}")
 
-    # solve on the port's own part of the network
-    keep = np.flatnonzero((label == label[port]) & (np.arange(size) != port))
-    current = np.zeros(size)
-    np.add.at(current, [index[t] for t in terminals], 1.0 / len(terminals))
-    voltage = np.zeros(size)
-    if keep.size:
-        voltage[keep] = spsolve(matrix[keep][:, keep].tocsc(), current[keep])
-    at_terminals = voltage[[index[t] for t in terminals]]
-    if not np.all(np.isfinite(at_terminals)):
+    # one column per distinct terminal node
+    terminal_nodes = np.array([index[t] for t in terminals])
+    injected = np.unique(terminal_nodes[terminal_nodes != port])
+    block = np.zeros((injected.size + 1, injected.size + 1))
+    if injected.size:
+        keep = np.flatnonzero((label == label[port]) & (np.arange(size) != port))
+        local = np.full(size, -1)
+        local[keep] = np.arange(keep.size)
+        current = np.zeros((keep.size, injected.size))
+        current[local[injected], np.arange(injected.size)] = 1.0
+        # The grounded conductance matrix is symmetric and diagonally dominant, so pivoting on the
+        # diagonal is stable and keeps the symmetric ordering intact, which makes the solve fast.
+        try:
+            factors = splu(matrix[keep][:, keep].tocsc(), permc_spec="MMD_AT_PLUS_A",
+                           diag_pivot_thresh=0.0, options={"SymmetricMode": True})
+            voltage = factors.solve(current)
+        except RuntimeError as error:
+            raise ValueError(f"the resistor network of {net} could not be solved: {error}") from None
+        block[:-1, :-1] = voltage[local[injected]]
+    if not np.all(np.isfinite(block)):
         raise ValueError(f"the resistor network of {net} could not be solved")
-    return Resistance(float(at_terminals.mean()), float(at_terminals.max()), len(terminals))
+
+    # terminals on the port node take the zero row and column
+    column = np.searchsorted(injected, terminal_nodes)
+    column[terminal_nodes == port] = injected.size
+    return terminals, block[np.ix_(column, column)]
 
 
-def _globs(group):
-    return [g.strip() for g in group.split(",")] if isinstance(group, str) else list(group)
+def effective_resistance(netlist, net, device_l, gate=None):
+    """Shared, worst-cell shared, own-path and all-on resistance of net seen by its terminals."""
+    terminals, transfer = transfer_resistance(netlist, net, device_l, gate)
+    count = len(terminals)
+    if count < 2:
+        raise ValueError(f"{net} has one terminal ({terminals[0]}), so no pair shares a resistance")
+    own = np.diag(transfer)
+    others = transfer.sum(axis=1) - own
+    return Resistance(float(others.sum() / (count * (count - 1))),
+                      float(others.max() / (count - 1)),
+                      float(own.mean()),
+                      float(transfer.mean()),
+                      count)
 
 
 def coupling(netlist, group_a, group_b):
@@ -277,10 +317,11 @@ def _figure_name(text):
 
 
 def _resistance_request(text):
-    net, colon, length = text.rpartition(":")
-    if not colon or not net or not length:
-        raise argparse.ArgumentTypeError(f"expected NET:L, got {text!r}")
-    return net, length
+    parts = text.split(":")
+    if len(parts) not in (2, 3) or not all(parts):
+        raise argparse.ArgumentTypeError(f"expected NET:L[:GATES], got {text!r}")
+    net, length, *gate = parts
+    return net, length, gate[0] if gate else None
 
 
 def _coupling_request(text):
@@ -298,7 +339,9 @@ def main(argv=None):
                                  description="Resistance and coupling figures of an extracted netlist")
     ap.add_argument("netlist")
     ap.add_argument("--resistance", type=_resistance_request, action="append", default=[],
-                    metavar="NET:L", help="effective resistance of NET seen by the devices of length L")
+                    metavar="NET:L[:GATES]",
+                    help="resistance of NET seen by the devices of length L, optionally only those"
+                         " whose gate net matches one of the comma-separated GATES globs")
     ap.add_argument("--coupling", type=_coupling_request, action="append", default=[],
                     metavar="[NAME=]GLOBS:GLOBS", help="capacitance between two comma-separated glob groups")
     args = ap.parse_args(argv)
@@ -314,12 +357,16 @@ def main(argv=None):
 
     try:
         netlist = read_netlist(Path(args.netlist))
-        for net, length in args.resistance:
-            result = effective_resistance(netlist, net, length)
-            print(f"{net} effective resistance: {result.mean * 1e3:.4g} mOhm"
-                  f" (mean over {result.terminals} terminals), worst {result.worst * 1e3:.4g} mOhm")
-            record(f"r_eff_{_figure_name(net)}_mohm", result.mean * 1e3)
-            record(f"r_max_{_figure_name(net)}_mohm", result.worst * 1e3)
+        for net, length, gate in args.resistance:
+            result = effective_resistance(netlist, net, length, gate)
+            print(f"{net} resistance over {result.terminals} terminals:"
+                  f" shared {result.shared * 1e3:.4g} mOhm (worst cell {result.worst_shared * 1e3:.4g} mOhm),"
+                  f" own path {result.own_path:.4g} ohm, all-on mean {result.all_on * 1e3:.4g} mOhm")
+            figure = _figure_name(net)
+            record(f"r_shared_{figure}_mohm", result.shared * 1e3)
+            record(f"r_shared_max_{figure}_mohm", result.worst_shared * 1e3)
+            record(f"r_self_{figure}_ohm", result.own_path)
+            record(f"r_eff_{figure}_mohm", result.all_on * 1e3)
         for name, group_a, group_b in args.coupling:
             total, pairs = coupling(netlist, group_a, group_b)
             print(f"coupling {group_a} to {group_b}: {total * 1e15:.4g} fF")
