@@ -25,8 +25,8 @@ RF_ESCAPE = 0.65      # RF leaves on Metal3 this far inside the last active colu
 TV2 = 0.90            # TopVia2 edge
 TV2_PITCH = 2.50
 SLIT = 2.00           # cut between VSS stripes (TM2.b)
-SLIT_COLUMNS = (7, 11)  # column edges of the cuts
-TOP_BAR = 3.00        # height of the TopMetal2 bar that holds the VSS pin
+CUT_COLUMNS = (7, 11)  # column edges of the cuts
+TOP_BAR = 20.0        # height of the TopMetal2 bar that holds the VSS pin
 
 
 def via(ly, cell, layer, x, y):
@@ -224,22 +224,27 @@ def draw_rf_out(ly, top, f):
     label(ly, top, "Metal3", "OUT", x_out - 1.00, y_mid - 0.30, x_out, y_mid + 0.30)
 
 
+def stripes_between(start, stop, cuts, gap):
+    """Pieces of [start, stop] left by cuts of the given gap centred on each cut."""
+    edges = [start] + list(cuts) + [stop]
+    out = []
+    for k in range(len(edges) - 1):
+        a = edges[k] + (gap / 2 if k else 0.0)
+        b = edges[k + 1] - (gap / 2 if k < len(edges) - 2 else 0.0)
+        if b - a > 30.0:
+            raise LayoutError(f"VSS stripe {a:.2f}..{b:.2f} um is wider than 30 um (Slt.c)")
+        out.append((round(a, 3), round(b, 3)))
+    return out
+
+
 def draw_vss_plane(ly, top, width, height, cw):
     """TopMetal1 and TopMetal2 over the whole ring in vertical stripes, TopVia2 on a grid in
     each, and a TopMetal2 bar along the top edge that joins them and holds the VSS pin."""
     x1, y1, x2, y2 = -0.5, -0.5, width + 0.5, height + 0.5
-    # Metal wider than 30 um needs slits (Slt.c), so the plane is cut into stripes along the
-    # current's path; the cuts lie on OUT column edges, clear of the TopVia1s.
-    cuts = [x1] + [round(k * cw, 3) for k in SLIT_COLUMNS] + [x2]
-    stripes = []
-    for k in range(len(cuts) - 1):
-        a = cuts[k] + (SLIT / 2 if k else 0.0)
-        b = cuts[k + 1] - (SLIT / 2 if k < len(cuts) - 2 else 0.0)
-        if b - a > 30.0:
-            raise LayoutError(f"VSS stripe {a:.2f}..{b:.2f} um is wider than 30 um (Slt.c)")
-        stripes.append((a, b))
+    # Metal wider than 30 um needs slits (Slt.c), so both planes are cut into stripes along
+    # the current's path; the cuts lie on OUT column edges, clear of the TopVia1s.
     bar = y2 - TOP_BAR
-    for a, b in stripes:
+    for a, b in stripes_between(x1, x2, [round(k * cw, 3) for k in CUT_COLUMNS], SLIT):
         rect(ly, top, "TopMetal1", a, y1, b, y2)
         rect(ly, top, "TopMetal2", a, y1, b, bar)
         place_topvia2(ly, top, a, y1, b, y2)
