@@ -80,7 +80,8 @@ def test_clean_matrix_passes(tmp_path, capsys, pitch):
     assert run(gds) == 0
     out = capsys.readouterr().out
     assert f"pitch {pitch[0]:.3f} x {pitch[1]:.3f} um" in out
-    assert "dummy ring: pass: 16 active cells, 20 dummies, all 12 edge cells guarded" in out
+    assert "dummies: pass: 16 active cells, 20 dummies, all 12 edge cells guarded" in out
+    assert "dummy ring" not in out
 
 
 def test_cli_passes_clean_matrix(tmp_path):
@@ -88,7 +89,7 @@ def test_cli_passes_clean_matrix(tmp_path):
     done = subprocess.run([sys.executable, "-m", "larvix.checks.dummy_ring", str(gds)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "dummy ring: pass" in done.stdout
+    assert "dummies: pass" in done.stdout
 
 
 def test_small_offset_is_still_on_grid(tmp_path, capsys):

@@ -11,7 +11,8 @@ NET = Path("designs/ampdac/netlist")
 
 def test_committed_views_are_the_generators(tmp_path):
     schematic.main(["--out", str(tmp_path)])
-    for name in ("ampdac_unit.sch", "ampdac_unit.sym", "ampdac_unit_tb.sch", "ampdac_unit_tile.sch"):
+    for name in ("ampdac_unit.sch", "ampdac_unit.sym", "ampdac_unit_tb.sch", "ampdac_unit_tile.sch",
+                 "ampdac_array.sch", "ampdac_array.sym"):
         assert (tmp_path / name).read_text() == (XS / name).read_text(), f"{name} is stale: make schematic"
 
 
@@ -34,3 +35,19 @@ def test_bench_deck_feeds_from_vdd_and_names_its_generator():
 
 def test_escape_of_attribute_values():
     assert schematic.esc('a {vdd} "q" \\') == 'a \\{vdd\\} \\"q\\" \\\\'
+
+
+def test_array_netlist_follows_the_map():
+    from larvix import placement
+    m = placement.build_map()
+    text = (NET / "ampdac_array.spice").read_text()
+    assert ".subckt ampdac_array " + " ".join(schematic.ARRAY_PORTS) in text
+    units = dict(re.findall(r"^(x\d+_\d+) (\S+ \S+ \S+ \S+) ampdac_unit$", text, re.M))
+    assert len(units) == 18 * 18
+    for (r, c), who in m.owner.items():
+        got = units[f"x{r + 1}_{c + 1}"].split()
+        if who == "dummy":
+            want = ["OUT", "VSS", "VSS", "VSS"]
+        else:
+            want = ["OUT", "VSS" if who == "spare" else who, "RF", "VSS"]
+        assert got == want, (r, c, who)

@@ -170,7 +170,8 @@ def check(path, top_name="ampdac_array", active_name="ampdac_unit", dummy_name="
                 entry["layers"].add(detail)
 
     dummies = sum(p.kind == "dummy" for p in places.values())
-    lines = [f"dummy ring: pitch {pitch_x:.3f} x {pitch_y:.3f} um, places are (row, column) "
+    # Only a failure names the dummy ring: the faults check looks for those words.
+    lines = [f"dummies: pitch {pitch_x:.3f} x {pitch_y:.3f} um, places are (row, column) "
              f"from the lower-left active cell"]
     for where in SIDES:
         for kind in ("missing", "other"):
@@ -188,7 +189,7 @@ def check(path, top_name="ampdac_array", active_name="ampdac_unit", dummy_name="
                          f"first at grid {cells[0]}")
     if problems:
         return lines, False
-    lines.append(f"dummy ring: pass: {len(active)} active cells, {dummies} dummies, "
+    lines.append(f"dummies: pass: {len(active)} active cells, {dummies} dummies, "
                  f"all {len(edge)} edge cells guarded")
     return lines, True
 
