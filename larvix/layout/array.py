@@ -6,7 +6,7 @@ import klayout.db as db
 
 from larvix import placement, sizing
 from larvix.layout.pcells import LAYERS, LayoutError, box, label, new_layout, rect, um
-from larvix.layout.unit import TV1_X, draw_unit, flip
+from larvix.layout.unit import draw_unit, flip, topvia1_boxes
 
 ROOT = Path(__file__).resolve().parents[2]
 N = placement.N
@@ -84,11 +84,10 @@ def draw_array(ly, unit, dummy, cw, ch, ports, m, shields=True, name="ampdac_arr
             top.insert(db.CellInstArray(cell.cell_index(), flip(j, i, cw, ch)))
 
     # TopVia1 on every cell's VSS pad
-    _, (_, vy1, _, vy2) = ports["VSS"]
-    tv = box(TV1_X - 0.21, (vy1 + vy2) / 2 - 0.21, TV1_X + 0.21, (vy1 + vy2) / 2 + 0.21)
     for i in range(RING):
         for j in range(RING):
-            top.shapes(ly.layer(*LAYERS["TopVia1"])).insert(flip(j, i, cw, ch) * tv)
+            for tv in topvia1_boxes(ports):
+                top.shapes(ly.layer(*LAYERS["TopVia1"])).insert(flip(j, i, cw, ch) * tv)
 
     bottom_drops, left_exits = route_cells(ly, top, f, nets, sw)
     width, height = RING * cw, RING * ch

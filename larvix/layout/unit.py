@@ -83,13 +83,20 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit", dummy=False):
 
     # VSS strap and via stack
     rect(ly, top, "Metal1", 0.0, YA, X_CS + 0.23, ytop)
-    # Vias sit 0.115 um off the edge to be 0.23 um from their twins in the column beside (Vn.b).
+    # The pads run the frame's height between the RF and OUT lines (0.24 um off them, Mn.e),
+    # so the stack's vias, which are shared with the twin across the VSS edge, are many.
     vy = YA + w / 2
+    pad_y1, pad_y2 = RF_HALF + 0.24, ch - OUT_HALF - 0.24
     for lay in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
-        rect(ly, top, lay, 0.0, vy - 0.31, VSS_PAD, vy + 0.31)
+        rect(ly, top, lay, 0.0, pad_y1, VSS_PAD, pad_y2)
+    # Vias sit 0.115 um off the edge to be 0.23 um from their twins in the column beside
+    # (Vn.b). With the twin's they make four columns, so the rows keep 0.29 um apart (Vn.b1).
+    rows = int((pad_y2 - pad_y1 - 0.29) // 0.48) + 1
+    first = (pad_y1 + pad_y2) / 2 - 0.24 * (rows - 1)
     for via in ("Via1", "Via2", "Via3", "Via4"):
         for cx in (0.21, 0.62):
-            for cy in (vy - 0.21, vy + 0.21):
+            for k in range(rows):
+                cy = round(first + 0.48 * k, 3)
                 rect(ly, top, via, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
     # OUT strap to the OUT line
@@ -118,18 +125,28 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit", dummy=False):
     rect(ly, top, "Metal3", sx1, sw_y1, sx1 + 0.30, sw_m2_y2)
     if dummy:
         # RF gate pad to the VSS strap, SW pad to the VSS pad
-        rect(ly, top, "Metal1", 0.93, 0.0, px1 + 0.10, 0.51)
-        rect(ly, top, "Metal1", 0.93, 0.0, X_CS + 0.23, YA + 0.05)
+        rect(ly, top, "Metal1", 0.50, 0.0, px1 + 0.10, 0.51)
+        rect(ly, top, "Metal1", 0.50, 0.0, X_CS + 0.23, YA + 0.05)
         rect(ly, top, "Metal3", 0.0, sw_y1, sx1 + 0.30, sw_m2_y2)
         rect(ly, top, "Metal3", 0.0, vy + 0.25, VSS_PAD, sw_y1 + 0.05)
     ports = {"RF": ("Metal2", (0.0, 0.0, cw, RF_HALF)),
-             "VSS": ("Metal5", (0.0, vy - 0.31, VSS_PAD, vy + 0.31)),
+             "VSS": ("Metal5", (0.0, pad_y1, VSS_PAD, pad_y2)),
              "OUT": ("Metal2", (0.0, ch - OUT_HALF, cw, ch)),
              "SW": ("Metal3", (sx1, sw_y1, sx1 + 0.30, sw_m2_y2))}
     if not dummy:
         for port, (layer, xy) in ports.items():
             label(ly, top, layer, port, *xy)
     return top, cw, ch, ports
+
+
+def topvia1_boxes(ports):
+    """TopVia1 cuts on the unit's Metal5 VSS pad, 0.84 um apart (TV1.b) and 0.1 um inside it
+    (TV1.c)."""
+    _, (_, y1, _, y2) = ports["VSS"]
+    rows = int((y2 - y1 - 0.62) // 0.84) + 1
+    first = (y1 + y2) / 2 - 0.42 * (rows - 1)
+    return [box(TV1_X - 0.21, round(first + 0.84 * k - 0.21, 3), TV1_X + 0.21, round(first + 0.84 * k + 0.21, 3))
+            for k in range(rows)]
 
 
 def flip(c, r, cw, ch):
@@ -173,11 +190,10 @@ def draw_tile(ly, unit, ports, cw, ch, n=3, name="ampdac_unit_tile"):
     rect(ly, top, "Metal3", x_rf, 0.0, x_rf + 0.40, n * ch)
     rect(ly, top, "Metal3", x_out, 0.0, x_out + 0.40, n * ch)
     # VSS plane and TopVia1s
-    _, (_, vy1, _, vy2) = ports["VSS"]
-    tv = box(TV1_X - 0.21, (vy1 + vy2) / 2 - 0.21, TV1_X + 0.21, (vy1 + vy2) / 2 + 0.21)
     for r in range(n):
         for c in range(n):
-            top.shapes(ly.layer(*LAYERS["TopVia1"])).insert(flip(c, r, cw, ch) * tv)
+            for tv in topvia1_boxes(ports):
+                top.shapes(ly.layer(*LAYERS["TopVia1"])).insert(flip(c, r, cw, ch) * tv)
     # The plane reaches 0.5 um past the frame, since TopMetal1 encloses TopVia1 by 0.42 um
     # (TV1.d).
     rect(ly, top, "TopMetal1", -0.5, -0.5, n * cw + 0.5, n * ch + 0.5)
