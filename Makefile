@@ -95,9 +95,10 @@ $(D)/docs/%.png: $(GDS_DIR)/%.gds larvix/layout/picture.py
 signoff: layout
 	signoff run signoff/ampdac.toml
 
-# --- tests: the engine's tests, then the sign-off run ------------------------------------
+# --- tests: the engine's tests, the matrix's layout checks, then the sign-off run ------------------------------------
 test: layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(MAKE) --no-print-directory check-layout
 	signoff run signoff/ampdac.toml
 
 clean:

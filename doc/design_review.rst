@@ -4,11 +4,11 @@ Design review table
 We keep one row for every failing case that a review of the Larvix plan has found. Cases
 DR1 to DR10 and LU.b come from the design review of the Larvix plan (its findings and its
 "Also seen" list), with the severity given there. Cases SR1 and SR2 come from the second
-review of the plan. The figures in the failing cases of DR1 to DR10 are the review's own,
-from its ngspice probes at schematic level and on a synthetic RC netlist of both matrices,
-and none of them was run again here. Severity is high when a binding row, a fault catch
-or the CI time limit fails, medium when a hand-over view or a study fails, and low for a
-stretch row.
+review of the plan, and MX1 and MX2 from the drawing of the matrix. The figures in the
+failing cases of DR1 to DR10 are the review's own, from its ngspice probes at schematic
+level and on a synthetic RC netlist of both matrices, and none of them was run again here.
+Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
+a hand-over view or a study fails, and low for a stretch row.
 
 The last column names what covers the case in the repository as it stands. A part that is
 not built yet is named by its row on signoff/pending, where it stays until the part runs.
@@ -33,10 +33,13 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        and its effective resistance from the pin to every source is budgeted at 20 to 40
        mOhm. The sizing carries the IR term in its INL budget, and the hand INL is printed
        beside the extracted static run at ff.
-     - The unit's via stack to Metal5 with room for a TopVia1, and the TopMetal1 plane over
-       ampdac_unit_tile: drc, lvs and pex of both cells in signoff run. The unit_current
-       row (at most 40 uA a unit) in signoff run. The plane's resistance comes with the
-       matrix (ampdac:pex:ampdac_array), the hand INL at ff with the core (ampdac:spec:inl).
+     - The matrix ampdac_array: a stack of 8 cuts a level and two TopVia1s in every cell,
+       TopMetal1 and TopMetal2 planes in stripes with the pin bar on the top edge; drc, lvs
+       and pex pass in signoff run. ``make matrix-parasitics`` gives a shared VSS resistance
+       of 21.4 mOhm from the RC extraction against about 19 mOhm by hand, and 0.073 LSB of
+       INL at ff ("ampdac_array: the 16x16 matrix", section Results). The unit_current
+       row (at most 40 uA a unit) in signoff run. The hand INL beside the extracted static
+       run at ff comes with the core (ampdac:spec:inl).
    * - DR2
      - A bench drawn for CACE carries CACE tokens that signoff cannot read, and a bench
        drawn for signoff gives CACE nothing to substitute.
@@ -126,8 +129,29 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        substrate tie within the rule's distance.
      - high
      - Every unit draws its own ptap1 tie beside the current source.
-     - drc of ampdac_unit and of ampdac_unit_tile, nine units flipped as the matrix places
-       them, in signoff run. The matrix itself is open as ampdac:drc:ampdac_array.
+     - drc of ampdac_unit, of ampdac_unit_tile and of the matrix ampdac_array (324 cells,
+       each with its tie) in signoff run.
+   * - MX1
+     - An edge unit with no dummy of its own geometry beside it etches and stresses unlike
+       the inner units. No extraction sees this, so LVS and every simulated row still pass
+       when the ring is missing.
+     - high
+     - A ring of dummies with the unit's devices around the 16x16 cells, with RF and SW at
+       VSS. larvix.checks.dummy_ring reads the GDS and fails with "dummy ring" unless every
+       edge cell, corners included, has a dummy of the same Activ and GatPoly beside it.
+     - ``make check-layout`` and tests/test_dummy_ring.py; the planted fault
+       tests/faults/drop_dummy_ring.patch is caught in the faults check of signoff run.
+   * - MX2
+     - A control line that crosses an RF line couples every code edge into the gates of all
+       current sources, so the output glitches and settles late.
+     - high
+     - A Metal3 VSS strip over every RF line wherever control tracks and jogs pass, tied
+       to the VSS pads on both sides. larvix.checks.shields counts control-over-RF overlaps
+       with no VSS shape on a layer between them.
+     - ``make check-layout`` (0 of 672 crossings unshielded) and tests/test_shields.py;
+       tests/test_layout_array.py draws the matrix without shields and sees the check
+       fail. ``make matrix-parasitics`` gives 17.5 fF of control-to-RF coupling with the
+       shields and 28.3 fF without.
    * - SR1
      - The ramp compares model and block only over codes 120 to 136, where segment T8 alone
        switches. A block whose thermometer lines are swapped in schematic and layout alike

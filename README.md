@@ -32,8 +32,11 @@ pyproject.toml). Nothing else needs installing.
     make size        designs/ampdac/sizing.json: first-cut unit W/L from the kit's mismatch parameters
     make schematic   xschem views written by larvix.schematic, netlisted by xschem into designs/ampdac/netlist/
     make layout      build/gds/*.gds drawn by larvix.layout (GDS is never committed)
+    make check-layout       the matrix's dummy ring and shield checks on its GDS
+    make matrix-parasitics  VSS and OUT resistance and control-to-RF coupling of the
+                            extracted matrix, with and without its shields
     make place       designs/ampdac/docs/placement_map.png: the matrix map
-    make pictures    designs/ampdac/docs/ampdac_unit.png and ampdac_unit_tile.png from the GDS
+    make pictures    designs/ampdac/docs/*.png of the unit, the tile and the matrix
     make signoff     signoff run signoff/ampdac.toml
 
 The specification is locked: signoff/ampdac.limits.toml and signoff/chargepump.limits.toml
@@ -45,13 +48,15 @@ holds the implementation's part: cells, benches and the project's own rows.
 
 Built: the unit cell `ampdac_unit` (schematic, layout, unit bench over five corners and at
 1.08 V, drc, lvs and RC extraction in `signoff run`), its 3x3 tiling test
-`ampdac_unit_tile`, the kit reader, the first-cut sizing, the matrix map and the image
-theory. See designs/ampdac/docs/unit.md (the unit), placement.md (the matrix map) and
-image.md (the image theory). The review table, doc/design_review.rst, gives each
+`ampdac_unit_tile`, the matrix `ampdac_array` (16x16 units in a ring of dummies, diagonal
+control lines, VSS shields over RF, TopMetal1/TopMetal2 VSS planes; drc, lvs and RC
+extraction in `signoff run`, its dummy ring and shield checks in `make check-layout`, and
+the planted fault drop_dummy_ring caught), the kit reader, the first-cut sizing, the
+matrix map and the image theory. See designs/ampdac/docs/unit.md (the unit), matrix.md
+(the matrix), placement.md (the matrix map) and image.md (the image theory). The review table, doc/design_review.rst, gives each
 failing case that a review of the plan found, its severity, its fix and what covers it.
 
-Not built: everything on signoff/pending, each with its reason (the matrix, the core, the
-block, their benches and faults, the Pelgrom fit, the prediction test, the segmentation
+Not built: everything on signoff/pending, each with its reason (the core, the block, their benches and faults, the Pelgrom fit, the prediction test, the segmentation
 study, the views, the charge pump).
 
 ## CI

@@ -2,8 +2,8 @@
 
 The matrix `ampdac_array` holds 16x16 active unit cells in a ring of dummy cells, 18x18 in
 all. larvix.placement decides which unit sits where, checks the map against its rules and
-works out how a process gradient shows up in the INL. The matrix is not drawn yet, and
-its layout will follow this map.
+works out how a process gradient shows up in the INL. The matrix's layout and schematic
+follow this map ("ampdac_array: the 16x16 matrix").
 
 We number the rows r = 0..15 from the bottom and the columns c = 0..15 from the left, so
 the dummies are the cells with r or c in {-1, 16}. A field over the matrix is written in
