@@ -95,7 +95,7 @@ $(D)/docs/%.png: $(GDS_DIR)/%.gds larvix/layout/picture.py
 signoff: layout
 	signoff run signoff/ampdac.toml
 
-# --- tests: the engine's tests, the matrix's layout checks, then the sign-off run ------------------------------------
+# --- tests: the engine's tests, the matrix's layout checks, then the sign-off run ----------
 test: layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory check-layout

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
+from larvix.checks import CheckError, report
 from larvix.layout.pcells import LAYERS
 
 DEVICE_LAYERS = ("Activ", "GatPoly")
@@ -17,10 +18,6 @@ SIDES = ("bottom edge", "top edge", "left edge", "right edge", "bottom-left corn
          "bottom-right corner", "top-left corner", "top-right corner", "inside")
 
 Placement = namedtuple("Placement", "kind cell x y")
-
-
-class CheckError(Exception):
-    """The check cannot run."""
 
 
 def read_layout(path):
@@ -202,13 +199,7 @@ def main(argv=None):
     parser.add_argument("--active", default="ampdac_unit")
     parser.add_argument("--dummy", default="ampdac_dummy")
     args = parser.parse_args(argv)
-    try:
-        lines, passed = check(args.gds, args.top, args.active, args.dummy)
-    except CheckError as error:
-        print(f"dummy ring: FAIL: cannot run: {error}")
-        return 2
-    print("\n".join(lines))
-    return 0 if passed else 1
+    return report("dummy ring", check, args.gds, args.top, args.active, args.dummy)
 
 
 if __name__ == "__main__":

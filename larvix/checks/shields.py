@@ -7,14 +7,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from larvix.checks import CheckError, report
+
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 METALS = STACK[0::2]
 SHOWN = 5
-
-
-class CheckError(Exception):
-    """The check cannot run."""
 
 
 def kit_map():
@@ -201,13 +199,7 @@ def main(argv=None):
     parser.add_argument("--vss", default="VSS")
     parser.add_argument("--control", default="T*,B*", help="glob patterns of control net names")
     args = parser.parse_args(argv)
-    try:
-        lines, passed = check(args.gds, args.top, args.layer_map, args.rf, args.vss, args.control)
-    except CheckError as error:
-        print(f"shields: FAIL: cannot run: {error}")
-        return 2
-    print("\n".join(lines))
-    return 0 if passed else 1
+    return report("shields", check, args.gds, args.top, args.layer_map, args.rf, args.vss, args.control)
 
 
 if __name__ == "__main__":
