@@ -66,6 +66,6 @@ an empty HOME, and prints signoff/pending, then its own wall time. CI must end w
 minutes: .ci/run stops the run at 60 minutes from its own start and fails with the message
 "over the time limit of CI". On a 2-core machine that is 120 core-minutes, and we plan for
 80. Each bench's core-minutes will be printed from the core's static bench on. On a clean
-clone of commit 9112cd8, 2026-12-19, held to two cores (`taskset -c 0,1`), with an empty
-HOME, .ci/run took 80 s: 100 tests, then the sign-off run (its drc 22 s, its spec rows
-15 s), SIGNOFF OPEN.
+clone of commit 781fd60, 2026-12-19, held to two cores (`taskset -c 0,1`), with an empty
+HOME, .ci/run took 83 s: 184 tests, the matrix's layout checks, then the sign-off run (its
+drc 24 s, lvs 14 s, pex 25 s, spec rows 26 s, faults 6 s), SIGNOFF OPEN.

@@ -79,17 +79,20 @@ edge, where the neighbour flipped in x shares it).
 - RF: the lower half of a 0.72 um Metal2 line along the bottom edge; OUT: the upper half
   of a 0.60 um Metal2 line along the top edge. A row flipped in y shares each line.
 - VSS: a ptap1 tie beside the CS source, a Metal1 strap, and a via stack Metal1 to Metal5
-  at the left edge (pads 0.80 x 0.62 um), where the neighbour flipped in x merges with
-  it. The Metal5 pad holds a TopVia1 (0.42 um with 0.1 um enclosure) up to the
-  TopMetal1/TopMetal2 plane of design review DR1, which the matrix draws.
+  at the left edge, where the neighbour flipped in x merges with it. The pads are 0.80 um
+  wide and run from 0.24 um above the RF line to 0.24 um below the OUT line (1.86 um),
+  with 8 cuts of each of Via1 to Via4 in two columns and rows 0.48 um apart, so that the
+  merged pad's four columns keep the array spacing (Vn.b1). The Metal5 pad holds two
+  TopVia1s (0.42 um squares 0.42 um apart, 0.1 um enclosure) up to the TopMetal1/TopMetal2
+  planes of design review DR1, which the matrix draws.
 - OUT: a Metal2 strap from the switch drain to the OUT line, at the right edge, so that a
   column flipped in x shares it.
 - SW: gate pad, Metal1, Via1, Metal2, Via2 and a Metal3 pad where a control line lands.
 
 ![ampdac_unit](ampdac_unit.png)
 
-`ampdac_unit_tile` is nine units flipped in x and y as the matrix will place them, with
-Metal3 straps that join its RF lines and its OUT lines at its right edge, a TopVia1 on
+`ampdac_unit_tile` is nine units flipped in x and y as the matrix places them, with
+Metal3 straps that join its RF lines and its OUT lines at its right edge, two TopVia1s on
 every unit's Metal5 pad and a TopMetal1 plane over all of them (the plane of design
 review DR1, without its TopMetal2 half). It exists to prove the tiling: every shared edge
 (VSS column, OUT strap, RF line, OUT line) occurs in it, and the stack up to the plane
@@ -106,7 +109,9 @@ The run that made every figure below: `.ci/run` (which calls `make test`, then
 `signoff run signoff/ampdac.toml`) on a clean clone of commit 1ee5b1a, 2026-12-19. It
 passed drc, lvs and pex ("rc") for ampdac_unit (wiring 1.77 fF) and for ampdac_unit_tile
 (18 devices and 12 ports match). The run ended in SIGNOFF OPEN: the matrix, core and
-block are not drawn yet and stand on signoff/pending with their reasons.
+block were not drawn yet and stood on signoff/pending with their reasons. The VSS stack
+grew to its present size at commit eadf108, where `signoff run` gives ampdac_unit a wiring
+capacitance of 2.06 fF and 30.06 uA at ff.
 
 ## Unit bench
 
