@@ -36,9 +36,9 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - The matrix ampdac_array: a stack of 8 cuts a level and two TopVia1s in every cell,
        TopMetal1 and TopMetal2 planes in stripes with the pin bar on the top edge; drc, lvs
        and pex pass in signoff run. ``make matrix-parasitics`` gives a shared VSS resistance
-       of 21.4 mOhm from the RC extraction against about 19 mOhm by hand, and 0.073 LSB of
-       INL at ff ("ampdac_array: the 16x16 matrix", section Results). The unit_current
-       row (at most 40 uA a unit) in signoff run. The hand INL beside the extracted static
+       of 21.4 mOhm from the RC extraction against a hand count of about 19 mOhm, and
+       0.073 LSB of INL at ff ("ampdac_array: the 16x16 matrix", section Results). The
+       unit_current row (at most 40 uA a unit) in signoff run. The hand INL beside the extracted static
        run at ff comes with the core (ampdac:spec:inl).
    * - DR2
      - A bench drawn for CACE carries CACE tokens that signoff cannot read, and a bench
