@@ -89,3 +89,11 @@ def test_a_segment_cell_off_its_diagonal_is_refused(tmp_path):
     m.owner[a], m.owner[b] = "T2", "T1"
     with pytest.raises(pcells.LayoutError, match="starts a diagonal inside"):
         draw(tmp_path, "broken", m=m)
+
+
+def test_sw_tie_needs_the_vss_pad_at_the_sw_height():
+    ports = {"SW": ("Metal3", (1.6, 1.95, 1.9, 2.43)), "VSS": ("Metal5", (0.0, 0.60, 0.8, 2.46))}
+    assert unit.sw_tie(ports) == pcells.box(0.0, 1.95, 1.9, 2.43)
+    short = dict(ports, VSS=("Metal5", (0.0, 0.94, 0.8, 1.56)))
+    with pytest.raises(pcells.LayoutError, match="does not reach"):
+        unit.sw_tie(short)

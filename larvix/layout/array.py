@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 from larvix import placement, sizing
-from larvix.layout.pcells import LAYERS, LayoutError, box, label, new_layout, rect, um
-from larvix.layout.unit import draw_unit, flip, topvia1_boxes
+from larvix.layout.pcells import LAYERS, LayoutError, label, new_layout, rect
+from larvix.layout.unit import draw_unit, flip, sw_tie, topvia1_boxes
 
 ROOT = Path(__file__).resolve().parents[2]
 N = placement.N
@@ -19,7 +19,6 @@ PITCH = 0.60          # channel track pitch
 # line to the bottom channel. The order B < C < A keeps the jogs of one row apart.
 TRACKS_PLAIN = {"B": 1.25, "C": 1.95, "A": 2.65}
 TRACKS_MIRRORED = {"B": 0.25, "C": 1.00, "A": 1.90}
-PAD_Y = 2.19          # centre of the SW pad in the unit's own frame
 SHIELD_HALF = 0.65    # Metal3 VSS shield over an RF line and the RF gate pads
 RF_ESCAPE = 0.65      # RF leaves on Metal3 this far inside the last active column
 TV2 = 0.90            # TopVia2 edge
@@ -42,21 +41,24 @@ def hline(ly, cell, layer, y, x1, x2):
 
 
 class Frame:
-    """Ring positions (i, j) = (r + 1, c + 1) of map cell (r, c), in um of the array."""
+    """Ring positions (i, j) = (r + 1, c + 1) of map cell (r, c), in um of the array, and the
+    unit's SW pad (x1, y1, x2, y2) in its own frame."""
 
-    def __init__(self, cw, ch):
-        self.cw, self.ch = cw, ch
+    def __init__(self, cw, ch, sw):
+        self.cw, self.ch, self.sw = cw, ch, sw
+        self.pad_half = (sw[3] - sw[1]) / 2
 
     def track(self, j, kind):
         table = TRACKS_MIRRORED if j % 2 else TRACKS_PLAIN
         return round(j * self.cw + table[kind], 3)
 
     def pad_y(self, i):
-        local = self.ch - PAD_Y if i % 2 else PAD_Y
+        centre = (self.sw[1] + self.sw[3]) / 2
+        local = self.ch - centre if i % 2 else centre
         return round(i * self.ch + local, 3)
 
-    def pad_x(self, j, sw):
-        x1, x2 = sw[0], sw[2]
+    def pad_x(self, j):
+        x1, x2 = self.sw[0], self.sw[2]
         if j % 2:
             x1, x2 = self.cw - x2, self.cw - x1
         return round(j * self.cw + x1, 3), round(j * self.cw + x2, 3)
@@ -73,9 +75,8 @@ def control_nets(m):
 
 def draw_array(ly, unit, dummy, cw, ch, ports, m, shields=True, name="ampdac_array"):
     top = ly.create_cell(name)
-    f = Frame(cw, ch)
+    f = Frame(cw, ch, ports["SW"][1])
     nets = control_nets(m)
-    sw = ports["SW"][1]
 
     # cells
     for i in range(RING):
@@ -89,29 +90,29 @@ def draw_array(ly, unit, dummy, cw, ch, ports, m, shields=True, name="ampdac_arr
             for tv in topvia1_boxes(ports):
                 top.shapes(ly.layer(*LAYERS["TopVia1"])).insert(flip(j, i, cw, ch) * tv)
 
-    bottom_drops, left_exits = route_cells(ly, top, f, nets, sw)
-    width, height = RING * cw, RING * ch
-    route_channels(ly, top, f, bottom_drops, left_exits)
+    bottom_drops, left_exits = route_cells(ly, top, f, nets, ports)
+    channel_left = route_channels(ly, top, f, bottom_drops, left_exits)
     if shields:
         draw_shields(ly, top, f)
-    draw_rf_out(ly, top, f)
-    draw_vss_plane(ly, top, width, height, cw)
+    draw_rf_out(ly, top, f, channel_left)
+    draw_vss_plane(ly, top, RING * cw, RING * ch, cw)
     return top
 
 
-def route_cells(ly, top, f, nets, sw):
+def route_cells(ly, top, f, nets, ports):
     """Staircases along the diagonals; returns the drops into the bottom channel
     {net: [x]} and the exits into the left channel {net: y}."""
     bottom_drops, left_exits = {}, {}
     for (i, j), net in sorted(nets.items()):
         if net == "VSS":
-            draw_spare_tie(ly, top, f, i, j, sw)
+            # the spare: SW held at VSS as in the dummy
+            top.shapes(ly.layer(*LAYERS["Metal3"])).insert(flip(j, i, f.cw, f.ch) * sw_tie(ports))
             continue
-        y = f.pad_y(i)
-        px1, px2 = f.pad_x(j, sw)
+        y, half = f.pad_y(i), f.pad_half
+        px1, px2 = f.pad_x(j)
         if net.startswith("B"):
             c = f.track(j, "C")
-            rect(ly, top, "Metal3", min(px1, c - TRACK / 2), y - 0.24, max(px2, c + TRACK / 2), y + 0.24)
+            rect(ly, top, "Metal3", min(px1, c - TRACK / 2), y - half, max(px2, c + TRACK / 2), y + half)
             via(ly, top, "Via3", c, y)
             vline(ly, top, "Metal4", c, y, -1.0)
             bottom_drops.setdefault(net, []).append(c)
@@ -121,7 +122,7 @@ def route_cells(ly, top, f, nets, sw):
         outgoing = nets.get((i + 1, j + 1)) == net
         x1 = min(px1, b - TRACK / 2)
         x2 = max(px2, a + TRACK / 2) if outgoing else max(px2, b + TRACK / 2)
-        rect(ly, top, "Metal3", x1, y - 0.24, x2, y + 0.24)
+        rect(ly, top, "Metal3", x1, y - half, x2, y + half)
         via(ly, top, "Via3", b, y)
         below = f.boundary(i)
         if incoming:
@@ -146,20 +147,14 @@ def route_cells(ly, top, f, nets, sw):
     return bottom_drops, left_exits
 
 
-def draw_spare_tie(ly, top, f, i, j, sw):
-    """The spare's SW pad joined to its VSS pad on Metal3, as in the dummy."""
-    t = flip(j, i, f.cw, f.ch)
-    for x1, y1, x2, y2 in ((0.0, sw[1], sw[2], sw[3]), (0.0, 1.50, 0.80, sw[1] + 0.05)):
-        top.shapes(ly.layer(*LAYERS["Metal3"])).insert(t * box(x1, y1, x2, y2))
-
-
 def channel_nets():
     return [f"B{k}" for k in range(4)] + [f"T{k}" for k in range(1, 16)]
 
 
 def route_channels(ly, top, f, bottom_drops, left_exits):
     """Bottom channel of Metal3 tracks, one a net, fed by Metal4 drops; left channel of
-    Metal4 verticals from the Metal5 exits down to the net's track; pins at the left end."""
+    Metal4 verticals from the Metal5 exits down to the net's track; pins at the left end.
+    Returns the left channel's outer edge."""
     order = channel_nets()
     missing = [n for n in order if n not in bottom_drops]
     if missing:
@@ -167,7 +162,8 @@ def route_channels(ly, top, f, bottom_drops, left_exits):
     track_y = {n: -1.2 - PITCH * k for k, n in enumerate(order)}
     exits = sorted(left_exits.items(), key=lambda kv: kv[1])
     column_x = {n: -1.2 - PITCH * k for k, (n, _) in enumerate(exits)}
-    left_end = min(column_x.values(), default=-1.2) - 3.6
+    outer = min(column_x.values(), default=-1.2) - TRACK / 2
+    left_end = outer - 3.45
     for n in order:
         y = track_y[n]
         xs = bottom_drops[n] + ([column_x[n]] if n in column_x else [])
@@ -182,7 +178,7 @@ def route_channels(ly, top, f, bottom_drops, left_exits):
         via(ly, top, "Via4", x, y_exit)
         vline(ly, top, "Metal4", x, track_y[n], y_exit)
         via(ly, top, "Via3", x, track_y[n])
-    return left_end
+    return outer
 
 
 def draw_shields(ly, top, f):
@@ -198,7 +194,7 @@ def draw_shields(ly, top, f):
             rect(ly, top, "Metal3", x - 0.80, y - 1.00, x + 0.80, y + 1.00)
 
 
-def draw_rf_out(ly, top, f):
+def draw_rf_out(ly, top, f, channel_left):
     """RF lines join on a Metal4 strap right of the ring, OUT lines on a Metal3 strap left of
     the control channel, so that RF never crosses OUT."""
     right = RING * f.cw
@@ -212,7 +208,7 @@ def draw_rf_out(ly, top, f):
     rect(ly, top, "Metal4", x_rf - 0.50, f.boundary(2) - 0.30, x_rf + 0.50, f.boundary(RING - 2) + 0.30)
     label(ly, top, "Metal4", "RF", x_rf - 0.50, f.boundary(RING // 2) - 0.30, x_rf + 0.50, f.boundary(RING // 2) + 0.30)
 
-    x_out = -1.2 - PITCH * 14 - TRACK / 2 - 0.60
+    x_out = channel_left - 0.60
     for b in range(1, RING, 2):
         y = f.boundary(b)
         rect(ly, top, "Metal2", x_out - 1.00, y - 0.30, 0.0, y + 0.30)

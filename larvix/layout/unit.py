@@ -85,7 +85,6 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit", dummy=False):
     rect(ly, top, "Metal1", 0.0, YA, X_CS + 0.23, ytop)
     # The pads run the frame's height between the RF and OUT lines (0.24 um off them, Mn.e),
     # so the stack's vias, which are shared with the twin across the VSS edge, are many.
-    vy = YA + w / 2
     pad_y1, pad_y2 = RF_HALF + 0.24, ch - OUT_HALF - 0.24
     for lay in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
         rect(ly, top, lay, 0.0, pad_y1, VSS_PAD, pad_y2)
@@ -127,20 +126,29 @@ def draw_unit(ly, cs_w, cs_l, sw_w, sw_l, name="ampdac_unit", dummy=False):
         # RF gate pad to the VSS strap, SW pad to the VSS pad
         rect(ly, top, "Metal1", 0.50, 0.0, px1 + 0.10, 0.51)
         rect(ly, top, "Metal1", 0.50, 0.0, X_CS + 0.23, YA + 0.05)
-        rect(ly, top, "Metal3", 0.0, sw_y1, sx1 + 0.30, sw_m2_y2)
-        rect(ly, top, "Metal3", 0.0, vy + 0.25, VSS_PAD, sw_y1 + 0.05)
     ports = {"RF": ("Metal2", (0.0, 0.0, cw, RF_HALF)),
              "VSS": ("Metal5", (0.0, pad_y1, VSS_PAD, pad_y2)),
              "OUT": ("Metal2", (0.0, ch - OUT_HALF, cw, ch)),
              "SW": ("Metal3", (sx1, sw_y1, sx1 + 0.30, sw_m2_y2))}
-    if not dummy:
+    if dummy:
+        top.shapes(ly.layer(*LAYERS["Metal3"])).insert(sw_tie(ports))
+    else:
         for port, (layer, xy) in ports.items():
             label(ly, top, layer, port, *xy)
     return top, cw, ch, ports
 
 
+def sw_tie(ports):
+    """Metal3 from the SW pad across to the VSS pad, which holds SW at VSS (dummy, spare)."""
+    _, (x1, y1, x2, y2) = ports["SW"]
+    _, (_, vss_y1, _, vss_y2) = ports["VSS"]
+    if not (vss_y1 <= y1 and y2 <= vss_y2):
+        raise LayoutError("the VSS pad does not reach the SW pad's height")
+    return box(0.0, y1, x2, y2)
+
+
 def topvia1_boxes(ports):
-    """TopVia1 cuts on the unit's Metal5 VSS pad, 0.84 um apart (TV1.b) and 0.1 um inside it
+    """TopVia1 cuts on the unit's Metal5 VSS pad, 0.42 um apart (TV1.b) and 0.1 um inside it
     (TV1.c)."""
     _, (_, y1, _, y2) = ports["VSS"]
     rows = int((y2 - y1 - 0.62) // 0.84) + 1
