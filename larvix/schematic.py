@@ -1,4 +1,4 @@
-"""Writes the xschem views of ampdac_unit, its bench, its 3x3 tile and the matrix."""
+"""Writes the xschem views of the DAC: unit, tile, matrix, core and their benches."""
 import argparse
 from pathlib import Path
 
@@ -113,19 +113,19 @@ def array_sch(pins, m):
     return s
 
 
-def array_sym():
-    """Symbol: OUT on top, VSS at the bottom, RF and the controls on the left."""
-    left = ["RF"] + [f"B{k}" for k in range(4)] + [f"T{k}" for k in range(1, 16)]
+def block_sym(ports):
+    """Symbol: OUT on top, VSS at the bottom, RF and the controls on the left, pins in
+    netlist port order."""
+    left = [name for name in ports if name not in ("OUT", "VSS")]
     height = 20 * len(left) + 20
     s = ("v {xschem version=3.4.8RC file_version=1.2}\nG {}\n"
          "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
          "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n")
     s += (f"L 4 -80 0 80 0 {{}}\nL 4 80 0 80 {height} {{}}\nL 4 80 {height} -80 {height} {{}}\n"
           f"L 4 -80 {height} -80 0 {{}}\nL 4 0 -20 0 0 {{}}\nL 4 0 {height} 0 {height + 20} {{}}\n")
-    # pin order is the netlist's port order
     places = {"OUT": (0, -20), "VSS": (0, height + 20)}
     places.update({name: (-100, 20 + 20 * k) for k, name in enumerate(left)})
-    pins = {name: places[name] for name in ARRAY_PORTS}
+    pins = {name: places[name] for name in ports}
     for name, (x, y) in pins.items():
         kind = "inout" if name in ("OUT", "VSS") else "in"
         if x < 0:
@@ -134,6 +134,32 @@ def array_sym():
         s += f"T {{{name}}} {x + 4 if x == 0 else -76} {y - 14 if x == 0 else y - 6} 0 0 0.2 0.2 {{}}\n"
     s += f"T {{@symname}} -60 {height / 2} 0 0 0.25 0.25 {{}}\nT {{@name}} 85 -15 0 0 0.2 0.2 {{}}\n"
     s += f"T {{{NOTE}}} -80 {height + 30} 0 0 0.1 0.1 {{}}\n"
+    return s, pins
+
+
+def core_port(bank, net):
+    """Core pin of a matrix control: bank A's B0 is A_B[0], its T15 is A_T[15]."""
+    return f"{bank}_{net[0]}[{net[1:]}]"
+
+
+CONTROLS = [f"B{k}" for k in range(4)] + [f"T{k}" for k in range(1, 16)]
+CORE_PORTS = ["OUT", "RF", "VSS"] + [core_port(bank, n) for bank in "AB" for n in CONTROLS]
+
+
+def core_sch(array_pins):
+    """Two matrices, outputs joined and RF shared; bank A and bank B drive one each."""
+    c = counter()
+    s = HEADER + text(NOTE, -400, -500)
+    s += text("ampdac_core: matrices A and B, OUT joined, RF and VSS shared", -400, -460)
+    for k, bank in enumerate("AB"):
+        x0 = 500 * k
+        s += f"C {{ampdac_array.sym}} {x0} 0 0 0 {{name=x{bank.lower()}}}\n"
+        for pin, (x, y) in array_pins.items():
+            net = pin if pin in ("OUT", "RF", "VSS") else core_port(bank, pin)
+            s += label(x0 + x, y + 0, net, next(c))
+    for i, port in enumerate(CORE_PORTS):
+        kind = "iopin" if port in ("OUT", "VSS") else "ipin"
+        s += f"C {{{kind}.sym}} -400 {-400 + 30 * i} 0 0 {{name=p{i + 1} lab={port}}}\n"
     return s
 
 
@@ -166,13 +192,69 @@ def unit_tb_sch(pins):
     return s
 
 
+STATIC_TB_CONTROL = """* Static bench of ampdac_core: one .dc sweep of the code 0..255, both banks on the same code.
+* OUT held at {vdd}, RF at one fixed DC bias. The post script (larvix.linearity) reads
+* static_iout.txt; dnl_128_meas is the same DNL step by ngspice's own measure.
+.options klu
+.control
+save vout#branch
+dc vcode 0 255 1
+let iout = -vout#branch
+wrdata static_iout.txt iout
+meas dc i127 find vout#branch at=127
+meas dc i128 find vout#branch at=128
+meas dc i0 find vout#branch at=0
+meas dc i255 find vout#branch at=255
+let dnl_128_meas = (i128 - i127) / ((i255 - i0) / 255) - 1
+print dnl_128_meas
+.endc
+"""
+
+
+def decoder_functions():
+    """B-source function of each control net, from the code voltage: the binary bits, then
+    the thermometer lines. floor() gets 0.01 of slack against rounding in the sweep."""
+    funcs = {}
+    for k in range(4):
+        funcs[f"b{k}"] = (f"{{vdd}} * (floor(v(code) / {2 ** k} + 0.01) "
+                          f"- 2 * floor(v(code) / {2 ** (k + 1)} + 0.01))")
+    for seg in range(1, 16):
+        funcs[f"t{seg}"] = f"{{vdd}} * u(v(code) - {16 * seg - 0.5})"
+    return funcs
+
+
+def static_tb_sch(pins):
+    c = counter()
+    s = HEADER + text(NOTE, -600, -600)
+    s += text(f"code swept 0..255 on both banks; OUT at vdd, RF bias {RF_BIAS_V} V at every corner", -600, -560)
+    s += "C {ampdac_core.sym} 0 0 0 0 {name=xdut}\n"
+    for pin, (x, y) in pins.items():
+        if pin in ("OUT", "RF", "VSS"):
+            net = {"OUT": "out", "RF": "rf", "VSS": "0"}[pin]
+        else:
+            net = (pin[2] + pin[4:-1]).lower()       # A_T[15] -> t15
+        s += label(x, y, net, next(c))
+    for i, (name, net, value) in enumerate([("Vout", "out", "{vdd}"), ("Vrf", "rf", f"{RF_BIAS_V}"),
+                                             ("Vcode", "code", "0")]):
+        x = 300 + 120 * i
+        s += f"C {{vsource.sym}} {x} -200 0 0 {{name={name} value=\"{esc(value)}\" savecurrent=false}}\n"
+        s += label(x, -230, net, next(c)) + label(x, -170, "0", next(c))
+    for i, (net, func) in enumerate(decoder_functions().items()):
+        x, y = 300 + 160 * (i % 5), 100 * (i // 5)
+        s += f"C {{bsource.sym}} {x} {y} 0 0 {{name=B{net} VAR=V FUNC=\"{esc(func)}\" m=1}}\n"
+        s += label(x, y - 30, net, next(c)) + label(x, y + 30, "0", next(c))
+    ctrl = esc(STATIC_TB_CONTROL)
+    s += f"C {{code_shown.sym}} -600 500 0 0 {{name=CONTROL only_toplevel=false value=\"{ctrl}\"}}\n"
+    return s
+
+
 def esc(value):
     """An attribute value in xschem's file format: braces and quotes escaped."""
     return value.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}").replace('"', '\\"')
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Write the xschem views of ampdac_unit")
+    ap = argparse.ArgumentParser(description="Write the xschem views of the DAC's cells and benches")
     ap.add_argument("--out", default=str(XSCHEM_DIR))
     ap.add_argument("--sizing", default=str(sizing.SIZING_JSON))
     args = ap.parse_args(argv)
@@ -187,9 +269,13 @@ def main(argv=None):
     m = placement.build_map()
     placement.check_map(m)
     (out / "ampdac_array.sch").write_text(array_sch(pins, m))
-    (out / "ampdac_array.sym").write_text(array_sym())
-    print(f"wrote ampdac_unit.sch, ampdac_unit.sym, ampdac_unit_tb.sch, ampdac_unit_tile.sch, "
-          f"ampdac_array.sch, ampdac_array.sym in {out}")
+    array_text, array_pins = block_sym(ARRAY_PORTS)
+    (out / "ampdac_array.sym").write_text(array_text)
+    core_text, core_pins = block_sym(CORE_PORTS)
+    (out / "ampdac_core.sch").write_text(core_sch(array_pins))
+    (out / "ampdac_core.sym").write_text(core_text)
+    (out / "ampdac_core_static_tb.sch").write_text(static_tb_sch(core_pins))
+    print(f"wrote the unit, tile, matrix and core views and their benches in {out}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 """Tests of the xschem writer (larvix.schematic) and of the committed netlists."""
+import math
 import re
 from pathlib import Path
 
@@ -12,7 +13,8 @@ NET = Path("designs/ampdac/netlist")
 def test_committed_views_are_the_generators(tmp_path):
     schematic.main(["--out", str(tmp_path)])
     for name in ("ampdac_unit.sch", "ampdac_unit.sym", "ampdac_unit_tb.sch", "ampdac_unit_tile.sch",
-                 "ampdac_array.sch", "ampdac_array.sym"):
+                 "ampdac_array.sch", "ampdac_array.sym", "ampdac_core.sch", "ampdac_core.sym",
+                 "ampdac_core_static_tb.sch"):
         assert (tmp_path / name).read_text() == (XS / name).read_text(), f"{name} is stale: make schematic"
 
 
@@ -51,3 +53,28 @@ def test_array_netlist_follows_the_map():
         else:
             want = ["OUT", "VSS" if who == "spare" else who, "RF", "VSS"]
         assert got == want, (r, c, who)
+
+
+def test_core_netlist_joins_the_banks():
+    text = re.sub(r"\n\+\s*", " ", (NET / "ampdac_core.spice").read_text())
+    assert ".subckt ampdac_core " + " ".join(schematic.CORE_PORTS) + "\n" in text
+    for bank in "AB":
+        controls = " ".join(schematic.core_port(bank, n) for n in schematic.CONTROLS)
+        assert f"\nx{bank.lower()} OUT RF VSS {controls} ampdac_array\n" in text
+
+
+def test_static_bench_decodes_the_code():
+    funcs = schematic.decoder_functions()
+
+    def level(expression, code):
+        # the B-source expression in Python, with vdd = 1
+        expression = expression.replace("{vdd}", "1").replace("v(code)", str(code))
+        return eval(expression, {"floor": math.floor, "u": lambda x: 1.0 if x > 0 else 0.0})
+
+    for code in (0, 1, 15, 16, 127, 128, 200, 255):
+        bits = [level(funcs[f"b{k}"], code) for k in range(4)]
+        segments = [level(funcs[f"t{s}"], code) for s in range(1, 16)]
+        assert sum(b * 2 ** k for k, b in enumerate(bits)) + 16 * sum(segments) == code
+        assert segments == sorted(segments, reverse=True)
+    text = (NET / "ampdac_core_static_tb.spice").read_text()
+    assert "Vout out 0 {vdd}" in text and "dc vcode 0 255 1" in text and "save vout#branch" in text

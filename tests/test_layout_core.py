@@ -1,0 +1,52 @@
+"""Tests of the core layout generator (larvix.layout.core)."""
+import klayout.db as db
+import pytest
+
+from larvix import placement, schematic, sizing
+from larvix.layout import array, core, pcells, unit
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    ly = pcells.new_layout()
+    sizes = sizing.read_unit()
+    cell, cw, ch, ports = unit.draw_unit(ly, *sizes)
+    dummy, *_ = unit.draw_unit(ly, *sizes, name="ampdac_dummy", dummy=True)
+    matrix = array.draw_array(ly, cell, dummy, cw, ch, ports, placement.build_map(), name="ampdac_core_matrix")
+    return ly, core.draw_core(ly, matrix), matrix
+
+
+def labels(ly, cell):
+    found = {}
+    for layer, spec in pcells.TEXT.items():
+        for shape in cell.shapes(ly.layer(*spec)).each():
+            found[shape.text.string] = (layer, shape.text.trans.disp.x * pcells.DBU, shape.text.trans.disp.y * pcells.DBU)
+    return found
+
+
+def test_every_port_labelled_once_in_the_top_cell(drawn):
+    ly, top, matrix = drawn
+    assert sorted(labels(ly, top)) == sorted(schematic.CORE_PORTS)
+    assert labels(ly, matrix) == {}
+
+
+def test_bank_b_mirrors_bank_a(drawn):
+    ly, top, _ = drawn
+    found = labels(ly, top)
+    for net in schematic.CONTROLS:
+        layer_a, xa, ya = found[schematic.core_port("A", net)]
+        layer_b, xb, yb = found[schematic.core_port("B", net)]
+        assert (layer_a, ya) == (layer_b, yb)
+        assert xa + xb == pytest.approx(2 * core.CENTRE)
+
+
+def test_two_matrices_mirrored_about_the_centre(drawn):
+    ly, top, matrix = drawn
+    places = sorted((inst.trans.is_mirror(), inst.trans.disp.x * pcells.DBU) for inst in top.each_inst())
+    assert places == [(False, 0.0), (True, 2 * core.CENTRE)]
+
+
+def test_core_port_names():
+    assert schematic.core_port("A", "B0") == "A_B[0]"
+    assert schematic.core_port("B", "T15") == "B_T[15]"
+    assert len(schematic.CORE_PORTS) == 41
