@@ -41,12 +41,12 @@ def runs(folder):
     found = []
     for command in sorted(Path(folder).rglob("run.log.cmd")):
         run = command.parent
+        spec = run.parent.parent
+        if spec.name != "spec":
+            continue    # a tool's own log, such as a fault's build
         deck, log = run / "run.sp", run / "run.log"
         if not deck.is_file() or not log.is_file():
             raise BudgetError(f"{run}: run without its deck or log")
-        spec = run.parent.parent
-        if spec.name != "spec":
-            raise BudgetError(f"{run}: not a spec run folder")
         context = spec.parent.relative_to(folder).as_posix()
         seconds = log.stat().st_mtime - command.stat().st_mtime
         found.append((context if context != "." else "spec", run.parent.name, points_of(deck), max(seconds, 0.0)))

@@ -68,3 +68,10 @@ def test_run_without_its_log_fails(tmp_path):
     (tmp_path / "spec" / "static" / "tt" / "run.log").unlink()
     with pytest.raises(budget.BudgetError, match="without its deck or log"):
         budget.runs(tmp_path)
+
+
+def test_other_command_logs_are_not_runs(tmp_path):
+    run(tmp_path, "static", "tt", DC, 80)
+    (tmp_path / "faults" / "halve").mkdir(parents=True)
+    (tmp_path / "faults" / "halve" / "run.log.cmd").write_text("make layout\n")
+    assert budget.table(budget.runs(tmp_path)) == {("spec", "static"): (1, 256, 80.0)}

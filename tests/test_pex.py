@@ -54,12 +54,15 @@ def test_schematic_ports(tmp_path):
         pex.schematic_ports(path, "missing")
 
 
-def test_flatten_keeps_only_top_labels(tmp_path):
+def test_flatten_keeps_only_top_labels_and_no_pins(tmp_path):
     ly = db.Layout()
     child, top = ly.create_cell("child"), ly.create_cell("top")
-    text = ly.layer(8, 25)
+    text, pin, metal = ly.layer(8, 25), ly.layer(8, 2), ly.layer(8, 0)
     child.shapes(text).insert(db.Text("SW", db.Trans()))
     top.shapes(text).insert(db.Text("OUT", db.Trans()))
+    for cell in (child, top):
+        cell.shapes(pin).insert(db.Box(0, 0, 100, 100))
+        cell.shapes(metal).insert(db.Box(0, 0, 100, 100))
     top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Point(100, 0))))
     ly.write(str(tmp_path / "in.gds"))
     pex.flatten(tmp_path / "in.gds", "top", tmp_path / "flat.gds")
@@ -67,6 +70,8 @@ def test_flatten_keeps_only_top_labels(tmp_path):
     flat.read(str(tmp_path / "flat.gds"))
     found = [s.text.string for s in flat.cell("top").shapes(flat.layer(8, 25)).each()]
     assert found == ["OUT"]
+    assert flat.cell("top").shapes(flat.layer(8, 2)).is_empty()
+    assert flat.cell("top").shapes(flat.layer(8, 0)).size() == 2
 
 
 def test_missing_cell_fails(tmp_path):

@@ -7,6 +7,7 @@ port makeall
 extract do local
 extract all
 extresist simplify off
+extresist threshold 0
 extresist tolerance 1e-6
 foreach net $env(R_NETS) {
     extresist include $net
