@@ -67,7 +67,7 @@ $(GDS_DIR)/ampdac_array.gds: larvix/layout/array.py larvix/layout/unit.py larvix
 $(GDS_DIR)/ampdac_core.gds: larvix/layout/core.py larvix/layout/array.py larvix/layout/unit.py larvix/layout/pcells.py larvix/placement.py $(D)/sizing.json | $(VENV)/.stamp
 	$(PYTHON) -m larvix.layout.core --out $(GDS_DIR)
 # The core's static bench runs on our own Magic RC extraction (signoff's 'extracted'): signoff's
-# own reduction of the VSS plane links every cell to every other and is five times slower.
+# own reduction of Magic's network is dense on the VSS planes and sweeps 2.8 times slower.
 $(PEX_DIR)/ampdac_core.spice: $(GDS_DIR)/ampdac_core.gds $(NET_DIR)/ampdac_core.spice larvix/layout/pex.py larvix/layout/static_rc.tcl
 	$(PYTHON) -m larvix.layout.pex $< --schematic $(NET_DIR)/ampdac_core.spice --out $@
 

@@ -1,11 +1,12 @@
 Design review table
 ===================
 
-We keep one row for every failing case that a review of the Larvix plan has found. Cases
-DR1 to DR10 and LU.b come from the design review of the Larvix plan (its findings and its
-"Also seen" list), with the severity given there. Cases SR1 and SR2 come from the second
-review of the plan, and MX1 and MX2 from the drawing of the matrix. The figures in the
-failing cases of DR1 to DR10 are the review's own, from its ngspice probes at schematic
+We keep one row for every failing case that a review of the Larvix plan or the work on a
+block has found. Cases DR1 to DR10 and LU.b come from the design review of the Larvix plan
+(its findings and its "Also seen" list), with the severity given there. Cases SR1 and SR2
+come from the second review of the plan, MX1 and MX2 from the drawing of the matrix, and
+CX1 and ST1 from the core and its static bench. The figures in the failing cases of DR1 to
+DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
 a hand-over view or a study fails, and low for a stretch row.
@@ -36,10 +37,13 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - The matrix ampdac_array: a stack of 8 cuts a level and two TopVia1s in every cell,
        TopMetal1 and TopMetal2 planes in stripes with the pin bar on the top edge; drc, lvs
        and pex pass in signoff run. ``make matrix-parasitics`` gives a shared VSS resistance
-       of 21.4 mOhm from the RC extraction against a hand count of about 19 mOhm, and
-       0.073 LSB of INL at ff ("ampdac_array: the 16x16 matrix", section Results). The
-       unit_current row (at most 40 uA a unit) in signoff run. The hand INL beside the extracted static
-       run at ff comes with the core (ampdac:spec:inl).
+       of 21.4 mOhm for one matrix ("ampdac_array: the 16x16 matrix", section Results). In
+       the core, ``make ir-check`` (run by ``make test`` after signoff run) prints the hand
+       INL from the core's shared VSS resistance beside the extracted static run at ff and
+       fails outside a factor of 2: 0.076 against 0.101 LSB at 11.24 mOhm, ratio 1.33
+       ("ampdac_core: the two-matrix core and its static linearity", section IR check;
+       tests/test_ircheck.py). The inl row holds at every corner in signoff run, 0.101 LSB
+       at ff. The unit_current row (at most 40 uA a unit) in signoff run.
    * - DR2
      - A bench drawn for CACE carries CACE tokens that signoff cannot read, and a bench
        drawn for signoff gives CACE nothing to substitute.
@@ -68,7 +72,11 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        and no row, corner or sample is dropped.
      - .ci/run stops ``make test`` at 60 minutes from its own start with a message and
        prints its wall time (tests/test_ci_limit.py runs a copy past and within a short
-       limit). Each bench's core-minutes come with the core's static bench (ampdac:spec:dnl).
+       limit). ``make test`` ends with larvix.budget, which prints each bench's runs,
+       points, wall time and core-minutes from signoff's run folders, with the total
+       against 80 planned and 120 at most, and fails past 120 (tests/test_budget.py). At
+       7fb2dab on 8 cores: static 45 runs 65.5, unit 0.1, the halve_msb_segment fault's 5
+       static runs 6.4, 71.9 core-minutes in all.
    * - DR5
      - The image gain rests on the delay tau between the banks' copies of a code.
        Transparent latches behind the decoder lose up to 1.2 ns at ss, and the gain falls
@@ -152,6 +160,34 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        tests/test_layout_array.py draws the matrix without shields and sees the check
        fail. ``make matrix-parasitics`` gives 17.5 fF of control-to-RF coupling with the
        shields and 28.3 fF without.
+   * - CX1
+     - signoff's pex of the core reduces Magic's resistor network by eliminating its inner
+       nodes, which on the VSS planes links every cell to many others. One 256-code sweep
+       of the core at ff took 207 s on that netlist against 75 s on Magic's own network
+       with resistance on VSS and OUT, so the 50 static sweeps of a run would take about
+       170 core-minutes, past CI's limit.
+     - high
+     - The core is signed off on our own Magic RC extraction (larvix.layout.pex, made by
+       ``make layout``), given to signoff as the cell's ``extracted`` netlist: resistance on
+       VSS and OUT, which carry the static current, and all of Magic's capacitance. signoff
+       checks that it is this circuit. It is compared once with signoff's own extraction at
+       ff.
+     - pex of ampdac_core passes in signoff run. tests/test_pex.py. At ff the two
+       netlists give the same curve within 0.0001 LSB and INL 0.10105 against 0.10107 LSB
+       ("ampdac_core: the two-matrix core and its static linearity", section The extracted
+       netlist).
+   * - ST1
+     - A segment whose current sources are drawn at the wrong size in the schematic and the
+       layout alike passes DRC, LVS and extraction. Only the transfer curve shows it.
+     - high
+     - The static bench sweeps all 256 codes of the extracted core at every corner, and the
+       dnl, inl and monotonic rows judge every step. The planted fault
+       tests/faults/halve_msb_segment.patch draws segment T8's current sources at half
+       their width in both views.
+     - spec rows dnl, inl, monotonic and area in signoff run, all met at 7fb2dab; the fault
+       is caught by spec:dnl in the faults check of signoff run, 8.03 to 8.41 LSB at code
+       128 over the five corners ("ampdac_core: the two-matrix core and its static
+       linearity", sections Results and Planted fault).
    * - SR1
      - The ramp compares model and block only over codes 120 to 136, where segment T8 alone
        switches. A block whose thermometer lines are swapped in schematic and layout alike

@@ -160,3 +160,20 @@ def test_fixture_figures_are_sensible():
     assert fig["full_scale_ma"] == pytest.approx(4.99, abs=0.01)
     assert fig["dnl_lsb"] < 0.01
     assert isinstance(fig["worst_dnl_code"], int) and isinstance(fig["worst_inl_code"], int)
+
+
+def test_dnl_of_a_mismatch_sample_agrees_with_ngspice_meas():
+    # Sample 13 of the signoff run at 7fb2dab (tt, 1.08 V): the sweep's file, and the currents
+    # and the DNL into code 128 that the deck's own `meas` lines printed from the same run.
+    currents = lin.read_sweep("tests/data/static_iout_sample13.txt")
+    meas = {}
+    for line in open("tests/data/static_meas_sample13.log"):
+        name, value = line.split("=")
+        meas[name.strip()] = float(value)
+    assert lin.figures(currents)["dnl_128"] == pytest.approx(meas["dnl_128_meas"], abs=1e-4)
+    # the meas currents are the same points of the sweep, sense swapped
+    assert -meas["i128"] == pytest.approx(currents[128], rel=1e-5)
+    assert -meas["i127"] == pytest.approx(currents[127], rel=1e-5)
+    # by the definition, from the meas currents alone
+    lsb = (meas["i255"] - meas["i0"]) / 255
+    assert (meas["i128"] - meas["i127"]) / lsb - 1 == pytest.approx(meas["dnl_128_meas"], abs=1e-6)

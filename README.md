@@ -31,13 +31,16 @@ pyproject.toml). Nothing else needs installing.
 
     make size        designs/ampdac/sizing.json: first-cut unit W/L from the kit's mismatch parameters
     make schematic   xschem views written by larvix.schematic, netlisted by xschem into designs/ampdac/netlist/
-    make layout      build/gds/*.gds drawn by larvix.layout (GDS is never committed)
+    make layout      build/gds/*.gds drawn by larvix.layout (GDS is never committed), and
+                     build/pex/ampdac_core.spice, the core's own RC extraction for its static bench
     make check-layout       the matrix's dummy ring and shield checks on its GDS
     make matrix-parasitics  VSS and OUT resistance and control-to-RF coupling of the
                             extracted matrix, with and without its shields
     make place       designs/ampdac/docs/placement_map.png: the matrix map
     make pictures    designs/ampdac/docs/*.png of the unit, the tile and the matrix
     make signoff     signoff run signoff/ampdac.toml
+    make ir-check    after a sign-off run: the hand INL from the core's shared VSS resistance
+                     beside the extracted static run at ff
 
 The specification is locked: signoff/ampdac.limits.toml and signoff/chargepump.limits.toml
 are equal copies of the project's locked files, and signoff/pending may only drop or
@@ -47,17 +50,23 @@ holds the implementation's part: cells, benches and the project's own rows.
 ## What exists and what does not
 
 Built: the unit cell `ampdac_unit` (schematic, layout, unit bench over five corners and at
-1.08 V, drc, lvs and RC extraction in `signoff run`), its 3x3 tiling test
-`ampdac_unit_tile`, the matrix `ampdac_array` (16x16 units in a ring of dummies, diagonal
-control lines, VSS shields over RF, TopMetal1/TopMetal2 VSS planes; drc, lvs and RC
-extraction in `signoff run`, its dummy ring and shield checks in `make check-layout`, and
-the planted fault drop_dummy_ring caught), the kit reader, the first-cut sizing, the
-matrix map and the image theory. See designs/ampdac/docs/unit.md (the unit), matrix.md
-(the matrix), placement.md (the matrix map) and image.md (the image theory). The review table, doc/design_review.rst, gives each
-failing case that a review of the plan found, its severity, its fix and what covers it.
+1.08 V), its 3x3 tiling test `ampdac_unit_tile`, the matrix `ampdac_array` (16x16 units in
+a ring of dummies, diagonal control lines, VSS shields over RF, TopMetal1/TopMetal2 VSS
+planes; its dummy ring and shield checks in `make check-layout`), and the core
+`ampdac_core` (two matrices mirrored about the centre, OUT joined, RF and VSS shared) with
+its static bench: the dnl, inl, monotonic and area rows over five corners and 40 mismatch
+samples on the extracted core. drc, lvs and RC extraction of all four cells pass in
+`signoff run`, and the planted faults drop_dummy_ring and halve_msb_segment are caught.
+Also built: the kit reader, the first-cut sizing, the matrix map, the image theory, the
+IR check and the budget table. The designs are described in "ampdac_unit: the DAC's unit cell",
+"ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
+two-matrix core and its static linearity" and "The DAC's image: sinc theory", all under
+designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
+that a review of the plan or the work found, its severity, its fix and what covers it.
 
-Not built: everything on signoff/pending, each with its reason (the core, the block, their benches and faults, the Pelgrom fit, the prediction test, the segmentation
-study, the views, the charge pump).
+Not built: everything on signoff/pending, each with its reason (the block with its logic,
+benches and faults, the Pelgrom fit, the prediction test, the segmentation study, the
+views, the charge pump).
 
 ## CI
 

@@ -1,0 +1,164 @@
+# ampdac_core: the two-matrix core and its static linearity
+
+The core holds two copies of the matrix `ampdac_array` ("ampdac_array: the 16x16 matrix").
+Matrix B is matrix A mirrored about the core's vertical centre line, so their RF straps
+abut on that line and form one shared RF strap, and each bank's control pins sit at the
+outer end of its own bottom channel. The two OUT straps climb past the VSS bar to a Metal4
+bus (5 um wide) that runs across the top of the core, so RF still never crosses OUT. The
+TopMetal2 bars that carry each matrix's VSS are joined over the 2.2 um gap between the
+matrices. Both matrices take the same code in the static bench, so one LSB of the core is
+two unit currents and full scale is 510 units.
+
+`make layout` draws it (larvix.layout.core) and `make schematic` writes its schematic and
+symbol (larvix.schematic): two `ampdac_array` instances, `xa` on bank A and `xb` on bank B.
+
+![ampdac_core](ampdac_core.png)
+
+## Ports
+
+| Port | Layer | Where | What |
+|---|---|---|---|
+| OUT | Metal4 | bus along the top edge, label at the centre | drains of all switches of both matrices |
+| RF | Metal4 | shared strap on the centre line | gates of all current sources |
+| VSS | TopMetal2 | bar across both matrices near the top edge | sources, dummies, shields, substrate ties |
+| A_B[0]..A_B[3] | Metal3 | left end of matrix A's bottom channel | bank A binary bits |
+| A_T[1]..A_T[15] | Metal3 | left end of matrix A's bottom channel | bank A thermometer segments |
+| B_B[0]..B_B[3] | Metal3 | right end of matrix B's bottom channel | bank B binary bits |
+| B_T[1]..B_T[15] | Metal3 | right end of matrix B's bottom channel | bank B thermometer segments |
+
+## Static bench
+
+The testbench `ampdac_core_static_tb` (xschem, netlisted to a plain deck) sweeps a code
+voltage from 0 to 255 in one `.dc`. Nineteen B-sources decode it onto the control nets at
+`{vdd}` or 0: bit k of the binary part is floor(code / 2^k) - 2 floor(code / 2^(k+1)), and
+segment s is on above code 16 s - 0.5. Each decoded net drives the pin of both banks. OUT
+is held at `{vdd}`, as the RF load's DC path holds it, and RF sits at 0.55 V at every
+corner. The deck saves only the current of the OUT source and writes it to
+static_iout.txt, which the post script larvix.linearity reads.
+
+| Figure | Meaning |
+|---|---|
+| dnl_lsb | largest abs(DNL) over the 255 steps, endpoint LSB |
+| inl_lsb | largest abs(INL) against the endpoint line |
+| min_step_lsb | smallest step, negative when the curve is not monotonic |
+| lsb_ua | endpoint LSB, (I(255) - I(0)) / 255 |
+| full_scale_ma | I(255) |
+| dnl_128, worst_dnl_code, worst_inl_code | the step into code 128 and the codes of the worst |
+
+The deck also measures the step into code 128 with ngspice's own `meas` and prints it as
+dnl_128_meas. In all 45 runs at 7fb2dab the two routes agree to within 3e-5 LSB (tt:
+-0.0023329 from the post script, -0.0023214 from `meas`), about what the 7 digits of the
+currents that `meas` keeps allow, so a wrong LSB or a shifted code in either would show. tests/test_linearity.py holds the
+post script's own cases and this comparison for mismatch sample 13, from its committed
+sweep and `meas` lines.
+
+signoff runs the dnl and inl rows at the five corners and the monotonic row, with the two
+stretch rows dnl_mismatch and inl_mismatch, on the same 40 fixed-seed mismatch samples at
+tt and 1.08 V: 45 sweeps a run.
+
+## The extracted netlist
+
+The static rows are judged on an RC extraction, which sees the IR drop on VSS and OUT.
+signoff's own pex reduces Magic's resistor network by eliminating its inner nodes, and on
+the core's VSS planes this links every cell to many others (a node joins up to 106
+resistors). The sparse solver then spends most of its time in factorisation. One 256-code
+sweep of the core at ff took 207 s on signoff's netlist against 75 s on ours (one thread
+each, the deck of the signoff run at 7fb2dab, while a CI run held two other cores). The 45
+sweeps of a run and the 5 of the fault would cost about 170 core-minutes, against CI's 120
+at most.
+
+So the core is signed off on our own extraction, which signoff accepts as the cell's
+`extracted` netlist after it checks that the netlist is this circuit and holds at least
+half of Magic's capacitance. larvix.layout.pex flattens the core with the top cell's labels
+only and no pin shapes, runs Magic's extraction with resistance on VSS and OUT
+(larvix/layout/static_rc.tcl), and writes the netlist with the schematic's port order.
+RF and the control nets carry no current at DC, so their resistance cannot move a `.dc`
+result, and we leave it out. `make layout` makes the netlist, so a fault's build remakes
+it too. The capacitance is all there (2552 fF, ampdac_core.wiring_fF).
+
+We compared the two netlists once, with the same deck at ff_1v32_m40:
+
+| Figure at ff | own extraction (signoff run at 7fb2dab) | signoff's extraction of the core |
+|---|---|---|
+| dnl_lsb | 0.00392 | 0.00392 |
+| inl_lsb | 0.10105 | 0.10107 |
+| full_scale_ma | 15.31692 | 15.31692 |
+| largest difference of I(code) | 0.0001 LSB | |
+| shared VSS resistance (larvix.parasitics) | 11.24 mOhm | 11.25 mOhm |
+
+The first own extraction kept the kit's pin shapes, and Magic's VSS network then gave
+12.6 mOhm and 9 % more INL at ff; without them the two extractions agree.
+
+## Results
+
+Figures from `signoff run signoff/ampdac.toml` at commit 7fb2dab (8 cores), tabled by
+`python -m larvix.staticplot`, which also draws the two pictures below.
+
+| Corner | dnl_lsb | inl_lsb | min_step_lsb | lsb_ua | full_scale_ma |
+|---|---|---|---|---|---|
+| tt | 0.0026 | 0.0714 | 0.9974 | 39.15 | 9.983 |
+| ss_1v08_125 | 0.0017 | 0.0510 | 0.9983 | 26.95 | 6.873 |
+| ff_1v32_m40 | 0.0039 | 0.1010 | 0.9961 | 60.07 | 15.317 |
+| sf_1v08_27 | 0.0022 | 0.0632 | 0.9978 | 30.70 | 7.829 |
+| fs_1v08_27 | 0.0028 | 0.0823 | 0.9972 | 45.80 | 11.678 |
+
+| 40 mismatch samples at tt, 1.08 V | worst | mean |
+|---|---|---|
+| dnl_lsb | 0.350 (sample 13) | 0.238 |
+| inl_lsb | 0.758 (sample 3) | 0.348 |
+| min_step_lsb | 0.680 (sample 17) | 0.839 |
+
+All binding rows hold: dnl (at most 0.5 LSB) and inl (at most 1 LSB) at every corner,
+monotonic in all 40 samples, and the core's area of 10729 um2 (148.70 x 72.15 um) against
+its row. The stretch rows dnl_mismatch and inl_mismatch hold in every sample. Without
+mismatch the curve bows by the IR drop on VSS, largest at ff where the current is largest,
+and the DNL dips by up to 0.004 LSB where a segment takes over from the binary bits.
+
+![DNL and INL against code](static_dnl_inl.png)
+
+![mismatch samples](static_samples.png)
+
+The worst DNL step, where 15 binary units of each matrix turn off and a segment turns on,
+has a sigma of 0.123 LSB in the first-cut sizing (designs/ampdac/sizing.json). Its largest
+value over 40 samples, 0.35 LSB, is 2.8 of those sigmas, and the mean of the worst over
+all steps is 0.24 LSB.
+
+## IR check
+
+`make ir-check` sets the INL that the shared VSS resistance predicts beside the extracted
+run at ff. The shared resistance is the mean transfer resistance between two different
+current sources of the core, from larvix.parasitics on the core's netlist; gm/ID comes
+from the unit bench at the same corner, and I_FS from the static run.
+
+| Corner | shared VSS R | gm/ID | I_FS | hand INL, 63.75 gm/ID I_FS R | extracted INL | ratio |
+|---|---|---|---|---|---|---|
+| ff_1v32_m40 | 11.24 mOhm | 6.94 /V | 15.317 mA | 0.076 LSB | 0.101 LSB | 1.33 |
+
+They agree within the factor of 2 that the check asks. The extracted bow is a third
+larger. The hand figure uses one mean resistance for every source, while the farthest
+sources see up to 11.6 mOhm, and it leaves out OUT, whose shared resistance of 2.3 ohm
+(larvix.parasitics on the same netlist) lowers the switches' drains by about 35 mV at ff
+full scale. Neither part was separated in a run of its own.
+
+## Planted fault
+
+tests/faults/halve_msb_segment.patch (a deliberate test bug) draws the current sources of
+segment T8 at half their width, in the schematic and the layout alike, so LVS still
+passes. Its build is `make layout`, which remakes the schematic netlists, the GDS and the
+core's extraction. In signoff's faults check at 7fb2dab the dnl row fails at every corner,
+with 8.03 to 8.41 LSB at code 128.
+
+## Run times
+
+Simulation time from `python -m larvix.budget` after the same run, 8 runs side by side on
+8 cores. Each run is one ngspice thread, so its wall time is its core time.
+
+| Where | Bench | Runs | Points | Core-minutes |
+|---|---|---|---|---|
+| spec | static | 45 | 11520 | 65.5 |
+| spec | unit | 10 | 10 | 0.1 |
+| faults (halve_msb_segment) | static | 5 | 1280 | 6.4 |
+| total | | | | 71.9 of 80 planned, 120 at most |
+
+A sweep of the core takes about 87 s here (2060 Newton iterations, about 8 at each code,
+with the KLU solver). The spec check took 535 s and the faults check 258 s of wall time.
