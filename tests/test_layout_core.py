@@ -2,17 +2,14 @@
 import klayout.db as db
 import pytest
 
-from larvix import placement, schematic, sizing
-from larvix.layout import array, core, pcells, unit
+from larvix import schematic, sizing
+from larvix.layout import array, core, pcells
 
 
 @pytest.fixture(scope="module")
 def drawn():
     ly = pcells.new_layout()
-    sizes = sizing.read_unit()
-    cell, cw, ch, ports = unit.draw_unit(ly, *sizes)
-    dummy, *_ = unit.draw_unit(ly, *sizes, name="ampdac_dummy", dummy=True)
-    matrix = array.draw_array(ly, cell, dummy, cw, ch, ports, placement.build_map(), name="ampdac_core_matrix")
+    matrix = array.draw_matrix(ly, sizing.read_unit(), name="ampdac_core_matrix")
     return ly, core.draw_core(ly, matrix), matrix
 
 

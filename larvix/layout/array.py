@@ -262,24 +262,28 @@ def place_topvia2(ly, top, x1, y1, x2, y2):
             rect(ly, top, "TopVia2", x, y, x + TV2, y + TV2)
 
 
+def draw_matrix(ly, sizes, name="ampdac_array", shields=True):
+    """The unit, its dummy and the matrix of them placed by the map."""
+    unit, cw, ch, ports = draw_unit(ly, *sizes)
+    dummy, *_ = draw_unit(ly, *sizes, name="ampdac_dummy", dummy=True)
+    m = placement.build_map()
+    placement.check_map(m)
+    return draw_array(ly, unit, dummy, cw, ch, ports, m, shields=shields, name=name)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Draw ampdac_array: 16x16 units in a dummy ring (klayout.db)")
     ap.add_argument("--sizing", default=str(sizing.SIZING_JSON))
     ap.add_argument("--out", default=str(ROOT / "build" / "gds"), help="folder of the GDS file")
     ap.add_argument("--no-shields", action="store_true", help="leave out the VSS shields over RF")
     args = ap.parse_args(argv)
-    sizes = sizing.read_unit(args.sizing)
     ly = new_layout()
-    unit, cw, ch, ports = draw_unit(ly, *sizes)
-    dummy, *_ = draw_unit(ly, *sizes, name="ampdac_dummy", dummy=True)
-    m = placement.build_map()
-    placement.check_map(m)
-    top = draw_array(ly, unit, dummy, cw, ch, ports, m, shields=not args.no_shields)
+    top = draw_matrix(ly, sizing.read_unit(args.sizing), shields=not args.no_shields)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     top.write(str(out / "ampdac_array.gds"))
     bb = top.dbbox()
-    print(f"ampdac_array: {RING} x {RING} cells of {cw:.2f} x {ch:.2f} um, "
+    print(f"ampdac_array: {RING} x {RING} cells, "
           f"{bb.width():.2f} x {bb.height():.2f} um = {bb.width() * bb.height():.0f} um2"
           f"{', no shields' if args.no_shields else ''} -> {out}/ampdac_array.gds")
 

@@ -4,10 +4,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from larvix import placement, sizing
-from larvix.layout.array import RING, draw_array
+from larvix import sizing
+from larvix.layout.array import RING, draw_matrix
 from larvix.layout.pcells import DBU, LAYERS, PIN, TEXT, LayoutError, label, new_layout, rect, um
-from larvix.layout.unit import draw_unit
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -112,13 +111,8 @@ def main(argv=None):
     ap.add_argument("--sizing", default=str(sizing.SIZING_JSON))
     ap.add_argument("--out", default=str(ROOT / "build" / "gds"), help="folder of the GDS file")
     args = ap.parse_args(argv)
-    sizes = sizing.read_unit(args.sizing)
     ly = new_layout()
-    unit, cw, ch, unit_ports = draw_unit(ly, *sizes)
-    dummy, *_ = draw_unit(ly, *sizes, name="ampdac_dummy", dummy=True)
-    m = placement.build_map()
-    placement.check_map(m)
-    matrix = draw_array(ly, unit, dummy, cw, ch, unit_ports, m, name="ampdac_core_matrix")
+    matrix = draw_matrix(ly, sizing.read_unit(args.sizing), name="ampdac_core_matrix")
     top = draw_core(ly, matrix)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
