@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from larvix import sizing
+from larvix.schematic import core_port
 from larvix.layout.array import RING, draw_matrix
 from larvix.layout.pcells import DBU, LAYERS, PIN, TEXT, LayoutError, label, new_layout, rect, um
 
@@ -37,11 +38,6 @@ def matrix_ports(ly, cell):
     return found
 
 
-def core_name(bank, net):
-    """Core pin of a matrix pin: B0 -> A_B[0], T15 -> A_T[15]."""
-    return f"{bank}_{net[0]}[{net[1:]}]"
-
-
 def mirror(box):
     x1, y1, x2, y2 = box
     return round(2 * CENTRE - x2, 3), y1, round(2 * CENTRE - x1, 3), y2
@@ -70,8 +66,8 @@ def draw_core(ly, matrix, name="ampdac_core"):
     # controls: bank A at the left end of A's channel, bank B at the right end of B's
     for net, (layer, b) in sorted(ports.items()):
         if net[0] in "BT":
-            label(ly, top, layer, core_name("A", net), *b)
-            label(ly, top, layer, core_name("B", net), *mirror(b))
+            label(ly, top, layer, core_port("A", net), *b)
+            label(ly, top, layer, core_port("B", net), *mirror(b))
 
     # RF: the two straps abut on the centre line
     layer, (x1, y1, x2, y2) = ports["RF"]
@@ -99,7 +95,7 @@ def draw_core(ly, matrix, name="ampdac_core"):
 def strap_top_y(ly, matrix, x1, x2):
     """Top of the matrix's Metal3 OUT strap, found under the pin's x range."""
     region = db.Region(matrix.begin_shapes_rec(ly.layer(*LAYERS["Metal3"]))).merged()
-    probe = db.Region(db.Box(um(x1), 0, um(x2), um(RING * 3.0)))
+    probe = db.Region(db.Box(um(x1), matrix.bbox().bottom, um(x2), matrix.bbox().top))
     strap = (region & probe).bbox()
     if strap.empty():
         raise LayoutError("no Metal3 OUT strap under the OUT pin")

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = Path(__file__).with_name("static_rc.tcl")
 # Only these nets carry the static current; gates and controls carry none, so their
 # resistance cannot move a .dc result and is left out to keep the sweep affordable.
@@ -98,7 +97,7 @@ def extract(gds, cell, schematic, folder, out):
     with open(folder / "magic.log", "w") as log:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPT)],
                               cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, timeout=1800)
+                              stdin=subprocess.DEVNULL)
     raw = folder / f"{cell}.rc.spice"
     if done.returncode or "STATIC_RC DONE" not in (folder / "magic.log").read_text() or not raw.is_file():
         raise ExtractionError(f"Magic's extraction failed; see {folder}/magic.log")
@@ -117,7 +116,7 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     try:
         extract(Path(args.gds), args.cell, args.schematic, out.parent / f"{args.cell}.magic", out)
-    except (ExtractionError, OSError, subprocess.TimeoutExpired) as err:
+    except (ExtractionError, OSError) as err:
         print(f"pex: {err}")
         return 1
     print(f"{args.cell}: extracted to {out}")

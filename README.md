@@ -10,7 +10,8 @@ polar transmitter (4 thermometer + 4 binary bits, two 16x16 matrices with dummy 
 ## Two commands on a fresh machine
 
     make ampdac     # the main job: size, draw and sign off the DAC on its default specification
-    make test       # the tests: pytest of the engine, then the sign-off run
+    make test       # the tests: pytest of the engine, the layout checks, the sign-off run,
+                    # then the IR check and each bench's share of the CI budget
 
 Both make the project's virtual environment under build/venv first (`make setup`, from
 pyproject.toml). Nothing else needs installing.
@@ -58,8 +59,8 @@ its static bench: the dnl, inl, monotonic and area rows over five corners and 40
 samples on the extracted core. drc, lvs and RC extraction of all four cells pass in
 `signoff run`, and the planted faults drop_dummy_ring and halve_msb_segment are caught.
 Also built: the kit reader, the first-cut sizing, the matrix map, the image theory, the
-IR check and the budget table. The designs are described in "ampdac_unit: the DAC's unit cell",
-"ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
+IR check and the budget table. The designs are described in "ampdac_unit: the DAC's unit
+cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
 two-matrix core and its static linearity" and "The DAC's image: sinc theory", all under
 designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
 that a review of the plan or the work found, its severity, its fix and what covers it.
