@@ -74,9 +74,10 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        prints its wall time (tests/test_ci_limit.py runs a copy past and within a short
        limit). ``make test`` ends with larvix.budget, which prints each bench's runs,
        points, wall time and core-minutes from signoff's run folders, with the total
-       against 80 planned and 120 at most, and fails past 120 (tests/test_budget.py). At
-       7fb2dab on 8 cores: static 45 runs 65.5, unit 0.1, the halve_msb_segment fault's 5
-       static runs 6.4, 71.9 core-minutes in all.
+       against 80 planned and 120 at most, and fails past 120 (tests/test_budget.py). In
+       .ci/run on a clean clone of e80536f held to two cores: static 45 runs 55.0, the
+       halve_msb_segment fault's 5 static runs 7.6, 62.6 core-minutes of simulation in a
+       run of 2154 s, which held the two cores for 71.8 core-minutes.
    * - DR5
      - The image gain rests on the delay tau between the banks' copies of a code.
        Transparent latches behind the decoder lose up to 1.2 ns at ss, and the gain falls

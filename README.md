@@ -75,7 +75,12 @@ views, the charge pump).
 an empty HOME, and prints signoff/pending, then its own wall time. CI must end within 60
 minutes: .ci/run stops the run at 60 minutes from its own start and fails with the message
 "over the time limit of CI". On a 2-core machine that is 120 core-minutes, and we plan for
-80. Each bench's core-minutes will be printed from the core's static bench on. On a clean
-clone of commit 781fd60, 2026-12-19, held to two cores (`taskset -c 0,1`), with an empty
-HOME, .ci/run took 83 s: 184 tests, the matrix's layout checks, then the sign-off run (its
-drc 24 s, lvs 14 s, pex 25 s, spec rows 26 s, faults 6 s), SIGNOFF OPEN.
+80. `make test` ends with larvix.budget, which prints each bench's runs, points, wall time
+and core-minutes from signoff's run folders and their sum against those two figures.
+
+On a clean clone of commit e80536f, 2026-12-20, held to two cores (`taskset -c 0,1`), with
+an empty HOME, .ci/run took 2154 s: 245 tests, the matrix's layout checks, then the
+sign-off run (its drc 57 s, lvs 39 s, pex 57 s, spec rows 1727 s, faults 355 s),
+SIGNOFF OPEN, the IR check passed, and the budget table gave 62.6 core-minutes of
+simulation (static 45 runs 55.0, the halve_msb_segment fault's 5 static runs 7.6, unit
+0.0). The whole run held two cores for 71.8 core-minutes.

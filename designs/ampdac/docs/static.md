@@ -150,15 +150,19 @@ with 8.03 to 8.41 LSB at code 128.
 
 ## Run times
 
-Simulation time from `python -m larvix.budget` after the same run, 8 runs side by side on
+Simulation time from `python -m larvix.budget` at the end of `make test` in .ci/run, on a
+clean clone of commit e80536f held to two cores, and after the signoff run at 7fb2dab on
 8 cores. Each run is one ngspice thread, so its wall time is its core time.
 
-| Where | Bench | Runs | Points | Core-minutes |
-|---|---|---|---|---|
-| spec | static | 45 | 11520 | 65.5 |
-| spec | unit | 10 | 10 | 0.1 |
-| faults (halve_msb_segment) | static | 5 | 1280 | 6.4 |
-| total | | | | 71.9 of 80 planned, 120 at most |
+| Where | Bench | Runs | Points | Core-minutes, 2 cores | Core-minutes, 8 cores |
+|---|---|---|---|---|---|
+| spec | static | 45 | 11520 | 55.0 | 65.5 |
+| spec | unit | 10 | 10 | 0.0 | 0.1 |
+| faults (halve_msb_segment) | static | 5 | 1280 | 7.6 | 6.4 |
+| total | | | | 62.6 | 71.9 |
 
-A sweep of the core takes about 87 s here (2060 Newton iterations, about 8 at each code,
-with the KLU solver). The spec check took 535 s and the faults check 258 s of wall time.
+The plan is 80 core-minutes for all of CI, and 120 at most. On two cores a sweep of the
+core takes about 73 s (2060 Newton iterations, about 8 at each code, with the KLU
+solver); eight runs side by side take longer each. The whole .ci/run took 2154 s on the
+two cores, 71.8 core-minutes, of which the spec check took 1727 s and the faults check
+355 s.
