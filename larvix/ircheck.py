@@ -63,7 +63,7 @@ def main(argv=None):
 
     hand = hand_inl(unit["cs_gm_over_id"], static["full_scale_ma"] * 1e-3, r)
     ratio, agree = compare(hand, static["inl_lsb"])
-    print(f"| corner | shared VSS R | gm/ID | full scale | hand INL | extracted INL | ratio |")
+    print("| corner | shared VSS R | gm/ID | full scale | hand INL | extracted INL | ratio |")
     print(f"| {args.corner} | {r * 1e3:.2f} mOhm | {unit['cs_gm_over_id']:.3g} | {static['full_scale_ma']:.3f} mA "
           f"| {hand:.4f} LSB | {static['inl_lsb']:.4f} LSB | {ratio:.2f} |")
     if not agree:

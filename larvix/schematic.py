@@ -86,8 +86,8 @@ def tile_sch(pins, n=3):
     return s
 
 
-ARRAY_PORTS = (["OUT", "RF", "VSS"] + [f"B{k}" for k in range(4)]
-               + [f"T{k}" for k in range(1, 16)])
+CONTROLS = [f"B{k}" for k in range(4)] + [f"T{k}" for k in range(1, 16)]
+ARRAY_PORTS = ["OUT", "RF", "VSS"] + CONTROLS
 
 
 def array_sch(pins, m):
@@ -142,7 +142,6 @@ def core_port(bank, net):
     return f"{bank}_{net[0]}[{net[1:]}]"
 
 
-CONTROLS = [f"B{k}" for k in range(4)] + [f"T{k}" for k in range(1, 16)]
 CORE_PORTS = ["OUT", "RF", "VSS"] + [core_port(bank, n) for bank in "AB" for n in CONTROLS]
 
 
@@ -156,7 +155,7 @@ def core_sch(array_pins):
         s += f"C {{ampdac_array.sym}} {x0} 0 0 0 {{name=x{bank.lower()}}}\n"
         for pin, (x, y) in array_pins.items():
             net = pin if pin in ("OUT", "RF", "VSS") else core_port(bank, pin)
-            s += label(x0 + x, y + 0, net, next(c))
+            s += label(x0 + x, y, net, next(c))
     for i, port in enumerate(CORE_PORTS):
         kind = "iopin" if port in ("OUT", "VSS") else "ipin"
         s += f"C {{{kind}.sym}} -400 {-400 + 30 * i} 0 0 {{name=p{i + 1} lab={port}}}\n"
