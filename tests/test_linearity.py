@@ -167,7 +167,7 @@ def test_dnl_of_a_mismatch_sample_agrees_with_ngspice_meas():
     # and the DNL into code 128 that the deck's own `meas` lines printed from the same run.
     currents = lin.read_sweep("tests/data/static_iout_sample13.txt")
     meas = {}
-    for line in open("tests/data/static_meas_sample13.log"):
+    for line in open("tests/data/static_meas_sample13.txt"):
         name, value = line.split("=")
         meas[name.strip()] = float(value)
     assert lin.figures(currents)["dnl_128"] == pytest.approx(meas["dnl_128_meas"], abs=1e-4)
