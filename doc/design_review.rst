@@ -5,7 +5,7 @@ We keep one row for every failing case that a review of the Larvix plan or the w
 block has found. Cases DR1 to DR10 and LU.b come from the design review of the Larvix plan
 (its findings and its "Also seen" list), with the severity given there. Cases SR1 and SR2
 come from the second review of the plan, MX1 and MX2 from the drawing of the matrix, and
-CX1 and ST1 from the core and its static bench. The figures in the failing cases of DR1 to
+CX1, ST1 and PC1 from the core and its static bench. The figures in the failing cases of DR1 to
 DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
@@ -189,6 +189,17 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        is caught by spec:dnl in the faults check of signoff run, 8.03 to 8.41 LSB at code
        128 over the five corners ("ampdac_core: the two-matrix core and its static
        linearity", sections Results and Planted fault).
+   * - PC1
+     - The kit's PCell library writes each module to a fixed file in the temporary folder
+       and removes it after the import. Two layout generators that start together remove
+       each other's files, and one of them stops. In .ci/run at 8fab20f, signoff's faults
+       check built two faults side by side and the drop_dummy_ring build failed, which is
+       no catch.
+     - high
+     - larvix.layout.pcells imports the library with a temporary folder of its own for each
+       process.
+     - tests/test_layout_unit.py loads the PCells beside a stale module file that the
+       kit's own path cannot overwrite; it fails without the private folder.
    * - SR1
      - The ramp compares model and block only over codes 120 to 136, where segment T8 alone
        switches. A block whose thermometer lines are swapped in schematic and layout alike

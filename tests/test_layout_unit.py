@@ -1,4 +1,8 @@
 """Tests of the unit-cell layout generator (larvix.layout.unit)."""
+import os
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
@@ -95,3 +99,14 @@ def test_committed_pictures_name_their_generator():
     for name in ("ampdac_unit", "ampdac_unit_tile"):
         data = open(f"designs/ampdac/docs/{name}.png", "rb").read()
         assert b"Software\0larvix.layout.picture (make pictures) from " + name.encode() in data
+
+
+def test_pcells_load_beside_a_stale_module_file(tmp_path):
+    # A folder where the kit writes its module files stands for a second generator's file:
+    # the kit's own path would fail, the private folder of load_pcells does not.
+    (tmp_path / "ptap1_code_pre.py").mkdir()
+    env = os.environ | {"TMPDIR": str(tmp_path)}
+    done = subprocess.run([sys.executable, "-c", "from larvix.layout import pcells; pcells.new_layout()"],
+                          env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["ptap1_code_pre.py"]

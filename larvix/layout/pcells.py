@@ -1,6 +1,8 @@
 """SG13_dev PCells and layers of the kit from plain klayout.db, in micrometres."""
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -42,7 +44,16 @@ def load_pcells():
             raise LayoutError(f"missing kit folder {p}")
         if str(p) not in sys.path:
             sys.path.insert(0, str(p))
-    import sg13g2_pycell_lib  # noqa: F401  (registers library SG13_dev)
+    # The kit writes each PCell module to <temp>/<name>_pre.py and removes it after the
+    # import, so two generators that start together (a fault build beside another) remove
+    # each other's files. Each process gets a temporary folder of its own for the import.
+    private = tempfile.mkdtemp(prefix="larvix-pcells-")
+    saved, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers library SG13_dev)
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     return True
 
 
