@@ -37,6 +37,16 @@ def read_sweep(path):
     return currents
 
 
+def curves(currents):
+    """Steps, DNL and INL in endpoint LSB, indexed by code; step k ends at code k, so
+    steps[0] and dnl[0] are None."""
+    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
+    steps = [None] + [(currents[k] - currents[k - 1]) / lsb for k in range(1, len(currents))]
+    dnl = [None] + [step - 1 for step in steps[1:]]
+    inl = [(currents[k] - currents[0]) / lsb - k for k in range(len(currents))]
+    return steps, dnl, inl
+
+
 def figures(currents):
     """Endpoint DNL and INL, in LSB, with the codes of their worst."""
     if len(currents) != CODES:
@@ -50,11 +60,7 @@ def figures(currents):
         raise LinearityError("the output falls with the code: is the current sense swapped?")
 
     lsb = span / (CODES - 1)
-
-    # indexed by code, step k ends at code k
-    steps = [None] + [(currents[k] - currents[k - 1]) / lsb for k in range(1, CODES)]
-    dnl = [None] + [step - 1 for step in steps[1:]]
-    inl = [(currents[k] - currents[0]) / lsb - k for k in range(CODES)]
+    steps, dnl, inl = curves(currents)
     worst_dnl = max(range(1, CODES), key=lambda k: abs(dnl[k]))
     worst_inl = max(range(CODES), key=lambda k: abs(inl[k]))
 

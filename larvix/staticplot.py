@@ -15,13 +15,6 @@ from larvix import linearity  # noqa: E402
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
-def curves(currents):
-    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
-    dnl = [(currents[k] - currents[k - 1]) / lsb - 1 for k in range(1, len(currents))]
-    inl = [(currents[k] - currents[0]) / lsb - k for k in range(len(currents))]
-    return dnl, inl
-
-
 def collect(folder):
     """{run name: currents} of the corners and of the samples, each sorted."""
     corners, samples = {}, {}
@@ -42,8 +35,8 @@ def collect(folder):
 def draw_curves(corners, path):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
     for name, currents in corners.items():
-        dnl, inl = curves(currents)
-        top.plot(range(1, len(currents)), dnl, lw=0.8, label=name)
+        _, dnl, inl = linearity.curves(currents)
+        top.plot(range(1, len(currents)), dnl[1:], lw=0.8, label=name)
         bottom.plot(range(len(currents)), inl, lw=0.8, label=name)
     top.set_ylabel("DNL (LSB)")
     bottom.set_ylabel("INL (LSB)")

@@ -12,9 +12,9 @@ def sweep(folder, currents):
 def test_curves_of_a_short_step():
     currents = [float(k) for k in range(256)]
     currents[128:] = [c - 0.25 for c in currents[128:]]
-    dnl, inl = staticplot.curves(currents)
+    _, dnl, inl = linearity.curves(currents)
     lsb = 254.75 / 255
-    assert dnl[127] == pytest.approx(0.75 / lsb - 1)
+    assert dnl[128] == pytest.approx(0.75 / lsb - 1)
     assert inl[0] == 0 and inl[-1] == pytest.approx(0)
 
 
