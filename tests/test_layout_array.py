@@ -16,7 +16,7 @@ def draw(tmp_path, name, **options):
     top = array.draw_array(ly, cell, dummy, cw, ch, ports, m, **options)
     path = tmp_path / f"{name}.gds"
     top.write(str(path))
-    return ly, top, path, m
+    return ly, top, path, m, (cw, ch)
 
 
 @pytest.fixture(scope="module")
@@ -25,8 +25,7 @@ def drawn(tmp_path_factory):
 
 
 def test_cells_follow_the_map(drawn):
-    ly, top, _, m = drawn
-    cw, ch = 3.3, 3.0
+    ly, top, _, m, (cw, ch) = drawn
     placed = {}
     for inst in top.each_inst():
         box = inst.dbbox()
@@ -64,13 +63,13 @@ def test_ports_are_labelled(drawn):
 
 
 def test_clean_matrix_passes_its_checks(drawn):
-    *_, path, _ = drawn
+    _, _, path, *_ = drawn
     assert dummy_ring.main([str(path)]) == 0
     assert shields.main([str(path)]) == 0
 
 
 def test_matrix_without_shields_has_unshielded_crossings(tmp_path, capsys):
-    *_, path, _ = draw(tmp_path, "noshield", shields=False)
+    _, _, path, *_ = draw(tmp_path, "noshield", shields=False)
     assert shields.main([str(path)]) == 1
     assert "unshielded crossings" in capsys.readouterr().out
 

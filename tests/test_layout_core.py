@@ -13,6 +13,11 @@ def drawn():
     return ly, core.draw_core(ly, matrix), matrix
 
 
+def centre(ly, top):
+    """x of the mirror line: half the x of matrix B's instance."""
+    return max(inst.trans.disp.x for inst in top.each_inst()) * pcells.DBU / 2
+
+
 def labels(ly, cell):
     found = {}
     for layer, spec in pcells.TEXT.items():
@@ -34,13 +39,14 @@ def test_bank_b_mirrors_bank_a(drawn):
         layer_a, xa, ya = found[schematic.core_port("A", net)]
         layer_b, xb, yb = found[schematic.core_port("B", net)]
         assert (layer_a, ya) == (layer_b, yb)
-        assert xa + xb == pytest.approx(2 * core.CENTRE)
+        assert xa + xb == pytest.approx(2 * centre(ly, top))
 
 
 def test_two_matrices_mirrored_about_the_centre(drawn):
     ly, top, matrix = drawn
     places = sorted((inst.trans.is_mirror(), inst.trans.disp.x * pcells.DBU) for inst in top.each_inst())
-    assert places == [(False, 0.0), (True, 2 * core.CENTRE)]
+    assert places == [(False, 0.0), (True, 2 * centre(ly, top))]
+    assert places[1][1] > matrix.dbbox().right * 1.9
 
 
 def test_core_port_names():

@@ -1,7 +1,7 @@
 """Tests of the unit bench's post script (larvix.unitbench)."""
 import pytest
 
-from larvix import unitbench as ub
+from larvix import sizing, unitbench as ub
 
 FIXTURE = "tests/data/unit_op_tt.txt"
 PSP = """ PSP103VA: A simulator independent device loaded with OSDI
@@ -83,7 +83,9 @@ def test_missing_table_fails(tmp_path, capsys):
 
 
 def test_main_prints_named_figures(tmp_path, capsys):
-    (tmp_path / "unit_op.txt").write_text(table())
+    # main tells the devices apart by the lengths of sizing.json
+    _, cs_l, _, sw_l = sizing.read_unit()
+    (tmp_path / "unit_op.txt").write_text(table(la=f"{cs_l * 1e-6:g}", lb=f"{sw_l * 1e-6:g}"))
     assert ub.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in out]

@@ -11,10 +11,10 @@ from larvix.layout.pcells import DBU, LAYERS, PIN, TEXT, LayoutError, label, new
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# Matrix B is matrix A mirrored about x = CENTRE. Its RF strap then abuts A's, and the
-# TopMetal stripes of the two VSS planes stay 2.2 um apart (TM2.b 2.0).
-CENTRE = 61.0
-OUT_BUS = (55.0, 60.0)   # Metal4 bus that joins the two OUT straps, above the VSS bar
+# Metal4 bus that joins the two OUT straps: its gap above the matrix's Metal3 and Metal4,
+# and its width
+OUT_BUS_GAP = 1.6
+OUT_BUS_WIDTH = 5.0
 CUT = 0.19
 CUT_PITCH = 0.48
 
@@ -38,9 +38,15 @@ def matrix_ports(ly, cell):
     return found
 
 
-def mirror(box):
+def centre_of(ports):
+    """Matrix B is matrix A mirrored about the x where A's RF strap ends: the two straps
+    then abut, and the TopMetal stripes of the two VSS planes stay 2.2 um apart (TM2.b 2.0)."""
+    return round(ports["RF"][1][2], 3)
+
+
+def mirror(box, centre):
     x1, y1, x2, y2 = box
-    return round(2 * CENTRE - x2, 3), y1, round(2 * CENTRE - x1, 3), y2
+    return round(2 * centre - x2, 3), y1, round(2 * centre - x1, 3), y2
 
 
 def via_field(ly, cell, layer, x1, y1, x2, y2):
@@ -60,36 +66,42 @@ def via_field(ly, cell, layer, x1, y1, x2, y2):
 def draw_core(ly, matrix, name="ampdac_core"):
     top = ly.create_cell(name)
     ports = matrix_ports(ly, matrix)
+    centre = centre_of(ports)
     top.insert(db.CellInstArray(matrix.cell_index(), db.Trans()))
-    top.insert(db.CellInstArray(matrix.cell_index(), db.Trans(db.Trans.M90, um(2 * CENTRE), 0)))
+    top.insert(db.CellInstArray(matrix.cell_index(), db.Trans(db.Trans.M90, um(2 * centre), 0)))
 
     # controls: bank A at the left end of A's channel, bank B at the right end of B's
     for net, (layer, b) in sorted(ports.items()):
         if net[0] in "BT":
             label(ly, top, layer, core_port("A", net), *b)
-            label(ly, top, layer, core_port("B", net), *mirror(b))
+            label(ly, top, layer, core_port("B", net), *mirror(b, centre))
 
     # RF: the two straps abut on the centre line
     layer, (x1, y1, x2, y2) = ports["RF"]
-    if abs(x2 - CENTRE) > 1e-6:
-        raise LayoutError(f"matrix RF strap ends at x = {x2} um, not on the centre line {CENTRE}")
-    label(ly, top, layer, "RF", x1, y1, 2 * CENTRE - x1, y2)
+    label(ly, top, layer, "RF", x1, y1, 2 * centre - x1, y2)
 
     # OUT: each strap climbs past the VSS bar to a Metal4 bus across the top
     layer, (x1, _, x2, _) = ports["OUT"]
     strap_top = strap_top_y(ly, matrix, x1, x2)
-    lo, hi = OUT_BUS
-    for sx1, _, sx2, _ in ((x1, 0, x2, 0), mirror((x1, 0, x2, 0))):
+    lo = metal_top_y(ly, matrix) + OUT_BUS_GAP
+    hi = lo + OUT_BUS_WIDTH
+    for sx1, _, sx2, _ in ((x1, 0, x2, 0), mirror((x1, 0, x2, 0), centre)):
         rect(ly, top, "Metal3", sx1, strap_top - 0.5, sx2, hi)
         via_field(ly, top, "Via3", sx1, lo, sx2, hi)
-    rect(ly, top, "Metal4", x1, lo, 2 * CENTRE - x1, hi)
-    label(ly, top, "Metal4", "OUT", CENTRE - 2.0, lo, CENTRE + 2.0, hi)
+    rect(ly, top, "Metal4", x1, lo, 2 * centre - x1, hi)
+    label(ly, top, "Metal4", "OUT", centre - 2.0, lo, centre + 2.0, hi)
 
     # VSS: the TopMetal2 bars joined over the gap
     layer, (x1, y1, x2, y2) = ports["VSS"]
-    rect(ly, top, "TopMetal2", x2 - 0.5, y1, 2 * CENTRE - x2 + 0.5, y2)
-    label(ly, top, "TopMetal2", "VSS", x1, y1, 2 * CENTRE - x1, y2)
+    rect(ly, top, "TopMetal2", x2 - 0.5, y1, 2 * centre - x2 + 0.5, y2)
+    label(ly, top, "TopMetal2", "VSS", x1, y1, 2 * centre - x1, y2)
     return top
+
+
+def metal_top_y(ly, matrix):
+    """Top of the matrix's highest Metal3 or Metal4 shape, in um."""
+    tops = [db.Region(matrix.begin_shapes_rec(ly.layer(*LAYERS[layer]))).bbox().top for layer in ("Metal3", "Metal4")]
+    return round(max(tops) * DBU, 3)
 
 
 def strap_top_y(ly, matrix, x1, x2):
