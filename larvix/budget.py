@@ -55,6 +55,22 @@ def runs(folder):
     return found
 
 
+def spice_runs(folder):
+    """Every larvix.spice run under folder: ("montecarlo", its batch, points, seconds). Its deck
+    is written as ngspice starts, its log when ngspice ends."""
+    found = []
+    for deck in sorted(Path(folder).rglob("deck.sp")):
+        run = deck.parent
+        log = run / "ngspice.log"
+        if not log.is_file():
+            raise BudgetError(f"{run}: run without its log")
+        batch = run.relative_to(folder).parts[0]
+        found.append(("montecarlo", batch, points_of(deck), max(log.stat().st_mtime - deck.stat().st_mtime, 0.0)))
+    if not found:
+        raise BudgetError(f"no simulation runs under {folder}: run `make prediction-data` first")
+    return found
+
+
 def table(found):
     rows = defaultdict(lambda: [0, 0, 0.0])
     for context, bench, points, seconds in found:
@@ -68,9 +84,13 @@ def table(found):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Runs, points, wall time and core-minutes of each bench")
     ap.add_argument("folder", nargs="?", default="build/signoff/ampdac")
+    ap.add_argument("--montecarlo", help="folder of larvix's own Monte Carlo runs, counted too")
     args = ap.parse_args(argv)
     try:
-        rows = table(runs(args.folder))
+        found = runs(args.folder)
+        if args.montecarlo:
+            found += spice_runs(args.montecarlo)
+        rows = table(found)
     except (BudgetError, OSError) as err:
         print(f"budget: FAIL: {err}")
         return 1

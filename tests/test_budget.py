@@ -75,3 +75,30 @@ def test_other_command_logs_are_not_runs(tmp_path):
     (tmp_path / "faults" / "halve").mkdir(parents=True)
     (tmp_path / "faults" / "halve" / "run.log.cmd").write_text("make layout\n")
     assert budget.table(budget.runs(tmp_path)) == {("spec", "static"): (1, 256, 80.0)}
+
+
+def spice_run(root, batch, name, deck, seconds):
+    folder = root / batch / name
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / "ngspice.log").write_text("done\n")
+    os.utime(folder / "deck.sp", (2000.0, 2000.0))
+    os.utime(folder / "ngspice.log", (2000.0 + seconds, 2000.0 + seconds))
+
+
+def test_own_monte_carlo_runs_are_counted_by_batch(tmp_path):
+    spice_run(tmp_path, "devices", "seed1", OP, 0.5)
+    spice_run(tmp_path, "devices", "seed2", OP, 0.7)
+    spice_run(tmp_path, "chosen", "seed1001", OP, 4.0)
+    rows = budget.table(budget.spice_runs(tmp_path))
+    assert rows[("montecarlo", "devices")] == (2, 2, pytest.approx(1.2))
+    assert rows[("montecarlo", "chosen")] == (1, 1, 4.0)
+
+
+def test_own_run_without_its_log_or_no_runs_fails(tmp_path):
+    with pytest.raises(budget.BudgetError, match="no simulation runs"):
+        budget.spice_runs(tmp_path)
+    spice_run(tmp_path, "devices", "seed1", OP, 0.5)
+    (tmp_path / "devices" / "seed1" / "ngspice.log").unlink()
+    with pytest.raises(budget.BudgetError, match="without its log"):
+        budget.spice_runs(tmp_path)
