@@ -57,9 +57,10 @@ $(MC_DIR)/array_chosen.json: $(D)/sizing.json $(MC_SOURCES) | $(VENV)/.stamp
 $(MC_DIR)/array_%.json: $(MC_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m larvix.montecarlo array $* --runs $(MC_DIR)/$* --out $@
 prediction-data: $(DEVICES) $(ARRAY_DATA)
+# Silent: the faults check looks for the word "prediction", which only a miss may print.
 check-prediction:
-	$(MAKE) --no-print-directory -o $(D)/sizing.json prediction-data
-	$(PYTHON) -m larvix.prediction check --devices $(DEVICES) --arrays $(MC_DIR) --signoff build/signoff/ampdac
+	@$(MAKE) -s --no-print-directory -o $(D)/sizing.json prediction-data
+	@$(PYTHON) -m larvix.prediction check --devices $(DEVICES) --arrays $(MC_DIR) --signoff build/signoff/ampdac
 # once: the chosen array's first sample summed against a 256-code sweep of the same deck and seed
 prediction-sweep: $(MC_DIR)/array_chosen.json
 	$(PYTHON) -m larvix.prediction sweep --arrays $(MC_DIR) --runs build/prediction-sweep

@@ -4,8 +4,9 @@ Design review table
 We keep one row for every failing case that a review of the Larvix plan or the work on a
 block has found. Cases DR1 to DR10 and LU.b come from the design review of the Larvix plan
 (its findings and its "Also seen" list), with the severity given there. Cases SR1 and SR2
-come from the second review of the plan, MX1 and MX2 from the drawing of the matrix, and
-CX1, ST1 and PC1 from the core and its static bench. The figures in the failing cases of DR1 to
+come from the second review of the plan, MX1 and MX2 from the drawing of the matrix,
+CX1, ST1 and PC1 from the core and its static bench, and SZ1 from the Pelgrom fit and
+the sizing. The figures in the failing cases of DR1 to
 DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
@@ -106,8 +107,15 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - One shared law serves fit and prediction. The fit grid spans W/L by 30x as well as
        WL, the prediction list holds equal-WL arrays at W/L 0.5 and 5, and the fitted A is
        printed beside gm/ID times the kit's delvto parameter.
-     - Nothing yet. Open as larvix:pelgrom, larvix:prediction and
-       ampdac:faults:pelgrom_area_not_root.
+     - The fit grid of larvix.montecarlo spans WL 0.045 to 13.5 um2 and W/L 0.2 to 60, and
+       the prediction list holds arrays at W/L 0.49 and 5 of WL 0.128 um2.
+       ``make check-prediction`` (in ``make test``) prints the fitted A times the chosen
+       unit's gm/ID beside the kit's delvto parameter times the same gm/ID. The planted
+       fault ampdac:faults:pelgrom_area_not_root (A/(WL) in larvix.pelgrom.area_term) is
+       caught in signoff run: the A pair falls to 0.183 ("The Pelgrom fit, the unit size
+       and the prediction test", section The planted fault). tests/test_pelgrom.py shows
+       that the grid tells the two laws apart, and tests/test_prediction.py that the check
+       fails under the wrong law on data drawn with the right one.
    * - DR8
      - ``set rndseed`` does not reach the kit's mismatch draws, so one device gave a
        different current in each run, and the fit, the sizing and the fault catch would
@@ -117,8 +125,12 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        its own .spiceinit that loads the OSDI files by absolute path. Tests show the same
        seed giving equal currents, two seeds giving different ones, and a deck without a
        seed refused.
-     - signoff sets the seed of its own mismatch runs, and the unit bench draws no
-       mismatch. The batch runner and its tests come with the Pelgrom fit (larvix:pelgrom).
+     - larvix.spice refuses a deck without exactly one ``.options seed=N`` line and writes
+       its own .spiceinit (tests/test_spice.py: same seed equal, two seeds different, no
+       seed refused). With the seed in the deck, ``reset`` and ``mc_source`` in one
+       ngspice process draw the same sample again, so every sample is a deck of its own
+       (seeds 1 to 200 for the fit, 1001 to 1040 for the arrays). signoff sets the seed of
+       its own mismatch runs.
    * - DR9
      - The 2.45 GHz bench would take hours a corner on the extracted core, and without
        ``.save`` one run holds 9.6 GB.
@@ -132,7 +144,14 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - medium
      - One ``.op`` a sample with each unit's drain on its own 0 V source, summed into the
        256-code curve in numpy, and compared once with a full sweep of the same sample.
-     - Nothing yet. Open as larvix:prediction.
+     - larvix.montecarlo writes one ``.op`` deck a sample with 510 units, each on its own
+       0 V source, and larvix.prediction sums the currents into the 256-code curve.
+       ``make prediction-sweep`` compared sample 1001 of the chosen array with a 256-code
+       sweep of the same deck and seed: 3.7e-4 LSB apart at most, the DNL into code 128
+       within 8e-5 LSB; tests/test_prediction.py keeps that sample as test data. A sample
+       still costs about 4 s, nearly all of it the kit's subcircuit expansion, so the four
+       arrays cost about 11 core-minutes; ``make test`` builds them before signoff run, so
+       that the faults check's copies find them built.
    * - LU.b
      - A bare array of PCells fails the kit's LU.b rule, because its rows have no
        substrate tie within the rule's distance.
@@ -200,6 +219,17 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        process.
      - tests/test_layout_unit.py loads the PCells beside a stale module file that the
        kit's own path cannot overwrite; it fails without the private folder.
+   * - SZ1
+     - The first cut assumed gm/ID = 6 /V for the current source. At the unit's bias the
+       kit gives 6.97 /V at tt and 1.08 V, so the 1.0/0.6 um unit has sigma_u 3.6 % and
+       holds the DNL row at 3.5 sigma, short of the 4 sigma that the sizing asks for.
+     - high
+     - larvix.sizing takes sigma_u as each candidate's own gm/ID (an operating point at tt
+       and 1.08 V) times the law fitted to the single-device Monte Carlo, and keeps the
+       current source's W/L at 1.0/0.6 while its area grows: W 1.15, L 0.69 um, 4.15 sigma.
+     - ``make size`` (tests/test_sizing.py: just past each row fails, the committed
+       sizing.json is what it writes); drc, lvs, pex and the static rows of the resized
+       cells in signoff run.
    * - SR1
      - The ramp compares model and block only over codes 120 to 136, where segment T8 alone
        switches. A block whose thermometer lines are swapped in schematic and layout alike

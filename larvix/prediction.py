@@ -129,7 +129,7 @@ def check(args):
               f"more than {FACTOR:g} apart")
     if misses:
         return 1
-    print(f"prediction: pass: {len(rows)} pairs within a factor {FACTOR:g}")
+    print(f"pairs: pass: all {len(rows)} within a factor {FACTOR:g}")
     return 0
 
 

@@ -8,12 +8,12 @@ import pytest
 
 TABLE = Path(__file__).resolve().parents[1] / "doc" / "design_review.rst"
 COLUMNS = ("Case", "Failing case", "Severity", "Fix or reason for none", "Covered by")
-# Severities as the design review of the plan gives them; LU.b, MX1, MX2, CX1, ST1, PC1, SR1
-# and SR2 each fail a binding row, a sign-off check or a fault catch, so they are high.
+# Severities as the design review of the plan gives them; LU.b, MX1, MX2, CX1, ST1, PC1, SZ1,
+# SR1 and SR2 each fail a binding row, a sign-off check or a fault catch, so they are high.
 SEVERITY = {"DR1": "high", "DR2": "medium", "DR3": "high", "DR4": "high", "DR5": "high",
             "DR6": "high", "DR7": "high", "DR8": "high", "DR9": "low", "DR10": "medium",
             "LU.b": "high", "MX1": "high", "MX2": "high", "CX1": "high", "ST1": "high",
-            "PC1": "high", "SR1": "high", "SR2": "high"}
+            "PC1": "high", "SZ1": "high", "SR1": "high", "SR2": "high"}
 
 
 def rows(text):
@@ -69,10 +69,10 @@ def replace_once(text, old, new):
 
 GARBLED = {
     "a row without its last cell": lambda t: replace_once(
-        t, "     - Nothing yet. Open as larvix:prediction.\n", ""),
+        t, "     - Nothing yet. Open as stretch:pout_2g45 and stretch:ampm.\n", ""),
     "an empty severity": lambda t: replace_once(t, "     - low\n", "     -\n"),
     "an empty covering cell": lambda t: replace_once(
-        t, "     - Nothing yet. Open as larvix:prediction.\n", "     -\n"),
+        t, "     - Nothing yet. Open as stretch:pout_2g45 and stretch:ampm.\n", "     -\n"),
     "an unknown severity": lambda t: replace_once(t, "     - low\n", "     - lowish\n"),
     "a swapped severity": lambda t: replace_once(t, "     - low\n", "     - high\n"),
     "a missing case": lambda t: replace_once(t, "   * - DR7\n", "   * - DR7b\n"),

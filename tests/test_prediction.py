@@ -93,7 +93,10 @@ def synthetic_project(folder):
 
 def test_check_passes_on_data_of_the_law(tmp_path, capsys):
     assert prediction.main(synthetic_project(tmp_path)) == 0
-    assert "prediction: pass: 9 pairs" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "pairs: pass: all 9 within a factor 1.5" in out
+    # the faults check reads this word as the catch, so a pass never prints it
+    assert "prediction" not in out.lower()
 
 
 def test_check_fails_under_the_area_law_without_the_root(tmp_path, capsys, monkeypatch):

@@ -1,17 +1,19 @@
 # Larvix
 
 Larvix sizes, draws and proves segmented current-steering unit-cell arrays on IHP SG13G2
-1.2 V CMOS. It sizes the unit from the kit's own mismatch models, writes the xschem
-schematic, places SG13_dev PCells with klayout.db, and judges the result after
-extraction over corners and Monte Carlo. Its first block is the 8-bit amplitude DAC of a
+1.2 V CMOS. It fits Pelgrom's law to single-device Monte Carlo of the kit's own mismatch
+models, sizes the unit from the fit, shows that the fit predicts Monte Carlo of whole
+arrays, writes the xschem schematic, places SG13_dev PCells with klayout.db, and judges
+the result after extraction over corners and Monte Carlo. Its first block is the 8-bit amplitude DAC of a
 polar transmitter (4 thermometer + 4 binary bits, two 16x16 matrices with dummy rings,
 2-fold interpolation), under designs/ampdac/.
 
 ## Two commands on a fresh machine
 
     make ampdac     # the main job: size, draw and sign off the DAC on its default specification
-    make test       # the tests: pytest of the engine, the layout checks, the sign-off run,
-                    # then the IR check and each bench's share of the CI budget
+    make test       # the tests: pytest of the engine, the layout checks, the prediction's
+                    # Monte Carlo, the sign-off run, then the IR check, the prediction test
+                    # and each bench's share of the CI budget
 
 Both make the project's virtual environment under build/venv first (`make setup`, from
 pyproject.toml). Nothing else needs installing.
@@ -30,7 +32,9 @@ pyproject.toml). Nothing else needs installing.
 
 ## The flow
 
-    make size        designs/ampdac/sizing.json: first-cut unit W/L from the kit's mismatch parameters
+    make pelgrom     single-device Monte Carlo of sg13_lv_nmos and sg13_lv_pmos at the unit's bias
+                     (build/montecarlo/devices.json) and the fitted law, A_VT beside the kit's delvto
+    make size        designs/ampdac/sizing.json: the unit W/L from the fitted law against the rows
     make schematic   xschem views written by larvix.schematic, netlisted by xschem into designs/ampdac/netlist/
     make layout      build/gds/*.gds drawn by larvix.layout (GDS is never committed), and
                      build/pex/ampdac_core.spice, the core's own RC extraction for its static bench
@@ -39,7 +43,11 @@ pyproject.toml). Nothing else needs installing.
                             extracted matrix, with and without its shields
     make place       designs/ampdac/docs/placement_map.png: the matrix map
     make pictures    designs/ampdac/docs/*.png of the unit, the tile and the matrix
-    make signoff     signoff run signoff/ampdac.toml
+    make check-prediction   the fitted law's unit sigma and DNL spread beside Monte Carlo of
+                     four arrays at schematic level (40 samples each); fails on a pair more than
+                     a factor 1.5 apart and prints "prediction"
+    make prediction-sweep   once: one array sample's summed unit currents against a 256-code sweep
+    make signoff     signoff run signoff/ampdac.toml (the prediction's Monte Carlo first)
     make ir-check    after a sign-off run: the hand INL from the core's shared VSS resistance
                      beside the extracted static run at ff
 
@@ -50,24 +58,26 @@ holds the implementation's part: cells, benches and the project's own rows.
 
 ## What exists and what does not
 
-Built: the unit cell `ampdac_unit` (schematic, layout, unit bench over five corners and at
+Built: the Pelgrom fit from single-device Monte Carlo (larvix.spice, larvix.montecarlo,
+larvix.pelgrom), the unit size from the fit (larvix.sizing: W 1.15, L 0.69 um), the
+prediction test `make check-prediction` and its planted fault pelgrom_area_not_root; the
+unit cell `ampdac_unit` (schematic, layout, unit bench over five corners and at
 1.08 V), its 3x3 tiling test `ampdac_unit_tile`, the matrix `ampdac_array` (16x16 units in
 a ring of dummies, diagonal control lines, VSS shields over RF, TopMetal1/TopMetal2 VSS
 planes; its dummy ring and shield checks in `make check-layout`), and the core
 `ampdac_core` (two matrices mirrored about the centre, OUT joined, RF and VSS shared) with
 its static bench: the dnl, inl, monotonic and area rows over five corners and 40 mismatch
 samples on the extracted core. drc, lvs and RC extraction of all four cells pass in
-`signoff run`, and the planted faults drop_dummy_ring and halve_msb_segment are caught.
-Also built: the kit reader, the first-cut sizing, the matrix map, the image theory, the
-IR check and the budget table. The designs are described in "ampdac_unit: the DAC's unit
-cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
+`signoff run`, and the planted faults drop_dummy_ring, halve_msb_segment and
+pelgrom_area_not_root are caught. Also built: the kit reader, the matrix map, the image
+theory, the IR check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
+the prediction test", "ampdac_unit: the DAC's unit cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
 two-matrix core and its static linearity" and "The DAC's image: sinc theory", all under
 designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
 that a review of the plan or the work found, its severity, its fix and what covers it.
 
 Not built: everything on signoff/pending, each with its reason (the block with its logic,
-benches and faults, the Pelgrom fit, the prediction test, the segmentation study, the
-views, the charge pump).
+benches and faults, the segmentation study, the views, the charge pump).
 
 ## CI
 
