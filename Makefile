@@ -106,7 +106,9 @@ check-layout: $(GDS_DIR)/ampdac_array.gds
 
 # --- VSS and OUT resistance and control-to-RF coupling of the extracted matrix, with and
 # without its shields (signoff extract: Magic's RC extraction, as signoff's pex)
-PARASITICS := --resistance VSS:0.6u:RF --resistance 'OUT:0.13u:T*,B*' --coupling 'control_rf=T*,B*:RF'
+# The current sources are told by their length, which sizing.json holds.
+CS_LENGTH   = $(shell $(PYTHON) -m larvix.sizing --unit | cut -d, -f2)
+PARASITICS  = --resistance VSS:$(CS_LENGTH)u:RF --resistance 'OUT:0.13u:T*,B*' --coupling 'control_rf=T*,B*:RF'
 matrix-parasitics: $(GDS_DIR)/ampdac_array.gds
 	$(PYTHON) -m larvix.layout.array --no-shields --out build/gds-noshield
 	signoff extract signoff/ampdac.toml ampdac_array --out build/signoff/extract
@@ -138,12 +140,13 @@ signoff: layout prediction-data
 ir-check:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m larvix.ircheck --netlist $(PEX_DIR)/ampdac_core.spice
 
-# --- tests: the engine's tests, the matrix's layout checks, the prediction's Monte Carlo,
-# the sign-off run, then the IR check, the prediction test beside the sign-off's samples, and
-# each bench's share of the CI budget
+# --- tests: the engine's tests, the matrix's layout checks, the Pelgrom fit against the kit,
+# the prediction's Monte Carlo, the sign-off run, then the IR check, the prediction test
+# beside the sign-off's samples, and each bench's share of the CI budget
 test: layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory check-layout
+	$(MAKE) --no-print-directory pelgrom
 	$(MAKE) --no-print-directory prediction-data
 	signoff run signoff/ampdac.toml
 	$(MAKE) --no-print-directory ir-check

@@ -73,7 +73,7 @@ def device_lets(device, count, mismatch):
         lets += [f"let {gates[k]} = {-sign} * v(h_{device}{k})" for k in range(count)]
         lets += [f"let {loops[k]} = {sign} * i(ve_{device}{k})" for k in range(count)]
         return lets, currents + gates + loops
-    lets += [f"let {gms[k]} = @n.xa_{device}{k}.n{'sg13_lv_' + device}[gm]" for k in range(count)]
+    lets += [f"let {gms[k]} = @n.xa_{device}{k}.nsg13_lv_{device}[gm]" for k in range(count)]
     return lets, currents + gms
 
 

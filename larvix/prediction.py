@@ -1,6 +1,5 @@
 """The prediction test: the fitted law's unit sigma and DNL spread beside Monte Carlo."""
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
@@ -73,13 +72,14 @@ def extracted_spread(folder):
         return None
     sampled = sorted(folder.glob("spec/static/*_sample_*/" + linearity.SWEEP))
     if not sampled:
-        return None
+        raise PredictionError(f"the sign-off run in {folder} has no mismatch samples of the static bench")
     carries = [value for path in sampled for value in carry_dnl(linearity.read_sweep(path))]
     return float(np.std(carries, ddof=1)), len(sampled)
 
 
 def pairs(fit, arrays, delvto, gm_unit):
-    """Every pair of the test: (array, what, predicted, Monte Carlo)."""
+    """Every pair of the test: (array, what, predicted, reference). The reference is Monte
+    Carlo, or for A the kit's delvto times the same gm/ID."""
     out = [("chosen", "A x gm/ID (mV um /V)", 1e3 * gm_unit * fit.coefficient, 1e3 * gm_unit * delvto)]
     for name, figures in arrays.items():
         guess = predict(fit, figures)
@@ -94,7 +94,7 @@ def judge(rows):
 
 
 def table(rows, arrays):
-    lines = ["| array | W/L (um) | WL (um2) | gm/ID (1/V) | pair | predicted | Monte Carlo | ratio |",
+    lines = ["| array | W/L (um) | WL (um2) | gm/ID (1/V) | pair | predicted | reference | ratio |",
              "|---|---|---|---|---|---|---|---|"]
     for name, what, guess, measured in rows:
         figures = arrays[name.split(",")[0]]

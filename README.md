@@ -11,9 +11,9 @@ polar transmitter (4 thermometer + 4 binary bits, two 16x16 matrices with dummy 
 ## Two commands on a fresh machine
 
     make ampdac     # the main job: size, draw and sign off the DAC on its default specification
-    make test       # the tests: pytest of the engine, the layout checks, the prediction's
-                    # Monte Carlo, the sign-off run, then the IR check, the prediction test
-                    # and each bench's share of the CI budget
+    make test       # the tests: pytest of the engine, the layout checks, the Pelgrom fit
+                    # against the kit, the prediction's Monte Carlo, the sign-off run, then
+                    # the IR check, the prediction test and each bench's share of the CI budget
 
 Both make the project's virtual environment under build/venv first (`make setup`, from
 pyproject.toml). Nothing else needs installing.
