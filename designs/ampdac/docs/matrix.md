@@ -59,69 +59,82 @@ its substrate ties (LU.b).
 
 ## Results
 
-Figures of the matrix at commit eadf108 (8 cores). Size and sign-off figures are from
-`signoff run signoff/ampdac.toml`. Resistances and coupling are from `make
+Figures of the matrix of W 1.15 / L 0.69 um units from a local run of the flow at commit
+78a11ea (make pelgrom through make matrix-parasitics, 2026-12-20, six cores). Size and
+sign-off figures are from its `signoff run signoff/ampdac.toml`, and the picture above is
+made by `make pictures` from its GDS. Resistances and coupling are from its `make
 matrix-parasitics`, which extracts the matrix with `signoff extract` (the same Magic RC
-extraction as signoff's pex) with and without its shields and runs larvix.parasitics.
+extraction as signoff's pex) with and without its shields and runs larvix.parasitics. At
+78a11ea that target still told the current sources by the old length of 0.6 um and
+stopped with an error, so its figures are from the target run again right after, with the
+CS length taken from sizing.json as at commit 168fa9f. The layout checks are `make
+check-layout` on the same GDS.
 
 | Figure | Value |
 |---|---|
-| cell pitch | 3.30 x 3.00 um |
-| ring of 18x18 cells | 59.4 x 54.0 um |
-| matrix with channels and straps | 74.35 x 66.65 um, 4955 um2 (ampdac_array.area_um2) |
-| drc, lvs, pex of ampdac_array | pass |
+| cell pitch | 3.40 x 3.20 um |
+| ring of 18x18 cells | 61.2 x 57.6 um |
+| matrix with channels and straps | 76.15 x 70.25 um, 5350 um2 (ampdac_array.area_um2) |
+| drc, lvs, pex of ampdac_array | pass (648 devices and 22 ports match) |
 | dummy ring and shield checks | pass, 0 of 672 crossings unshielded |
-| shared VSS resistance, extracted | 21.4 mOhm (worst cell 22.1 mOhm) |
+| shared VSS resistance, extracted | 21.5 mOhm (worst cell 22.2 mOhm) |
 | shared VSS resistance, hand | about 19 mOhm |
-| shared OUT resistance, extracted | 1.34 ohm (worst cell 1.78 ohm) |
-| shared OUT resistance, hand | 0.92 ohm |
-| control-to-RF coupling, extracted, with shields | 17.5 fF |
-| control-to-RF coupling, extracted, without shields | 28.3 fF |
-| wiring capacitance (ampdac_array.wiring_fF) | 1121 fF |
+| shared OUT resistance, extracted | 1.37 ohm (worst cell 1.84 ohm) |
+| shared OUT resistance, hand | 0.94 ohm |
+| control-to-RF coupling, extracted, with shields | 19.6 fF |
+| control-to-RF coupling, extracted, without shields | 30.6 fF |
+| wiring capacitance (ampdac_array.wiring_fF) | 1163 fF |
 
 The shared resistance is the one that bows the transfer curve. Each unit has a private
 path from its source to the plane (6.7 ohm in the extraction, most of it in the three
 source contacts), and that path only scales every unit alike. We take the mean of the
 transfer resistance between two different cells, which larvix.parasitics gets from one
-factorisation of the extracted resistor network with the VSS pin at 0 V. For VSS the
-extraction splits it into 3.9 mOhm from the pad shared with the mirrored twin (1.0 ohm
-over 255 cells) and 17.6 mOhm from the planes, the shields and a substrate path between
-the cells' ptap ties. Before the stack spanned the frame (4 cuts a level and one TopVia1
-a cell) the same extraction gave 39.4 mOhm. A study of Magic's resistance extraction on
-simple plates (two cells under a TopMetal1 and TopMetal2 plate, in a scratch folder, not
-committed) found its plate figures within 0.9 to 1.07 of a finite-difference model of the
-sheets, and found that the substrate path through the ties is the largest part of what
-falls off with distance.
+factorisation of the extracted resistor network with the VSS pin at 0 V. On the 1.0/0.6 um
+unit at commit eadf108, where the same extraction gave 21.4 mOhm, it split into 3.9 mOhm
+from the pad shared with the mirrored twin (1.0 ohm over 255 cells) and 17.6 mOhm from
+the planes, the shields and a substrate path between the cells' ptap ties. Before the
+stack spanned the frame (4 cuts a level and one TopVia1 a cell) it gave 39.4 mOhm on that
+unit. The split was not repeated for the resized unit. A study of Magic's resistance
+extraction on simple plates (two cells under a TopMetal1 and TopMetal2 plate, in a scratch
+folder, not committed) found its plate figures within 0.9 to 1.07 of a finite-difference
+model of the sheets, and found that the substrate path through the ties is the largest
+part of what falls off with distance.
 
 The hand count for VSS takes the planes and the shared pad. The two planes in parallel
 are 6.8 mOhm a square (TopMetal1 18, TopMetal2 11 mOhm a square in the kit's extraction
-tables). Fed along the top edge of a 60 x 55 um sheet, the mean transfer resistance is
-Rsq x (L / W) / 3 = 2.1 mOhm, and feeding the bar at the label's point adds about
-Rsq(TopMetal2) / (2 pi) x ln(30 / 1) = 6 mOhm, so about 8 mOhm. The pad shared by a pair
+tables). Fed along the top edge of the 62 x 59 um sheet that covers the ring, the mean
+transfer resistance is Rsq x (L / W) / 3 = 6.8 mOhm x (59 / 62) / 3 = 2.2 mOhm. Feeding
+the bar at the label's point adds about Rsq(TopMetal2) / (2 pi) x ln(31 / 1) = 11 mOhm /
+6.28 x 3.43 = 6.0 mOhm, so the planes give about 8 mOhm. The pad shared by a pair still
 has 16 cuts of each of Via1 to Via4 at 9 ohm and 4 TopVia1s at 2.2 ohm, 2.8 ohm, which
-over 255 other cells is 11 mOhm. The sum, about 19 mOhm, is 0.9 of the extracted figure,
-but the split differs: the extraction gives the shared pad 1.0 ohm rather than 2.8 ohm and
-adds the substrate path, which the hand count leaves out.
+over 255 other cells is 11 mOhm. The sum, about 19 mOhm, is 0.9 of the extracted
+21.5 mOhm. On the 1.0/0.6 um unit the split differed: the extraction gave the shared pad
+1.0 ohm rather than 2.8 ohm and added the substrate path, which the hand count leaves out.
 
 The hand count for OUT takes the nine Metal2 lines (0.6 um wide, 0.088 ohm a square,
-taps of four cells at every OUT column edge) from the Metal3 strap at their left end, and
-the strap (1.0 um wide) from each line to the label at its middle. The mean transfer
-resistance between two cells is 0.54 ohm in the lines and 0.38 ohm in the strap, 0.92
-ohm, 0.69 of the extracted figure. OUT only moves a unit's current through the output
-resistance of its switch and current source, so we do not budget it here. The core's
-static bench holds OUT at vdd at the core's pin and sees it.
+taps of four cells at every OUT column edge, 6.8 um apart) from the Metal3 strap at their
+left end, and the strap (1.0 um wide, 0.088 ohm a square) from each line to the label at
+its middle. Two cells on the same line share the line from the strap to the nearer of
+their taps, and two cells whose lines lie on the same side of the label share the strap
+from the label to the nearer of their lines. The mean over all pairs of the 255 switched
+cells is 0.53 ohm in the lines and 0.40 ohm in the strap, 0.94 ohm, 0.68 of the extracted
+figure. OUT only moves a unit's current through the output resistance of its switch and
+current source, so we do not budget it here. The core's static bench holds OUT at vdd at
+the core's pin and sees it.
 
 The IR drop on VSS gives an endpoint INL of 63.75 x gm/ID x I_FS x R for one matrix, with
-I_FS the matrix's full scale. At ff the unit bench of the same signoff run gives 30.06 uA
-a unit and a CS gm/ID of 6.94 /V, so I_FS is 7.70 mA and the INL is 0.073 LSB. At the
-20.5 mA for which VSS is sized (10.25 mA a matrix) it is 0.097 LSB. The budget is 20 to
-40 mOhm, 0.15 to 0.3 LSB.
+I_FS the matrix's full scale of 255 units. At ff the unit bench of the same run gives
+32.33 uA a unit and a CS gm/ID of 6.82 /V, so I_FS is 8.24 mA and the INL is 63.75 x
+6.82 /V x 8.24 mA x 21.5 mOhm = 0.077 LSB. At the 20.5 mA for which VSS is sized
+(10.25 mA a matrix) it is 0.096 LSB. The budget is 20 to 40 mOhm, 0.15 to 0.3 LSB.
 
-The shields remove 10.8 fF of the 28.3 fF between the control nets and RF. Where the rest
-lies was not traced; every unit holds its switch gate 0.21 um from its source gate. A hand
-count of the crossings with the kit's capacitance tables brackets the removed part but
-does not pin it: the overlap areas alone (48.5 um2 of Metal4 and 70.7 um2 of Metal5 over
-the RF lines) give 2.1 fF, and with the full fringe of every edge over RF 36 fF.
+The shields remove 11.0 fF of the 30.6 fF between the control nets and RF. Where the rest
+lies was not traced. Every unit holds its switch gate 0.21 um from its source gate. On the
+1.0/0.6 um unit at commit eadf108, where the shields removed 10.8 fF of 28.3 fF, a hand
+count of the crossings with the kit's capacitance tables bracketed the removed part but
+did not pin it: the overlap areas alone (48.5 um2 of Metal4 and 70.7 um2 of Metal5 over
+the RF lines) gave 2.1 fF, and with the full fringe of every edge over RF 36 fF. That
+count was not repeated for the new pitch.
 
 ## Run times
 
@@ -134,5 +147,6 @@ the RF lines) give 2.1 fF, and with the full fringe of every edge over RF 36 fF.
 | `signoff extract` of ampdac_array alone (match and RC extraction) | 17 s |
 | `make check-layout` | 1 s |
 
-The signoff figures are from the run at commit eadf108 on 8 cores, where the three cells
-of each check run side by side, so the matrix's own time is close to the check's.
+These times were measured on the 1.0/0.6 um unit at commit eadf108 on 8 cores, where the
+three cells of each check run side by side, so the matrix's own time is close to the
+check's. They were not measured again for the resized unit.

@@ -11,6 +11,10 @@ two unit currents and full scale is 510 units.
 
 `make layout` draws it (larvix.layout.core) and `make schematic` writes its schematic and
 symbol (larvix.schematic): two `ampdac_array` instances, `xa` on bank A and `xb` on bank B.
+The centre line and the place of the OUT bus are taken from the drawn matrix, so the core
+follows the unit's size. The picture is made by `make pictures` from the GDS of a local
+run of the flow at commit 78a11ea (make pelgrom through make matrix-parasitics,
+2026-12-20, six cores).
 
 ![ampdac_core](ampdac_core.png)
 
@@ -46,11 +50,12 @@ static_iout.txt, which the post script larvix.linearity reads.
 | dnl_128, worst_dnl_code, worst_inl_code | the step into code 128 and the codes of the worst |
 
 The deck also measures the step into code 128 with ngspice's own `meas` and prints it as
-dnl_128_meas. In all 45 runs at 7fb2dab the two routes agree to within 3e-5 LSB (tt:
--0.0023329 from the post script, -0.0023214 from `meas`), about what the 7 digits of the
-currents that `meas` keeps allow, so a wrong LSB or a shifted code in either would show. tests/test_linearity.py holds the
-post script's own cases and this comparison for mismatch sample 13, from its committed
-sweep and `meas` lines.
+dnl_128_meas. In all 45 sweeps of the local run at 78a11ea the two routes agree to within
+2.3e-5 LSB (tt: -0.0024690 from the post script, -0.0024836 from `meas`), about what the
+7 digits of the currents that `meas` keeps allow, so a wrong LSB or a shifted code in
+either would show. tests/test_linearity.py holds the post script's own cases and this
+comparison for mismatch sample 13, from the sweep and `meas` lines of the signoff run at
+7fb2dab (the 1.0/0.6 um unit) that are committed with it.
 
 signoff runs the dnl and inl rows at the five corners and the monotonic row, with the two
 stretch rows dnl_mismatch and inl_mismatch, on the same 40 fixed-seed mismatch samples at
@@ -60,12 +65,13 @@ tt and 1.08 V: 45 sweeps a run.
 
 The static rows are judged on an RC extraction, which sees the IR drop on VSS and OUT.
 signoff's own pex reduces Magic's resistor network by eliminating its inner nodes, and on
-the core's VSS planes this links every cell to many others (a node joins up to 106
-resistors). The sparse solver then spends most of its time in factorisation. One 256-code
-sweep of the core at ff took 207 s on signoff's netlist against 75 s on ours (one thread
-each, the deck of the signoff run at 7fb2dab, while a CI run held two other cores). The 45
-sweeps of a run and the 5 of the fault would cost about 170 core-minutes, against CI's 120
-at most.
+the core's VSS planes this links every cell to many others. The sparse solver then spends
+most of its time in factorisation. On the 1.0/0.6 um unit at commit 7fb2dab a node of
+signoff's netlist joined up to 106 resistors, and one 256-code sweep of the core at ff
+took 207 s on signoff's netlist against 75 s on ours (one thread each, the deck of the
+signoff run at 7fb2dab, while a CI run held two other cores). At that rate the 45 sweeps
+of a run and the 5 of the fault would cost about 170 core-minutes, against CI's 120 at
+most. These timings were not repeated for the resized unit.
 
 So the core is signed off on our own extraction, which signoff accepts as the cell's
 `extracted` netlist after it checks that the netlist is this circuit and holds at least
@@ -74,11 +80,13 @@ only and no pin shapes, runs Magic's extraction with resistance on VSS and OUT
 (larvix/layout/static_rc.tcl), and writes the netlist with the schematic's port order.
 RF and the control nets carry no current at DC, so their resistance cannot move a `.dc`
 result, and we leave it out. `make layout` makes the netlist, so a fault's build remakes
-it too. The capacitance is all there (2552 fF, ampdac_core.wiring_fF).
+it too. The capacitance is all there (2648 fF, ampdac_core.wiring_fF, in the local run at
+78a11ea).
 
-We compared the two netlists once, with the same deck at ff_1v32_m40:
+We compared the two netlists once, on the 1.0/0.6 um unit at commit 7fb2dab, with the same
+deck at ff_1v32_m40. The comparison was not repeated for the resized unit.
 
-| Figure at ff | own extraction (signoff run at 7fb2dab) | signoff's extraction of the core |
+| Figure at ff, 1.0/0.6 um unit | own extraction (signoff run at 7fb2dab) | signoff's extraction of the core |
 |---|---|---|
 | dnl_lsb | 0.00392 | 0.00392 |
 | inl_lsb | 0.10105 | 0.10107 |
@@ -86,30 +94,32 @@ We compared the two netlists once, with the same deck at ff_1v32_m40:
 | largest difference of I(code) | 0.0001 LSB | |
 | shared VSS resistance (larvix.parasitics) | 11.24 mOhm | 11.25 mOhm |
 
-The first own extraction kept the kit's pin shapes, and Magic's VSS network then gave
-12.6 mOhm and 9 % more INL at ff; without them the two extractions agree.
+The first own extraction, on the same unit, kept the kit's pin shapes, and Magic's VSS
+network then gave 12.6 mOhm and 9 % more INL at ff. Without them the two extractions
+agree.
 
 ## Results
 
-Figures from `signoff run signoff/ampdac.toml` at commit 7fb2dab (8 cores), tabled by
-`python -m larvix.staticplot`, which also draws the two pictures below.
+Figures of the core of W 1.15 / L 0.69 um units from `signoff run signoff/ampdac.toml` in
+the local run at 78a11ea, tabled by `python -m larvix.staticplot` on that run's static
+folder (build/signoff/ampdac/spec/static), which also draws the two pictures below.
 
 | Corner | dnl_lsb | inl_lsb | min_step_lsb | lsb_ua | full_scale_ma |
 |---|---|---|---|---|---|
-| tt | 0.0026 | 0.0714 | 0.9974 | 39.15 | 9.983 |
-| ss_1v08_125 | 0.0017 | 0.0510 | 0.9983 | 26.95 | 6.873 |
-| ff_1v32_m40 | 0.0039 | 0.1010 | 0.9961 | 60.07 | 15.317 |
-| sf_1v08_27 | 0.0022 | 0.0632 | 0.9978 | 30.70 | 7.829 |
-| fs_1v08_27 | 0.0028 | 0.0823 | 0.9972 | 45.80 | 11.678 |
+| tt | 0.0027 | 0.0753 | 0.9973 | 42.04 | 10.721 |
+| ss_1v08_125 | 0.0017 | 0.0534 | 0.9983 | 28.81 | 7.345 |
+| ff_1v32_m40 | 0.0042 | 0.1067 | 0.9958 | 64.60 | 16.472 |
+| sf_1v08_27 | 0.0023 | 0.0672 | 0.9977 | 33.39 | 8.514 |
+| fs_1v08_27 | 0.0030 | 0.0862 | 0.9970 | 48.84 | 12.454 |
 
 | 40 mismatch samples at tt, 1.08 V | worst | mean |
 |---|---|---|
-| dnl_lsb | 0.350 (sample 13) | 0.238 |
-| inl_lsb | 0.758 (sample 3) | 0.348 |
-| min_step_lsb | 0.680 (sample 17) | 0.839 |
+| dnl_lsb | 0.431 (sample 20) | 0.233 |
+| inl_lsb | 0.503 (sample 15) | 0.311 |
+| min_step_lsb | 0.569 (sample 20) | 0.831 |
 
 All binding rows hold: dnl (at most 0.5 LSB) and inl (at most 1 LSB) at every corner,
-monotonic in all 40 samples, and the core's area of 10729 um2 (148.70 x 72.15 um) against
+monotonic in all 40 samples, and the core's area of 11537 um2 (152.30 x 75.75 um) against
 its row. The stretch rows dnl_mismatch and inl_mismatch hold in every sample. Without
 mismatch the curve bows by the IR drop on VSS, largest at ff where the current is largest,
 and the DNL dips by up to 0.004 LSB where a segment takes over from the binary bits.
@@ -119,9 +129,11 @@ and the DNL dips by up to 0.004 LSB where a segment takes over from the binary b
 ![mismatch samples](static_samples.png)
 
 The worst DNL step, where 15 binary units of each matrix turn off and a segment turns on,
-has a sigma of 0.123 LSB in the first-cut sizing (designs/ampdac/sizing.json). Its largest
-value over 40 samples, 0.35 LSB, is 2.8 of those sigmas, and the mean of the worst over
-all steps is 0.24 LSB.
+has a sigma of 0.1206 LSB in the sizing from the fitted law. Its largest value over the
+40 samples, 0.431 LSB (sample 20, the step into code 192), is 3.6 of those sigmas, and the
+mean of the worst over all steps is 0.23 LSB. The spread of these steps over the same 40
+samples is set beside the fitted law in "The Pelgrom fit, the unit size and the prediction
+test", section "The prediction test".
 
 ## IR check
 
@@ -132,37 +144,44 @@ from the unit bench at the same corner, and I_FS from the static run.
 
 | Corner | shared VSS R | gm/ID | I_FS | hand INL, 63.75 gm/ID I_FS R | extracted INL | ratio |
 |---|---|---|---|---|---|---|
-| ff_1v32_m40 | 11.24 mOhm | 6.94 /V | 15.317 mA | 0.076 LSB | 0.101 LSB | 1.33 |
+| ff_1v32_m40 | 11.25 mOhm | 6.82 /V | 16.472 mA | 0.081 LSB | 0.107 LSB | 1.32 |
 
-They agree within the factor of 2 that the check asks. The extracted bow is a third
-larger. The hand figure uses one mean resistance for every source, while the farthest
-sources see up to 11.6 mOhm, and it leaves out OUT, whose shared resistance of 2.3 ohm
-(larvix.parasitics on the same netlist) lowers the switches' drains by about 35 mV at ff
-full scale. Neither part was separated in a run of its own.
+The table is from `make ir-check` in the local run at 78a11ea. The two agree within the
+factor of 2 that the check asks, and the extracted bow is a third larger. The hand figure
+uses one mean resistance for every source, while the farthest sources see up to
+11.6 mOhm, and it leaves out OUT, whose shared resistance of 2.36 ohm lowers the switches'
+drains by about 39 mV at ff full scale (both resistances from larvix.parasitics on the
+same netlist). Neither part was separated in a run of its own.
 
 ## Planted fault
 
 tests/faults/halve_msb_segment.patch (a deliberate test bug) draws the current sources of
 segment T8 at half their width, in the schematic and the layout alike, so LVS still
 passes. Its build is `make layout`, which remakes the schematic netlists, the GDS and the
-core's extraction. In signoff's faults check at 7fb2dab the dnl row fails at every corner,
-with 8.03 to 8.41 LSB at code 128.
+core's extraction. In signoff's faults check of the local run at 78a11ea the dnl row
+fails at every corner, with 8.11 to 8.44 LSB at code 128.
 
 ## Run times
 
-Simulation time from `python -m larvix.budget` at the end of `make test` in .ci/run, on a
-clean clone of commit e80536f held to two cores, and after the signoff run at 7fb2dab on
-8 cores. Each run is one ngspice thread, so its wall time is its core time.
+Simulation time from `python -m larvix.budget` in three runs. Two were made on the
+1.0/0.6 um unit: at the end of `make test` in .ci/run on a clean clone of commit e80536f
+held to two cores, and after the signoff run at 7fb2dab on 8 cores. The third is the
+local run at 78a11ea on six cores, of the resized unit, which also counts the Monte Carlo
+of the prediction test. Each run is one ngspice thread, so its wall time is its core time.
 
-| Where | Bench | Runs | Points | Core-minutes, 2 cores | Core-minutes, 8 cores |
-|---|---|---|---|---|---|
-| spec | static | 45 | 11520 | 55.0 | 65.5 |
-| spec | unit | 10 | 10 | 0.0 | 0.1 |
-| faults (halve_msb_segment) | static | 5 | 1280 | 7.6 | 6.4 |
-| total | | | | 62.6 | 71.9 |
+| Where | Bench | Runs | Points | Core-minutes, e80536f, 2 cores | Core-minutes, 7fb2dab, 8 cores | Core-minutes, 78a11ea, 6 cores |
+|---|---|---|---|---|---|---|
+| spec | static | 45 | 11520 | 55.0 | 65.5 | 73.5 |
+| spec | unit | 10 | 10 | 0.0 | 0.1 | 0.1 |
+| faults (halve_msb_segment) | static | 5 | 1280 | 7.6 | 6.4 | 9.1 |
+| montecarlo (prediction test) | devices and four arrays | 365 | 365 | | | 13.2 |
+| total | | | | 62.6 | 71.9 | 95.9 |
 
-The plan is 80 core-minutes for all of CI, and 120 at most. On two cores a sweep of the
-core takes about 73 s (2060 Newton iterations, about 8 at each code, with the KLU
-solver); eight runs side by side take longer each. The whole .ci/run took 2154 s on the
-two cores, 71.8 core-minutes, of which the spec check took 1727 s and the faults check
-355 s.
+The plan is 80 core-minutes for all of CI, and 120 at most. larvix.budget marks the local
+run's 95.9 core-minutes as over the plan. Its runs shared six cores and took longer each
+than on two (98 s a static sweep), so the figure does not stand for a CI run on two
+cores. This page has no CI timing of the resized unit yet. On the 1.0/0.6 um unit, on two
+cores, a sweep of the core took about 73 s (2060 Newton iterations, about 8 at each code,
+with the KLU solver), and eight runs side by side took longer each. The whole .ci/run at
+e80536f took 2154 s on the two cores, 71.8 core-minutes, of which the spec check took
+1727 s and the faults check 355 s.

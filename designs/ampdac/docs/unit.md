@@ -8,20 +8,26 @@ that the CS drain and the switch source share one diffusion and one contact colu
 
 ## Size
 
-`make size` (larvix.sizing) sizes the unit with the closed form of the Larvix
-architecture, section 4. The relative current error of one unit is
+`make size` (larvix.sizing) sizes the unit from the Pelgrom law that `make pelgrom` fits
+to single-device Monte Carlo of the kit's mismatch models. The current source keeps the
+aspect ratio W/L = 1.0/0.6 of the first cut, so the unit current and its headroom stay
+where the matrix was planned, and only its area is scaled. For every scale from 0.80 to
+2.00 the unit's operating points are simulated at each corner, and the unit's relative
+current error sigma_u is its gm/ID at tt and 1.08 V times the fitted law. We keep the
+smallest size that meets the rows of DNL (4 sigma of the worst step), monotonicity, INL
+with the IR term of VSS, headroom, unit current and core area. The result is a current
+source of W 1.15 / L 0.69 um and a switch of the same W at the kit's minimum length,
+0.13 um. The fit, the figures of the choice and the prediction test that checks it are
+described in "The Pelgrom fit, the unit size and the prediction test", section "The unit
+size".
+
+As a guard on the fit, `make size` also computes sigma_u with the kit's closed form at the
+same size and gm/ID,
 
     sigma_u^2 = (gm/ID x A_VT)^2 / (W L) + A_beta^2 / (W L) + (dW / W)^2 + (dL / L)^2
 
-with W and L in um. The four mismatch parameters are read from the kit's model files
-(larvix.kit), and gm/ID is assumed to be 6 /V until the Monte Carlo fit replaces it. The
-worst DNL step of the block turns 15 binary units off and one 16-unit segment on, with
-both matrices averaged, so its sigma is sigma_u x sqrt(31/2) LSB. The dnl row of the
-specification (0.5 LSB) must hold at 4 sigma, which sets the target for sigma_u. We fix
-the CS length at 0.6 um and take the smallest W on a 0.1 um grid that meets the target.
-The switch gets the same W at the kit's minimum length, 0.13 um. `make size` fails when
-the cut's WL lies more than a factor 1.5 from the hand estimate of 0.6 um2 (W 1.0, L
-0.6 um), because then the kit parameters or the formula are not what we expect.
+with W and L in um, and fails when the fitted figure lies more than a factor 1.5 from it.
+For the chosen unit the two agree within 0.2 %.
 
 The kit draws the mismatch of every lv MOS instance of width W and length L from four
 parameters of sg13g2_moslv_mismatch.lib. larvix.kit reads them and first checks that
@@ -37,21 +43,9 @@ sg13g2_moslv_mod_mismatch.lib still scales the first two with 1/sqrt(m W L), W L
 Note that the kit makes one dW and one dL draw per instance and gives it to all m copies,
 so m copies do not mismatch like separate devices. This is why a unit never uses `m`.
 
-The values above and the results below were printed by `python -m larvix.sizing` (the
-command of `make size`) at commit d4d93a0. The result is written to
-designs/ampdac/sizing.json.
-
-| figure | value |
-|---|---|
-| target | sigma_u <= 3.175 % |
-| CS W/L | 1.0/0.6 um (W 0.9 um gives 3.303 %, above the target) |
-| switch W/L | 1.0/0.13 um |
-| sigma_u | 3.133 % |
-| worst DNL step sigma | 0.1233 LSB |
-| DNL margin | 4.05 sigma (target 4) |
-| monotonic margin | 8.11 sigma (target 6) |
-
-The unit bench below measures a CS gm/ID of 6.2 to 7.6 /V against the assumed 6 /V.
+The figures of this section were printed by `make size` in a local run of the flow at
+commit 78a11ea (make pelgrom through make matrix-parasitics, 2026-12-20, six cores),
+which wrote designs/ampdac/sizing.json unchanged from its committed state.
 
 ## Schematic
 
@@ -72,15 +66,16 @@ sys.path, libs.tech/klayout/python and pycell4klayout-api/source/python beneath 
 larvix.layout.pcells puts them there. Coordinates are in micrometres on the kit's 5 nm
 grid (database unit 1 nm), with the origin at the frame's bottom left.
 
-Frame 3.30 x 3.00 um (9.90 um2, as `make layout` prints it); the layout's bounding box
-is 9.99 um2, as `signoff run` reports it (the tie's pSD reaches 0.03 um past the left
-edge, where the neighbour flipped in x shares it).
+The frame is 3.40 x 3.20 um (10.88 um2, as `make layout` prints it). Its height follows
+the device width and its width the CS length, so both grew with the unit's size. The
+layout's bounding box is 10.98 um2, as `signoff run` reports it, because the tie's pSD
+reaches 0.03 um past the left edge, where the neighbour flipped in x shares it.
 
 - RF: the lower half of a 0.72 um Metal2 line along the bottom edge; OUT: the upper half
   of a 0.60 um Metal2 line along the top edge. A row flipped in y shares each line.
 - VSS: a ptap1 tie beside the CS source, a Metal1 strap, and a via stack Metal1 to Metal5
   at the left edge, where the neighbour flipped in x merges with it. The pads are 0.80 um
-  wide and run from 0.24 um above the RF line to 0.24 um below the OUT line (1.86 um),
+  wide and run from 0.24 um above the RF line to 0.24 um below the OUT line (2.06 um),
   with 8 cuts of each of Via1 to Via4 in two columns and rows 0.48 um apart, so that the
   merged pad's four columns keep the array spacing (Vn.b1). The Metal5 pad holds two
   TopVia1s (0.42 um squares 0.42 um apart, 0.1 um enclosure) up to the TopMetal1/TopMetal2
@@ -100,18 +95,23 @@ fits every unit.
 
 ![ampdac_unit_tile](ampdac_unit_tile.png)
 
-Both pictures are made by `make pictures` (larvix.layout.picture) from the GDS of
-`make layout`.
+Both pictures are made by `make pictures` (larvix.layout.picture) from the GDS that
+`make layout` drew in a local run of the flow at commit 78a11ea (make pelgrom through make
+matrix-parasitics, 2026-12-20, six cores).
 
 ## Sign-off
 
-The run that made every figure below: `.ci/run` (which calls `make test`, then
-`signoff run signoff/ampdac.toml`) on a clean clone of commit 1ee5b1a, 2026-12-19. It
-passed drc, lvs and pex ("rc") for ampdac_unit (wiring 1.77 fF) and for ampdac_unit_tile
-(18 devices and 12 ports match). The run ended in SIGNOFF OPEN: the matrix, core and
-block were not drawn yet and stood on signoff/pending with their reasons. The VSS stack
-grew to its present size at commit eadf108, where `signoff run` gives ampdac_unit a wiring
-capacitance of 2.06 fF and 30.06 uA at ff.
+The figures of this section and of the unit bench are from `signoff run
+signoff/ampdac.toml` in the same local run at 78a11ea.
+
+| Cell | drc | lvs | pex ("rc") | Area |
+|---|---|---|---|---|
+| ampdac_unit | pass | pass, 2 devices and 4 ports match | pass, wiring 2.16 fF | 10.98 um2 |
+| ampdac_unit_tile | pass | pass, 18 devices and 12 ports match | pass, wiring 20.07 fF | 130.38 um2 |
+
+The run ended in SIGNOFF OPEN. The open items are drc, lvs and pex of the block `ampdac`,
+which is not drawn yet, and the rows of its settle, image and ramp benches, which are not
+built yet. Each stands on signoff/pending with its reason.
 
 ## Unit bench
 
@@ -134,37 +134,43 @@ is an error, never a zero.
 | `unit_sim_ua` | simulated drain current of the CS, uA |
 | `hand_ratio` | `unit_hand_ua` / `unit_sim_ua` |
 
-Figures from the same run, on the RC-extracted unit:
+Figures of the local run at 78a11ea, on the RC-extracted unit of W 1.15 / L 0.69 um:
 
 | corner | vdd (V) | unit current (uA) | CS margin (V) | switch margin (V) | CS gm/ID (1/V) |
 |---|---|---|---|---|---|
-| tt | 1.20 | 19.58 | 0.292 | 0.475 | 6.91 |
-| ss_1v08_125 | 1.08 | 13.48 | 0.172 | 0.437 | 6.16 |
-| ff_1v32_m40 | 1.32 | 30.03 | 0.391 | 0.487 | 6.94 |
-| sf_1v08_27 | 1.08 | 15.35 | 0.194 | 0.484 | 7.59 |
-| fs_1v08_27 | 1.08 | 22.90 | 0.177 | 0.443 | 6.45 |
-| tt | 1.08 | 18.95 | 0.185 | 0.463 | 6.97 |
-| ff_1v32_m40 | 1.08 | 28.30 | 0.178 | 0.465 | 7.06 |
+| tt | 1.20 | 21.04 | 0.295 | 0.470 | 6.76 |
+| ss_1v08_125 | 1.08 | 14.41 | 0.176 | 0.431 | 6.02 |
+| ff_1v32_m40 | 1.32 | 32.33 | 0.396 | 0.484 | 6.82 |
+| sf_1v08_27 | 1.08 | 16.70 | 0.196 | 0.480 | 7.39 |
+| fs_1v08_27 | 1.08 | 24.44 | 0.182 | 0.439 | 6.33 |
+| tt | 1.08 | 20.41 | 0.188 | 0.459 | 6.81 |
+| ff_1v32_m40 | 1.08 | 30.57 | 0.182 | 0.462 | 6.92 |
 
 Rows of signoff/ampdac.toml: both margins at least 50 mV at each corner's supply and at
-1.08 V (worst 0.172 V, the CS at ss_1v08_125); unit current at most 40 uA (VSS and OUT
-are sized for 20.5 mA, 512 units); the hand check below. At 1.08 V the CS margin is 0.17
-to 0.19 V at every corner, because the switch source sits near vdd - (Vth + Vov) of the
-switch, as the Larvix architecture, section 4, expects.
+1.08 V (worst 0.176 V, the CS at ss_1v08_125); unit current at most 40 uA (worst
+32.33 uA at ff_1v32_m40; VSS and OUT are sized for 20.5 mA, 512 units); the hand check
+below. At 1.08 V the CS margin is 0.18 to 0.20 V at every corner, because the switch
+source sits near vdd - (Vth + Vov) of the switch, as the Larvix architecture, section 4,
+expects. At tt the unit current is 7 % above the 19.58 uA that the 1.0/0.6 um unit gave
+in the CI run at commit 1ee5b1a, although the aspect ratio is the same.
 
 ## Hand check of the unit current
 
-Square law from the bench's own operating point at tt (1.2 V), as printed by the post
-script: gm = 135.3 uS, Vov = Vgs - Vth = 0.5497 - 0.2786 = 0.2711 V, so
-I = gm x Vov / 2 = 135.3 uS x 0.2711 V / 2 = 18.34 uA. The simulation gives 19.58 uA: the
-hand figure is 0.937 of it. The row `unit_hand_check` holds this ratio between 0.67 and
-1.5 at tt in every sign-off run, so a factor of 2 in either direction fails;
-tests/test_unitbench.py shows a doubled and a halved gm failing it.
+Square law from the bench's own operating point at tt (1.2 V), as ngspice wrote it to
+unit_op.txt in the local run at 78a11ea: gm = 142.2 uS and Vov = Vgs - Vth = 0.5498 -
+0.2712 = 0.2786 V, so I = gm x Vov / 2 = 142.2 uS x 0.2786 V / 2 = 19.81 uA. The
+simulation gives 21.04 uA, and the hand figure is 0.942 of it. The row `unit_hand_check`
+holds this ratio between 0.67 and 1.5 at tt in every sign-off run, so a factor of 2 in
+either direction fails. tests/test_unitbench.py shows a doubled and a halved gm failing
+it.
 
 ## Run times
 
-Clean clones of commit 1ee5b1a, 2026-12-19, on this 8-core machine; "2 cores" is the same
-run held to two cores with `taskset -c 0,1`.
+These times were measured on the 1.0/0.6 um unit, before the matrix and the core were
+drawn, on clean clones of commit 1ee5b1a, 2026-12-19, on this 8-core machine. "2 cores"
+is the same run held to two cores with `taskset -c 0,1`. They were not measured again for
+the resized unit, and a signoff run now also covers the matrix, the core and their
+benches.
 
 | run | 8 cores | 2 cores |
 |---|---|---|
