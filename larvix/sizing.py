@@ -211,7 +211,7 @@ def choose(points, bounds):
     raise SizingError(f"no candidate up to W {points[-1]['w_um']} um meets the rows: {', '.join(last)}")
 
 
-def arithmetic(fit, params, chosen, below):
+def arithmetic(fit, chosen, below):
     """The printed arithmetic of the choice, one line a step."""
     w, l, g = chosen["w_um"], chosen["l_um"], chosen["gm_over_id"]
     a, s_w, s_l = (1e3 * p for p in fit.params)
@@ -313,7 +313,7 @@ def main(argv=None):
             ValueError) as err:
         print(f"sizing: {err}", file=sys.stderr)
         return 1
-    print("\n".join(arithmetic(fit, params, chosen, below)))
+    print("\n".join(arithmetic(fit, chosen, below)))
     if args.out:
         Path(args.out).write_text(to_json(fit, params, chosen))
         print(f"wrote {args.out}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from larvix import linearity, montecarlo, pelgrom, prediction
+from larvix import linearity, montecarlo, pelgrom, prediction, sizing
 
 DATA = Path(__file__).resolve().parent / "data"
 GROUPS = montecarlo.groups() * montecarlo.MATRICES
@@ -45,6 +45,14 @@ def test_array_monte_carlo_agrees_with_the_closed_form_of_the_carry():
     figures = prediction.array_figures(array(0.03, samples=400))
     assert figures["sigma_u"] == pytest.approx(0.03, rel=0.02)
     assert figures["dnl_spread"] == pytest.approx(0.03 * math.sqrt(31 / 2), rel=0.05)
+
+
+def test_mid_code_inl_agrees_with_the_sizings_closed_form():
+    # the sizing's INL at 3 sigma rests on sizing.INL_SPREAD, checked here on 400 numpy arrays
+    rng = np.random.default_rng(8)
+    inl = [linearity.curves(prediction.curve(list(1 + 0.03 * rng.normal(0, 1, len(GROUPS))), GROUPS))[2][128]
+           for _ in range(400)]
+    assert np.std(inl, ddof=1) == pytest.approx(0.03 * sizing.INL_SPREAD, rel=0.1)
 
 
 @pytest.mark.parametrize("ratio, miss", [(1.49, False), (1.51, True), (1 / 1.49, False), (1 / 1.51, True)])

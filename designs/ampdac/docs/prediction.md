@@ -105,7 +105,10 @@ of the current fit. It keeps the smallest size that meets every row:
 | Unit current | at most 40 uA at every corner's own supply | 32.41 uA (ff, 1.32 V) |
 | Area | core area, a hand estimate from the unit frame, at most 20000 um2 | 11573 um2 |
 
-The next size down, W 1.1 / L 0.66 um, misses the DNL row at 3.94 sigma. The chosen
+The INL rule takes the endpoint INL at mid code as sqrt(255 x 255 / 510) / 2 = 5.646
+sigma_u LSB. In tests/test_prediction.py 400 numpy arrays of ideal units with 3 % spread
+give 1.07 times that at code 128. The next size down, W 1.1 / L 0.66 um, misses the DNL
+row at 3.94 sigma. The chosen
 unit has gm/ID 6.810 /V and sigma_u = 6.810 x sqrt(3.937^2 / 0.7935 + (0.870 / 1.15)^2 +
 (0.246 / 0.69)^2) mV = 3.063 %. The kit's closed form at the same size and gm/ID,
 sqrt((gm/ID x A_VT)^2 + A_beta^2) / sqrt(W L) with the kit's dW and dL terms, gives 3.068 %.
