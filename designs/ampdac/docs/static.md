@@ -185,3 +185,27 @@ cores, a sweep of the core took about 73 s (2060 Newton iterations, about 8 at e
 with the KLU solver), and eight runs side by side took longer each. The whole .ci/run at
 e80536f took 2154 s on the two cores, 71.8 core-minutes, of which the spec check took
 1727 s and the faults check 355 s.
+
+## A cheaper deck
+
+On the extracted core ngspice spends most of a sweep in KLU's reorder and factor.
+`.options rshunt=1e12` puts 1 pA/V from every node to ground, which leaves the factor far
+less work. We took the static deck of the local sign-off run at 78a11ea at the five
+corners and at mismatch samples 1 and 2, and ran each twice, as signoff wrote it and with
+the option added, all fourteen side by side on six cores. The runs without the option gave
+signoff's own curves to the last digit.
+
+| Run | Sweep without (s) | Sweep with (s) | Largest curve difference (LSB) | Largest change of dnl, inl or min step (LSB) |
+|---|---|---|---|---|
+| tt | 92.5 | 57.5 | 3.9e-5 | 2.0e-7 |
+| ss_1v08_125 | 94.0 | 48.8 | 5.1e-5 | 4.2e-8 |
+| ff_1v32_m40 | 100.8 | 65.3 | 2.8e-5 | 9.7e-8 |
+| sf_1v08_27 | 102.3 | 60.7 | 4.3e-5 | 2.1e-7 |
+| fs_1v08_27 | 91.1 | 63.0 | 3.0e-5 | 8.1e-8 |
+| tt, 1.08 V, sample 1 | 94.5 | 53.1 | 3.5e-5 | 1.2e-7 |
+| tt, 1.08 V, sample 2 | 93.8 | 61.4 | 3.5e-5 | 1.7e-7 |
+
+The curves agree within 5.1e-5 LSB, against the 1e-4 LSB we allow such a lever, and the
+rows' figures within 2.1e-7 LSB. A sweep takes 0.62 of its time. The static bench carries
+the option from the commit that adds this section. The figures of the other sections come
+from runs without it.
