@@ -75,10 +75,14 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        prints its wall time (tests/test_ci_limit.py runs a copy past and within a short
        limit). ``make test`` ends with larvix.budget, which prints each bench's runs,
        points, wall time and core-minutes from signoff's run folders, with the total
-       against 80 planned and 120 at most, and fails past 120 (tests/test_budget.py). In
-       .ci/run on a clean clone of e80536f held to two cores: static 45 runs 55.0, the
-       halve_msb_segment fault's 5 static runs 7.6, 62.6 core-minutes of simulation in a
-       run of 2154 s, which held the two cores for 71.8 core-minutes.
+       against 80 planned and 120 at most, and fails past 120 (tests/test_budget.py); it
+       counts the prediction test's own Monte Carlo too. The static deck carries
+       ``.options rshunt=1e12``, which takes 0.62 of a sweep's time and moves its curves by
+       at most 5.1e-5 LSB ("ampdac_core: the two-matrix core and its static linearity",
+       section A cheaper deck). In .ci/run on a clean clone of 022c9d9 held to two cores:
+       static 45 runs 47.6, the halve_msb_segment fault's 5 static runs 8.4, the
+       prediction's Monte Carlo 13.0, 69.0 core-minutes of simulation in a run of 2358 s,
+       which held the two cores for 78.6 core-minutes.
    * - DR5
      - The image gain rests on the delay tau between the banks' copies of a code.
        Transparent latches behind the decoder lose up to 1.2 ns at ss, and the gain falls

@@ -88,9 +88,12 @@ minutes: .ci/run stops the run at 60 minutes from its own start and fails with t
 80. `make test` ends with larvix.budget, which prints each bench's runs, points, wall time
 and core-minutes from signoff's run folders and their sum against those two figures.
 
-On a clean clone of commit e80536f, 2026-12-20, held to two cores (`taskset -c 0,1`), with
-an empty HOME, .ci/run took 2154 s: 245 tests, the matrix's layout checks, then the
-sign-off run (its drc 57 s, lvs 39 s, pex 57 s, spec rows 1727 s, faults 355 s),
-SIGNOFF OPEN, the IR check passed, and the budget table gave 62.6 core-minutes of
-simulation (static 45 runs 55.0, the halve_msb_segment fault's 5 static runs 7.6, unit
-0.0). The whole run held two cores for 71.8 core-minutes.
+On a clean clone of commit 022c9d9, 2026-12-20, held to two cores (`taskset -c 0,1`), with
+an empty HOME, .ci/run took 2358 s: 337 tests, the matrix's layout checks, the Pelgrom
+fit (A_VT 1.002 and 1.010 of the kit's for nmos and pmos), the prediction's Monte Carlo,
+then the sign-off run (its drc 49 s, lvs 40 s, pex 53 s, spec rows 1502 s, faults 363 s),
+SIGNOFF OPEN with all three faults caught, the IR check and the prediction test passed,
+and the budget table gave 69.0 core-minutes of simulation (static 45 runs 47.6, the
+halve_msb_segment fault's 5 static runs 8.4, the prediction's Monte Carlo 13.0, unit 0.1).
+The whole run held two cores for 78.6 core-minutes. The same run at 81efdf9, before the
+static deck took `.options rshunt=1e12`, took 3247 s.

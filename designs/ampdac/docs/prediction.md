@@ -204,7 +204,9 @@ CI run on two others.
 | devices (200 seeds and the nominal deck) | 201 | 1.2 |
 | narrow, wide, large, chosen (40 samples and the nominal deck each) | 4 x 41 | 3.0, 3.1, 3.0, 2.9 |
 
-That is 13.2 core-minutes in all, against about 5 in the plan's table. The four arrays are
+That is 13.2 core-minutes in all, against about 5 in the plan's table. In .ci/run on a
+clean clone of 022c9d9 held to two cores the same runs took 1.2 and 2.8 to 3.2 core-minutes,
+13.0 in all. The four arrays are
 the fewest that the test allows (a WL span of 30 times, an equal-WL pair at W/L 0.5 and 5,
 and the chosen unit), and 40 samples each is the test's own count, so we pay it.
 `make test` builds this Monte Carlo before `signoff run`, so the faults check's copies find

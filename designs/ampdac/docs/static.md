@@ -177,10 +177,17 @@ of the prediction test. Each run is one ngspice thread, so its wall time is its 
 | montecarlo (prediction test) | devices and four arrays | 365 | 365 | | | 13.2 |
 | total | | | | 62.6 | 71.9 | 95.9 |
 
+On a clean clone of commit 022c9d9, whose static deck carries `.options rshunt=1e12` (see
+A cheaper deck below), .ci/run held to two cores gave static 45 runs 47.6, the
+halve_msb_segment fault's 5 static runs 8.4, unit 0.1 and the prediction's Monte Carlo 13.0
+core-minutes, 69.0 in all. Its spec check took 1502 s and its faults check 363 s, and the
+whole .ci/run 2358 s, 78.6 core-minutes of the two cores. The same .ci/run at 81efdf9,
+without rshunt, took 3247 s, with static 45 runs at 70.0 core-minutes.
+
 The plan is 80 core-minutes for all of CI, and 120 at most. larvix.budget marks the local
 run's 95.9 core-minutes as over the plan. Its runs shared six cores and took longer each
 than on two (98 s a static sweep), so the figure does not stand for a CI run on two
-cores. This page has no CI timing of the resized unit yet. On the 1.0/0.6 um unit, on two
+cores. The CI runs above do. On the 1.0/0.6 um unit, on two
 cores, a sweep of the core took about 73 s (2060 Newton iterations, about 8 at each code,
 with the KLU solver), and eight runs side by side took longer each. The whole .ci/run at
 e80536f took 2154 s on the two cores, 71.8 core-minutes, of which the spec check took
