@@ -50,7 +50,7 @@ $(D)/sizing.json: larvix/sizing.py larvix/pelgrom.py larvix/unitcell.py larvix/s
 # level. check-prediction judges the committed sizing.json (-o): it never re-sizes the unit.
 ARRAYS     := narrow wide large chosen
 ARRAY_DATA := $(ARRAYS:%=$(MC_DIR)/array_%.json)
-MC_SOURCES := larvix/montecarlo.py larvix/unitcell.py larvix/spice.py larvix/kit.py
+MC_SOURCES := larvix/montecarlo.py larvix/unitcell.py larvix/placement.py larvix/spice.py larvix/kit.py
 $(MC_DIR)/array_chosen.json: $(D)/sizing.json $(MC_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m larvix.montecarlo array chosen --unit $$($(PYTHON) -m larvix.sizing --unit) \
 	    --runs $(MC_DIR)/chosen --out $@

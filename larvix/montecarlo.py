@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from larvix import kit, spice, unitcell
+from larvix import kit, placement, spice, unitcell
 from larvix.unitcell import RF_BIAS_V, TEMP_C, VDD_V
 
 # Drain of the unit's current source at tt and 1.08 V (unit bench, 1.0/0.6 um unit)
@@ -15,7 +15,6 @@ DEVICE_SEEDS = tuple(range(1, 201))
 ARRAY_SEEDS = tuple(range(1001, 1041))
 SWEEP_FILE = "sweep.txt"
 SEGMENTS = 15
-SEGMENT_UNITS = 16
 BITS = 4
 MATRICES = 2
 # Agreement of the constant-current loop with its target current
@@ -130,10 +129,10 @@ def run_devices(folder, seeds=DEVICE_SEEDS, jobs=None):
 # --- unit arrays --------------------------------------------------------------------------
 
 def groups():
-    """Control group of each active unit of one matrix: T1..T15 of 16 units, then B0..B3."""
-    out = [f"t{s}" for s in range(1, SEGMENTS + 1) for _ in range(SEGMENT_UNITS)]
-    out += [f"b{b}" for b in range(BITS) for _ in range(2 ** b)]
-    return out
+    """Control net of each active unit of one matrix, T1..T15 then B0..B3, as the matrix map
+    counts them; the spare is left out, as its switch is held off."""
+    names = [f"T{s}" for s in range(1, SEGMENTS + 1)] + [f"B{b}" for b in range(BITS)]
+    return [name.lower() for name in names for _ in range(placement.COUNT[name])]
 
 
 def array_lines(unit):
@@ -160,12 +159,8 @@ def array_deck(unit, seed):
 def sweep_deck(unit, seed):
     """The same sample as array_deck, its code swept 0..255 through a decoder of B-sources."""
     lines, _ = array_lines(unit)
-    lines = header("mos_tt_mismatch", seed) + lines + ["Vcode code 0 0"]
-    for b in range(BITS):
-        lines.append(f"Bb{b} b{b} 0 V = {VDD_V} * (floor(v(code) / {2 ** b} + 0.01)"
-                     f" - 2 * floor(v(code) / {2 ** (b + 1)} + 0.01))")
-    for s in range(1, SEGMENTS + 1):
-        lines.append(f"Bt{s} t{s} 0 V = {VDD_V} * u(v(code) - {16 * s - 0.5})")
+    lines = header("mos_tt_mismatch", seed) + lines + [f".param vdd={VDD_V}", "Vcode code 0 0"]
+    lines += [f"B{net} {net} 0 V = {function}" for net, function in placement.decoder_functions().items()]
     lines += [".control", "save vout#branch", "dc vcode 0 255 1", "let iout = -vout#branch",
               f"wrdata {SWEEP_FILE} iout", "let points = length(iout)", "print points", ".endc", ".end", ""]
     return spice.Deck(f"sweep{seed}", "\n".join(lines), ("points",))

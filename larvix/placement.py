@@ -17,6 +17,18 @@ ANGLES = np.radians(np.arange(0, 180, 15))
 RADIAL = lambda x, y: x * x + y * y  # noqa: E731
 
 
+def decoder_functions():
+    """B-source function of each control net, from the code voltage: the binary bits, then
+    the thermometer lines. floor() gets 0.01 of slack against rounding in the sweep."""
+    funcs = {}
+    for k in range(4):
+        funcs[f"b{k}"] = (f"{{vdd}} * (floor(v(code) / {2 ** k} + 0.01) "
+                          f"- 2 * floor(v(code) / {2 ** (k + 1)} + 0.01))")
+    for seg in range(1, 16):
+        funcs[f"t{seg}"] = f"{{vdd}} * u(v(code) - {16 * seg - 0.5})"
+    return funcs
+
+
 @dataclass
 class Map:
     owner: dict          # (r, c) -> "B0".."B3", "spare", "T1".."T15" or "dummy"

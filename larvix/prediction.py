@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from larvix import kit, linearity, montecarlo, pelgrom, sizing, spice
+from larvix import kit, linearity, montecarlo, pelgrom, sizing, spice, staticplot
 
 FACTOR = 1.5
 # Summed units against the sweep: the off switches' leakage is about 3e-4 LSB
@@ -70,11 +70,9 @@ def extracted_spread(folder):
     folder = Path(folder)
     if not (folder / "report.json").is_file():
         return None
-    sampled = sorted(folder.glob("spec/static/*_sample_*/" + linearity.SWEEP))
-    if not sampled:
-        raise PredictionError(f"the sign-off run in {folder} has no mismatch samples of the static bench")
-    carries = [value for path in sampled for value in carry_dnl(linearity.read_sweep(path))]
-    return float(np.std(carries, ddof=1)), len(sampled)
+    _, samples = staticplot.collect(folder / "spec" / "static")
+    carries = [value for currents in samples.values() for value in carry_dnl(currents)]
+    return float(np.std(carries, ddof=1)), len(samples)
 
 
 def pairs(fit, arrays, delvto, gm_unit):

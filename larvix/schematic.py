@@ -212,18 +212,6 @@ print dnl_128_meas
 """
 
 
-def decoder_functions():
-    """B-source function of each control net, from the code voltage: the binary bits, then
-    the thermometer lines. floor() gets 0.01 of slack against rounding in the sweep."""
-    funcs = {}
-    for k in range(4):
-        funcs[f"b{k}"] = (f"{{vdd}} * (floor(v(code) / {2 ** k} + 0.01) "
-                          f"- 2 * floor(v(code) / {2 ** (k + 1)} + 0.01))")
-    for seg in range(1, 16):
-        funcs[f"t{seg}"] = f"{{vdd}} * u(v(code) - {16 * seg - 0.5})"
-    return funcs
-
-
 def static_tb_sch(pins):
     c = counter()
     s = HEADER + text(NOTE, -600, -600)
@@ -240,7 +228,7 @@ def static_tb_sch(pins):
         x = 300 + 120 * i
         s += f"C {{vsource.sym}} {x} -200 0 0 {{name={name} value=\"{esc(value)}\" savecurrent=false}}\n"
         s += label(x, -230, net, next(c)) + label(x, -170, "0", next(c))
-    for i, (net, func) in enumerate(decoder_functions().items()):
+    for i, (net, func) in enumerate(placement.decoder_functions().items()):
         x, y = 300 + 160 * (i % 5), 100 * (i // 5)
         s += f"C {{bsource.sym}} {x} {y} 0 0 {{name=B{net} VAR=V FUNC=\"{esc(func)}\" m=1}}\n"
         s += label(x, y - 30, net, next(c)) + label(x, y + 30, "0", next(c))

@@ -141,10 +141,10 @@ def signoff_run(folder, spreads, whole=True):
 
 def test_extracted_samples_are_read_only_from_a_whole_run(tmp_path):
     assert prediction.extracted_spread(signoff_run(tmp_path / "part", [0.03] * 4, whole=False)) is None
-    (tmp_path / "empty").mkdir()
-    (tmp_path / "empty" / "report.json").write_text("{}")
-    with pytest.raises(prediction.PredictionError, match="no mismatch samples"):
-        prediction.extracted_spread(tmp_path / "empty")
+    corners_only = tmp_path / "corners"
+    signoff_run(corners_only, [])
+    with pytest.raises(linearity.LinearityError, match="lacks corner runs or sample runs"):
+        prediction.extracted_spread(corners_only)
     spread, count = prediction.extracted_spread(signoff_run(tmp_path / "whole", [0.03] * 40))
     assert count == 40
     assert spread == pytest.approx(0.03 * math.sqrt(31 / 2), rel=0.25)

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 
-from larvix import schematic, sizing
+from larvix import placement, schematic, sizing
 
 XS = Path("designs/ampdac/xschem")
 NET = Path("designs/ampdac/netlist")
@@ -64,7 +64,7 @@ def test_core_netlist_joins_the_banks():
 
 
 def test_static_bench_decodes_the_code():
-    funcs = schematic.decoder_functions()
+    funcs = placement.decoder_functions()
 
     def level(expression, code):
         # the B-source expression in Python, with vdd = 1

@@ -1,7 +1,11 @@
 """Tests of larvix.unitcell: the unit's nominal operating points."""
+from pathlib import Path
+
 import pytest
 
-from larvix import spice, unitcell
+from larvix import sizing, spice, unitcell
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_the_first_cut_unit_matches_its_bench(tmp_path):
@@ -34,3 +38,13 @@ def test_the_deck_has_a_seed_and_a_print_a_figure():
     assert ".temp -40" in deck.text and "mos_ff" in deck.text and "Vout out 0 1.32" in deck.text
     assert all(f"print {name}\n" in deck.text for name in deck.figures)
     assert len(deck.figures) == 2 * len(unitcell.FIGURES)
+
+
+def test_the_subcircuit_is_the_units_netlist():
+    # the Monte Carlo decks draw the unit as unitcell.subckt writes it, so it must stay the
+    # circuit that xschem netlists from the unit's schematic
+    netlist = (ROOT / "designs" / "ampdac" / "netlist" / "ampdac_unit.spice").read_text().splitlines()
+    w, l, switch_w, switch_l = sizing.read_unit()
+    assert switch_l == unitcell.SWITCH_L_UM
+    ours = unitcell.subckt("ampdac_unit", w, l, switch_w)
+    assert [line for line in netlist if line[:1] in ("X", ".") and line != ".end"] == ours

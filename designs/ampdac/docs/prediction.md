@@ -165,7 +165,8 @@ Every pair holds. The last row reads the 40 mismatch samples of the extracted co
 whole sign-off run is there. The four schematic-level arrays read 10 to 16 % below their
 predicted DNL spread together, because they share seeds 1001 to 1040 and every carry of
 a sample shares its 15 binary units. In a numpy Monte Carlo of 200 sets of 40 ideal
-arrays, the ratio of the measured spread to sqrt(31/2) sigma_u had a mean of 0.993 and a
+arrays (a scratch script over larvix.prediction's curve, run beside commit 26c1e03 and not
+committed), the ratio of the measured spread to sqrt(31/2) sigma_u had a mean of 0.993 and a
 standard deviation of 0.058, and 5 % of the sets fell below 0.89. tests/test_prediction.py
 checks the closed form against 400 numpy arrays within 5 %.
 
@@ -186,8 +187,9 @@ A by W L in place of sqrt(W L). signoff's faults check applies it to a copy and 
 `make check-prediction`, which judges the committed sizing.json and never re-sizes. In the
 sign-off run at 78a11ea the refit under the fault gave A_VT 0.772 mV um, and the A pair
 fell to 0.183 (4.87 against 26.56 mV um /V), so the check failed and printed
-"prediction". In a run of the same patch on a scratch copy the other pairs stayed between
-0.72 and 1.46, so the A pair is what catches this fault. A pass prints no
+"prediction". In `make check-prediction` on a scratch copy of the tree with the patch
+applied, made just before commit 26c1e03 with the same Monte Carlo, the other pairs stayed
+between 0.72 and 1.46, so the A pair is what catches this fault. A pass prints no
 "prediction" at all, not even in make's echo of the command, because the faults check
 reads that word as the catch.
 
