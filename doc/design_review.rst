@@ -5,12 +5,13 @@ We keep one row for every failing case that a review of the Larvix plan or the w
 block has found. Cases DR1 to DR10 and LU.b come from the design review of the Larvix plan
 (its findings and its "Also seen" list), with the severity given there. Cases SR1 and SR2
 come from the second review of the plan, MX1 and MX2 from the drawing of the matrix,
-CX1, ST1 and PC1 from the core and its static bench, and SZ1 from the Pelgrom fit and
-the sizing. The figures in the failing cases of DR1 to
+CX1, ST1 and PC1 from the core and its static bench, SZ1 from the Pelgrom fit and
+the sizing, and MT1 from a mutation draw over the project's own checks. The figures in the failing cases of DR1 to
 DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
-a hand-over view or a study fails, and low for a stretch row.
+a hand-over view or a study fails or a check of ours lacks the test of its verdict, and low
+for a stretch row.
 
 The last column names what covers the case in the repository as it stands. A part that is
 not built yet is named by its row on signoff/pending, where it stays until the part runs.
@@ -252,3 +253,21 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        the image bench runs at the duty limit that shortens tau.
      - tests/test_spectrum.py holds 9.56 and 8.78 dB. The bench at the duty limit stands
        in the reason of ampdac:spec:image.
+   * - MT1
+     - A draw of 40 single-point mutations (seed 20261220) over eight of our check and
+       measurement modules at 23a6b81 left ten survivors. Six of them, at five places, were
+       gaps: the IR check's verdict inverted, the prefix u or p of the extracted netlists
+       doubled, a sweep's point count as stop + start, the dummy ring's message naming the
+       wrong side, and the half cell height of the pitch fit's first guess changed. The
+       other four (the split limit of the shields' layer-map reader, the number of places
+       the shields check lists, the placement's cache size and the unit bench's guard on
+       equal lengths) change no verdict on the design or on a test's case.
+     - medium
+     - Tests of each place; no product code changed, since none of them showed a fault.
+       The pitch fit's spread gives the same fit anywhere from 0.15 to 0.85 of the pitch,
+       so a change inside that range cannot be seen; the test says so and tries the range.
+     - tests/test_ircheck.py (main at 2.1, 1.9, 1/2.1 and 1/1.9 times the hand INL),
+       tests/test_parasitics.py (f, p, n, u, m, k, meg), tests/test_budget.py (sweeps off
+       zero and downwards), tests/test_dummy_ring.py (four sides, four corners, the spread's
+       range). Each of the first four places' tests failed on its mutant in a scratch copy;
+       a doubled spread fails the dummy ring tests, a halved one passes them.

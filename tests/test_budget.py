@@ -26,6 +26,13 @@ def test_points_of_a_sweep_and_an_op(tmp_path):
     assert budget.points_of(tmp_path / "b.sp") == 1
 
 
+@pytest.mark.parametrize("sweep, points", [("dc vcode 10 20 1", 11), ("dc vcode 255 0 -1", 256),
+                                           ("dc vcode -0.5 0.5 0.25", 5)])
+def test_points_of_sweeps_off_zero_and_downwards(tmp_path, sweep, points):
+    (tmp_path / "a.sp").write_text(f"* deck\n.control\n{sweep}\n.endc\n")
+    assert budget.points_of(tmp_path / "a.sp") == points
+
+
 @pytest.mark.parametrize("deck, cause", [("* deck\n.end\n", "no analysis"),
                                          ("* d\ntran 1n 10n\n", "no point count"),
                                          ("* d\ndc vcode 0 x 1\n", "unparsed")])

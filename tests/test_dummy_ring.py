@@ -158,3 +158,50 @@ def test_inconsistent_grid_cannot_run(tmp_path, capsys, shift, words):
     assert run(gds) == 2
     out = capsys.readouterr().out
     assert "dummy ring: FAIL: cannot run" in out and words in out
+
+
+SIDE_CASES = {
+    "bottom edge": ({(-1, c) for c in range(N)}, "4 active cells on the bottom edge", (0, 0)),
+    "top edge": ({(N, c) for c in range(N)}, "4 active cells on the top edge", (3, 0)),
+    "left edge": ({(r, -1) for r in range(N)}, "4 active cells on the left edge", (0, 0)),
+    "right edge": ({(r, N) for r in range(N)}, "4 active cells on the right edge", (0, 3)),
+    "bottom-left corner": ({(-1, -1)}, "1 active cell at the bottom-left corner", (0, 0)),
+    "bottom-right corner": ({(-1, N)}, "1 active cell at the bottom-right corner", (0, 3)),
+    "top-left corner": ({(N, -1)}, "1 active cell at the top-left corner", (3, 0)),
+}
+
+
+@pytest.mark.parametrize("where", SIDE_CASES)
+def test_message_names_the_side_of_the_missing_dummies(tmp_path, capsys, where):
+    skip, words, first = SIDE_CASES[where]
+    assert run(write_matrix(tmp_path / "side.gds", skip=skip)) == 1
+    out = capsys.readouterr().out
+    assert f"dummy ring: FAIL: {words}" in out and f"first at grid {first}" in out
+    assert out.count("FAIL") == 1
+
+
+def centres(path):
+    ly = dummy_ring.read_layout(path)
+    kinds = {index: "active" for index in dummy_ring.cells_named(ly, "ampdac_unit")}
+    kinds.update({index: "dummy" for index in dummy_ring.cells_named(ly, "ampdac_dummy")})
+    found = dummy_ring.placements(ly, ly.cell("ampdac_array"), kinds)
+    return [p.x for p in found], [p.y for p in found]
+
+
+# The spread only tells scatter within one grid line (at most OFF_GRID of the pitch, else
+# the check fails) from the step between lines, so every spread from 0.15 to 0.85 of the
+# pitch gives the same fit. The check's half cell height lies inside that range, and so
+# would a quarter or three quarters of it: those changes cannot be seen.
+@pytest.mark.parametrize("fraction", [0.15, 0.25, 0.5, 0.75, 0.85])
+def test_pitch_fit_does_not_depend_on_the_spread_within_its_range(tmp_path, fraction):
+    xs, ys = centres(write_matrix(tmp_path / "nudged.gds", shift=((2, 1), (0.25, -0.25))))
+    for values, pitch in ((xs, FRAME[0]), (ys, FRAME[1])):
+        reference = dummy_ring.fit_axis(values, pitch / 2, "x")
+        assert dummy_ring.fit_axis(values, fraction * pitch, "x") == pytest.approx(reference, abs=1e-12)
+        assert reference[0] == pytest.approx(pitch, abs=0.01)
+
+
+def test_pitch_fit_fails_at_a_spread_of_the_pitch(tmp_path):
+    _, ys = centres(write_matrix(tmp_path / "clean.gds"))
+    with pytest.raises(dummy_ring.CheckError, match="cannot infer the y pitch"):
+        dummy_ring.fit_axis(ys, FRAME[1], "y")

@@ -51,3 +51,32 @@ def test_missing_log_fails(tmp_path):
 def test_main_fails_without_runs(tmp_path, capsys):
     assert ircheck.main(["--netlist", str(tmp_path / "none.spice"), "--runs", str(tmp_path)]) == 1
     assert "ir check: FAIL" in capsys.readouterr().out
+
+
+HAND = ircheck.hand_inl(7.0, 15e-3, 0.02)
+
+
+def run_folder(tmp_path, extracted_inl):
+    """A star netlist whose shared VSS stem is 20 mOhm, and the two post logs main reads."""
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("\n".join([
+        ".subckt core OUT RF VSS",
+        *(f"X{k} m{k} RF VSS__t{k} VSS sg13_lv_nmos w=1u l=0.6u" for k in range(3)),
+        "Rw9 VSS VSS__hub 0.02",
+        *(f"Rw{k} VSS__hub VSS__t{k} 1" for k in range(3)),
+        ".ends core", ""]))
+    for bench, text in (("unit", "cs_gm_over_id = 7.0\n"),
+                        ("static", f"inl_lsb = {extracted_inl!r}\nfull_scale_ma = 15.0\n")):
+        (tmp_path / bench / "ff_1v32_m40").mkdir(parents=True)
+        (tmp_path / bench / "ff_1v32_m40" / "post.log").write_text(text)
+    return ["--netlist", str(netlist), "--runs", str(tmp_path)]
+
+
+@pytest.mark.parametrize("factor, verdict", [(2.1, 1), (1.9, 0), (1 / 2.1, 1), (1 / 1.9, 0)])
+def test_main_verdict_on_the_factor(tmp_path, capsys, monkeypatch, factor, verdict):
+    monkeypatch.setattr(ircheck.sizing, "read_unit", lambda: (1.15, 0.6, 0.5, 0.13))
+    assert ircheck.main(run_folder(tmp_path, factor * HAND)) == verdict
+    out = capsys.readouterr().out
+    assert f"| {HAND:.4f} LSB | {factor * HAND:.4f} LSB | {factor:.2f} |" in out
+    assert ("ir check: FAIL" in out) is bool(verdict)
+    assert ("ir check: pass" in out) is not bool(verdict)

@@ -36,6 +36,14 @@ def test_values_and_continuation():
     assert netlist.ports == ["OUT", "RF", "VSS", "T1", "B0"]
 
 
+@pytest.mark.parametrize("text, value", [("3f", 3e-15), ("3p", 3e-12), ("3n", 3e-9), ("3u", 3e-6),
+                                         ("3m", 3e-3), ("3k", 3e3), ("3meg", 3e6), ("3MEG", 3e6)])
+def test_each_prefix_of_the_netlists(text, value):
+    netlist = read_netlist(deck(f"Rw0 VSS VSS__a {text}", f"Cw0 RF T1 {text}"))
+    assert netlist.resistors[0].value == pytest.approx(value, rel=1e-12)
+    assert netlist.capacitors[0].value == pytest.approx(value, rel=1e-12)
+
+
 def test_ladder_hand_values():
     # port VSS -R1- a -R2- b, one current source at a and one at b
     r1, r2 = 2.0, 6.0
