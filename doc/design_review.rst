@@ -93,8 +93,12 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        INTERP select in both, and abs(tau - T/2) budgeted at 0.3 ns. The image bench prints
        tau and the theory gain at that tau.
      - larvix.spectrum holds the theory, and tests/test_spectrum.py checks it against 14.0,
-       11.9 and 9.7 dB. The banks and the image bench come with the block
-       (ampdac:spec:image).
+       11.9 and 9.7 dB. ampdac_logic has edge-triggered banks behind two XOR cells of one
+       size; its bench checks each bank's edge in both modes, and ``signoff run
+       signoff/ampdac_logic.toml`` passes. ``python -m larvix.bank_clocks`` in ``make test``
+       gives the bank clocks' difference at three corners and both modes (at most 18.8 ps
+       at the slow corner, on the logic's page) and fails past 0.3 ns. tau itself comes
+       with the block's image bench (ampdac:spec:image).
    * - DR6
      - In INTERP = 1 bank B moves 12.5 ns after bank A, so a step timed to its final value
        takes at least 12.5 ns against a 5 ns limit, whatever the circuit.

@@ -1,5 +1,8 @@
-"""CI budget of the sign-off's simulations: runs, points, wall time and core-minutes a bench."""
+"""CI budget: each bench's runs, points and core-minutes, and the logic's flow and sign-off."""
 import argparse
+import json
+import os
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -71,6 +74,43 @@ def spice_runs(folder):
     return found
 
 
+ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                     r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?)")
+
+
+def flow_times(folder):
+    """Wall and CPU seconds of the flow's steps: the last 'Elapsed time' line of each step's log."""
+    logs = sorted(Path(folder).rglob("[0-9]_*.log"))
+    if not logs:
+        raise BudgetError(f"no step logs of the flow under {folder}: run `make logic` first")
+    wall = cpu = 0.0
+    for log in logs:
+        lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("Elapsed time:")]
+        if not lines:
+            raise BudgetError(f"{log}: no elapsed time: the step did not finish")
+        match = ELAPSED.match(lines[-1])
+        if not match:
+            raise BudgetError(f"{log}: unparsed: {lines[-1]!r}")
+        hours, minutes, seconds, user, system = match.groups()
+        wall += int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)
+        cpu += float(user) + float(system)
+    return len(logs), wall, cpu
+
+
+def signoff_seconds(report):
+    """Wall seconds of a sign-off run: its checks' times count from its start."""
+    try:
+        checks = json.loads(Path(report).read_text())["checks"]
+        seconds = [float(check["seconds"]) for check in checks.values() if check.get("seconds") is not None]
+    except FileNotFoundError:
+        raise BudgetError(f"missing {report}: run the sign-off first") from None
+    except (KeyError, TypeError, ValueError, AttributeError) as err:
+        raise BudgetError(f"{report}: unreadable check times: {err}") from None
+    if not seconds:
+        raise BudgetError(f"{report}: no check has a time")
+    return max(seconds)
+
+
 def table(found):
     rows = defaultdict(lambda: [0, 0, 0.0])
     for context, bench, points, seconds in found:
@@ -85,12 +125,17 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Runs, points, wall time and core-minutes of each bench")
     ap.add_argument("folder", nargs="?", default="build/signoff/ampdac")
     ap.add_argument("--montecarlo", help="folder of larvix's own Monte Carlo runs, counted too")
+    ap.add_argument("--flow", help="log folder of the logic's flow, counted by its CPU time")
+    ap.add_argument("--logic-signoff", help="report.json of the logic's sign-off, counted as wall time x cores")
+    ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     args = ap.parse_args(argv)
     try:
         found = runs(args.folder)
         if args.montecarlo:
             found += spice_runs(args.montecarlo)
         rows = table(found)
+        steps, flow_wall, flow_cpu = flow_times(args.flow) if args.flow else (0, 0.0, 0.0)
+        logic_wall = signoff_seconds(args.logic_signoff) if args.logic_signoff else 0.0
     except (BudgetError, OSError) as err:
         print(f"budget: FAIL: {err}")
         return 1
@@ -102,7 +147,14 @@ def main(argv=None):
         # every run is one ngspice thread, so its wall time is its core time
         print(f"| {context} | {bench} | {count} | {points} | {seconds:.0f} s | {seconds / 60:.1f} |")
         total += seconds / 60
-    print(f"total: {total:.1f} core-minutes of simulation, planned {PLANNED:g}, at most {HARD:g}")
+    if args.flow:
+        print(f"| logic | flow, {steps} steps | | | {flow_wall:.0f} s on {args.cores} cores | {flow_cpu / 60:.1f} (CPU) |")
+        total += flow_cpu / 60
+    if args.logic_signoff:
+        held = logic_wall * args.cores / 60
+        print(f"| logic | sign-off | | | {logic_wall:.0f} s on {args.cores} cores | {held:.1f} (wall x cores) |")
+        total += held
+    print(f"total: {total:.1f} core-minutes, planned {PLANNED:g}, at most {HARD:g}")
     if total > HARD:
         print(f"budget: FAIL: {total:.1f} core-minutes is over {HARD:g}")
         return 1

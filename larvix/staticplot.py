@@ -1,5 +1,4 @@
-"""Pictures and tables of the static bench's runs: DNL and INL against code, and the spread of
-the mismatch samples."""
+"""Pictures and tables of the static bench's runs and mismatch samples."""
 import argparse
 import re
 import sys

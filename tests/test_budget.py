@@ -1,4 +1,5 @@
 """Tests of the CI budget table (larvix.budget)."""
+import json
 import os
 
 import pytest
@@ -109,3 +110,66 @@ def test_own_run_without_its_log_or_no_runs_fails(tmp_path):
     (tmp_path / "devices" / "seed1" / "ngspice.log").unlink()
     with pytest.raises(budget.BudgetError, match="without its log"):
         budget.spice_runs(tmp_path)
+
+
+def flow_log(root, name, line):
+    folder = root / "logs" / "ihp-sg13g2" / "ampdac_logic" / "base"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(f"step output\n{line}\n")
+
+
+STEP = "Elapsed time: 0:{}[h:]min:sec. CPU time: user {} sys {} (99%). Peak memory: 100KB."
+
+
+def test_flow_times_sum_wall_and_cpu(tmp_path):
+    flow_log(tmp_path, "1_2_yosys.log", STEP.format("01.50", "1.20", "0.30"))
+    flow_log(tmp_path, "5_2_route.log", "Elapsed time: 1:02:03.00[h:]min:sec. CPU time: user 7000.0 sys 5.0 (99%).")
+    steps, wall, cpu = budget.flow_times(tmp_path)
+    assert steps == 2
+    assert wall == pytest.approx(1.5 + 3723.0)
+    assert cpu == pytest.approx(1.5 + 7005.0)
+
+
+@pytest.mark.parametrize("line, cause", [("no time here", "no elapsed time"),
+                                         ("Elapsed time: soon. CPU time: user 1 sys 1", "unparsed")])
+def test_flow_step_without_a_time_fails(tmp_path, line, cause):
+    flow_log(tmp_path, "1_2_yosys.log", STEP.format("01.50", "1.20", "0.30"))
+    flow_log(tmp_path, "3_3_place_gp.log", line)
+    with pytest.raises(budget.BudgetError, match=cause):
+        budget.flow_times(tmp_path)
+
+
+def test_no_flow_logs_fail(tmp_path):
+    with pytest.raises(budget.BudgetError, match="no step logs"):
+        budget.flow_times(tmp_path)
+
+
+@pytest.mark.parametrize("times", [(12.0, 43.5), (43.5, 12.0)])
+def test_signoff_seconds_is_the_latest_check(tmp_path, times):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"bench": {"seconds": times[0]}, "drc": {"seconds": times[1]},
+                                             "levels": {"seconds": None}}}))
+    assert budget.signoff_seconds(report) == 43.5
+
+
+@pytest.mark.parametrize("text, cause", [(None, "missing"), ("{", "unreadable"),
+                                         ('{"checks": {}}', "no check has a time")])
+def test_bad_signoff_report_fails(tmp_path, text, cause):
+    report = tmp_path / "report.json"
+    if text is not None:
+        report.write_text(text)
+    with pytest.raises(budget.BudgetError, match=cause):
+        budget.signoff_seconds(report)
+
+
+def test_logic_counts_in_the_total(tmp_path, capsys):
+    run(tmp_path / "signoff", "static", "tt", DC, 60 * 60)
+    flow_log(tmp_path / "flow", "1_2_yosys.log", STEP.format("30.00", "110.0", "10.0"))
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"drc": {"seconds": 90.0}}}))
+    assert budget.main([str(tmp_path / "signoff"), "--flow", str(tmp_path / "flow"),
+                        "--logic-signoff", str(report), "--cores", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "| logic | flow, 1 steps | | | 30 s on 2 cores | 2.0 (CPU) |" in out
+    assert "| logic | sign-off | | | 90 s on 2 cores | 3.0 (wall x cores) |" in out
+    assert "total: 65.0 core-minutes" in out

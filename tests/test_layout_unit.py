@@ -93,12 +93,28 @@ def test_picture_refuses_missing_or_garbled_input(tmp_path):
     bad.write_bytes(b"not a png at all")
     with pytest.raises(pcells.LayoutError, match="not a PNG"):
         picture.name_generator(bad, "x")
+    with pytest.raises(pcells.LayoutError, match="missing picture"):
+        picture.rescaled(tmp_path / "none.png", tmp_path / "x.png")
+    with pytest.raises(pcells.LayoutError, match="cannot read picture"):
+        picture.rescaled(bad, tmp_path / "x.png")
+
+
+def test_rescaled_copy_keeps_the_aspect_and_names_its_source(tmp_path):
+    from PIL import Image
+    from larvix.layout import picture
+    Image.new("RGB", (400, 100), (200, 0, 0)).save(tmp_path / "flow.png")
+    picture.rescaled(tmp_path / "flow.png", tmp_path / "small.png", width=200)
+    with Image.open(tmp_path / "small.png") as image:
+        assert image.size == (200, 50)
+    assert b"Software\0larvix.layout.picture (make pictures) from flow.png" in (tmp_path / "small.png").read_bytes()
 
 
 def test_committed_pictures_name_their_generator():
     for name in ("ampdac_unit", "ampdac_unit_tile"):
         data = open(f"designs/ampdac/docs/{name}.png", "rb").read()
         assert b"Software\0larvix.layout.picture (make pictures) from " + name.encode() in data
+    data = open("designs/ampdac/docs/ampdac_logic.png", "rb").read()
+    assert b"Software\0larvix.layout.picture (make pictures) from final_all.webp.png" in data
 
 
 def test_pcells_load_beside_a_stale_module_file(tmp_path):

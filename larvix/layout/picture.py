@@ -28,6 +28,22 @@ def picture(gds, png, width=900):
     name_generator(png, f"larvix.layout.picture (make pictures) from {gds.name}")
 
 
+def rescaled(source, png, width=900):
+    """A smaller copy of a PNG that a tool drew, such as the flow's picture of a routed block."""
+    from PIL import Image, UnidentifiedImageError
+    source = Path(source)
+    if not source.is_file():
+        raise LayoutError(f"missing picture {source}: run `make logic`")
+    try:
+        with Image.open(source) as image:
+            height = max(1, round(image.height * width / image.width))
+            small = image.convert("RGB").resize((width, height), Image.LANCZOS)
+            small.quantize(colors=64).save(png, optimize=True)
+    except (UnidentifiedImageError, OSError) as error:
+        raise LayoutError(f"cannot read picture {source}: {error}") from None
+    name_generator(png, f"larvix.layout.picture (make pictures) from {source.name}")
+
+
 def name_generator(png, text):
     """Put a tEXt chunk 'Software: TEXT' right after the PNG's header chunk."""
     data = Path(png).read_bytes()
@@ -41,11 +57,12 @@ def name_generator(png, text):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("gds")
+    ap.add_argument("gds", help="the layout, or with --rescale a PNG of it")
     ap.add_argument("png")
     ap.add_argument("--width", type=int, default=900)
+    ap.add_argument("--rescale", action="store_true", help="copy a tool's PNG at this width")
     args = ap.parse_args(argv)
-    picture(args.gds, args.png, args.width)
+    (rescaled if args.rescale else picture)(args.gds, args.png, args.width)
     print(f"picture of {args.gds} -> {args.png}")
 
 

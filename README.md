@@ -12,8 +12,9 @@ polar transmitter (4 thermometer + 4 binary bits, two 16x16 matrices with dummy 
 
     make ampdac     # the main job: size, draw and sign off the DAC on its default specification
     make test       # the tests: pytest of the engine, the layout checks, the Pelgrom fit
-                    # against the kit, the prediction's Monte Carlo, the sign-off run, then
-                    # the IR check, the prediction test and each bench's share of the CI budget
+                    # against the kit, the prediction's Monte Carlo, the logic's sign-off and
+                    # its bank clocks, the DAC's sign-off run, then the IR check, the
+                    # prediction test and the CI budget
 
 Both make the project's virtual environment under build/venv first (`make setup`, from
 pyproject.toml). Nothing else needs installing.
@@ -26,7 +27,9 @@ pyproject.toml). Nothing else needs installing.
   that failed stands on signoff/pending, the one list of unmet items, with its reason.
 - The kit: IHP SG13G2 under $PDK_ROOT (default /opt/pdk). The machine's PDK variable names
   another kit; the Makefile sets PDK=ihp-sg13g2 where xschem reads it.
-- ngspice, xschem, KLayout, Magic and netgen on PATH (signoff calls the last three).
+- ngspice, xschem, KLayout, Magic and netgen on PATH (signoff calls the last three);
+  Yosys and OpenROAD on PATH and OpenROAD-flow-scripts in $FLOW_HOME (default
+  /opt/orfs/flow) for the logic.
 - Python 3.11 with venv; make, patch, rsync and git (.ci/run installs those four from
   Debian's packages where they are missing).
 
@@ -35,6 +38,8 @@ pyproject.toml). Nothing else needs installing.
     make pelgrom     single-device Monte Carlo of sg13_lv_nmos and sg13_lv_pmos at the unit's bias
                      (build/montecarlo/devices.json) and the fitted law, A_VT beside the kit's delvto
     make size        designs/ampdac/sizing.json: the unit W/L from the fitted law against the rows
+    make logic       ampdac_logic from designs/ampdac/rtl/ through Yosys and OpenROAD-flow-scripts
+                     (designs/ampdac/flow/) into build/logic, on the cores that are free
     make schematic   xschem views written by larvix.schematic, netlisted by xschem into designs/ampdac/netlist/
     make layout      build/gds/*.gds drawn by larvix.layout (GDS is never committed), and
                      build/pex/ampdac_core.spice, the core's own RC extraction for its static bench
@@ -42,19 +47,24 @@ pyproject.toml). Nothing else needs installing.
     make matrix-parasitics  VSS and OUT resistance and control-to-RF coupling of the
                             extracted matrix, with and without its shields
     make place       designs/ampdac/docs/placement_map.png: the matrix map
-    make pictures    designs/ampdac/docs/*.png of the unit, the tile and the matrix
+    make pictures    designs/ampdac/docs/*.png of the unit, the tile, the matrix, the core and the logic
     make check-prediction   the fitted law's unit sigma and DNL spread beside Monte Carlo of
                      four arrays at schematic level (40 samples each); fails on a pair more than
                      a factor 1.5 apart and prints "prediction"
     make prediction-sweep   once: one array sample's summed unit currents against a 256-code sweep
-    make signoff     signoff run signoff/ampdac.toml (the prediction's Monte Carlo first)
+    make signoff     signoff run signoff/ampdac_logic.toml, then signoff/ampdac.toml (the
+                     prediction's Monte Carlo first)
     make ir-check    after a sign-off run: the hand INL from the core's shared VSS resistance
                      beside the extracted static run at ff
 
-The specification is locked: signoff/ampdac.limits.toml and signoff/chargepump.limits.toml
-are equal copies of the project's locked files, and signoff/pending may only drop or
+The specification is locked: signoff/ampdac.limits.toml, signoff/ampdac_logic.limits.toml
+and signoff/chargepump.limits.toml are equal copies of the project's locked files, and signoff/pending may only drop or
 narrow the locked rows (and add rows whose reason starts with 'tool:'). signoff/ampdac.toml
-holds the implementation's part: cells, benches and the project's own rows.
+holds the implementation's part: cells, benches and the project's own rows, and
+signoff/ampdac_logic.toml with designs/ampdac_logic.json the logic's (RTL, bench, modes,
+flow outputs). runs/signoff.csv holds the logic's main figures, which each sign-off run
+compares; after a change that moves them, `signoff run signoff/ampdac_logic.toml --record`
+writes it again.
 
 ## What exists and what does not
 
@@ -69,15 +79,19 @@ planes; its dummy ring and shield checks in `make check-layout`), and the core
 its static bench: the dnl, inl, monotonic and area rows over five corners and 40 mismatch
 samples on the extracted core. drc, lvs and RC extraction of all four cells pass in
 `signoff run`, and the planted faults drop_dummy_ring, halve_msb_segment and
-pelgrom_area_not_root are caught. Also built: the kit reader, the matrix map, the image
+pelgrom_area_not_root are caught. The DAC's digital part `ampdac_logic` (input register,
+thermometer decoder, two banks of edge-triggered registers, its Verilog bench) is routed
+by OpenROAD-flow-scripts and signed off on its own, SIGNOFF PASS. Also built: the kit reader, the matrix map, the image
 theory, the IR check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
 the prediction test", "ampdac_unit: the DAC's unit cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
-two-matrix core and its static linearity" and "The DAC's image: sinc theory", all under
+two-matrix core and its static linearity", "ampdac_logic: the DAC's input register,
+decoder and banks" and "The DAC's image: sinc theory", all under
 designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
 that a review of the plan or the work found, its severity, its fix and what covers it.
 
-Not built: everything on signoff/pending, each with its reason (the block with its logic,
-benches and faults, the segmentation study, the views, the charge pump).
+Not built: everything on signoff/pending, each with its reason (the block that joins the
+core and the logic, its benches and faults, the segmentation study, the views, the charge
+pump).
 
 ## CI
 
@@ -86,7 +100,8 @@ an empty HOME, and prints signoff/pending, then its own wall time. CI must end w
 minutes: .ci/run stops the run at 60 minutes from its own start and fails with the message
 "over the time limit of CI". On a 2-core machine that is 120 core-minutes, and we plan for
 80. `make test` ends with larvix.budget, which prints each bench's runs, points, wall time
-and core-minutes from signoff's run folders and their sum against those two figures.
+and core-minutes from signoff's run folders, the logic's flow (its CPU time) and sign-off
+(wall time times cores), and their sum against those two figures.
 
 On a clean clone of commit 022c9d9, 2026-12-20, held to two cores (`taskset -c 0,1`), with
 an empty HOME, .ci/run took 2358 s: 337 tests, the matrix's layout checks, the Pelgrom

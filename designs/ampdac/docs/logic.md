@@ -1,0 +1,122 @@
+# ampdac_logic: the DAC's input register, decoder and banks
+
+ampdac_logic takes the 8-bit amplitude code from the modem and drives the control pins of
+the two matrices. D is registered on the rising edge of CLK. The upper nibble of that word
+is decoded into 15 thermometer lines (line k is high when D[7:4] >= k) and the lower nibble
+passes as the binary bits. Two banks of 19 edge-triggered registers take the one
+registered word: bank A drives matrix A and bank B drives matrix B.
+
+Bank A always takes the word on the rising edge. With INTERP high, bank B takes it on the
+falling edge, half a period earlier than bank A, so the two matrices hold successive codes
+for half a period each and the DAC's output steps twice a clock (2-fold interpolation).
+With INTERP low, bank B takes the word on the rising edge with bank A: a single zero-order
+hold, which is the reference of the image row.
+
+The RTL is designs/ampdac/rtl/ampdac_logic.v, and Yosys and OpenROAD-flow-scripts take it
+to a routed block with `make logic` (configuration, SDC, power grid and pins under
+designs/ampdac/flow/).
+
+## Ports
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| CLK | in | 1 | code clock, 40 MHz |
+| INTERP | in | 1 | 1: bank B on the falling edge (interpolation); 0: on the rising edge |
+| D | in | 8 | amplitude code, taken on the rising edge |
+| A_B | out | 4 | bank A, binary bits D[3:0], to matrix A's B0..B3 |
+| A_T | out | 15 (1..15) | bank A, thermometer lines, to matrix A's T1..T15 |
+| B_B | out | 4 | bank B, binary bits, to matrix B |
+| B_T | out | 15 (1..15) | bank B, thermometer lines, to matrix B |
+| VDD, VSS | supply | | 1.2 V, on TopMetal1 straps |
+
+D and INTERP come from the modem on the same clock. INTERP is meant to stay still through a
+mode. When it changes while codes run, bank B can take the current word once, early. A
+fall of INTERP while CLK is high makes a rising edge at bank B's clock, which hands bank B
+the word that the next falling edge would have given it, so no wrong code reaches the
+matrix. The testbench changes the mode while codes run and checks this.
+
+## Clocking
+
+Each bank's clock leaves an XOR cell (sg13g2_xor2_1). Bank B's XOR takes INTERP on its
+second input and bank A's takes a tie-low cell, so both clock paths pass through the same
+cell and the same arc. The input register sits on bank A's clock. With INTERP low the two
+bank clocks arrive together; with INTERP high bank B's clock is CLK inverted, and the
+delay between the banks' copies of one code (tau) is the clock's low phase plus the skew
+between the two bank clocks. Edge-triggered banks keep tau free of the decoder's delay,
+which transparent latches would add (case DR5 of the review table).
+
+The clock tree builder puts its own buffers behind each XOR. Both XORs are instances in
+the RTL, so synthesis keeps them, and the cell has one size, so the resizer cannot make
+the two paths unequal.
+
+## Floorplan
+
+The block is a strip of seven rows under the core: 147.84 x 33.60 um (4967 um2), no wider
+than the core and one row of margin above and below for the pins. There is no power ring:
+Metal1 rails follow the rows and eight TopMetal1 straps (four VDD, four VSS, 2.2 um wide)
+run the block's height and are its supply pins. Bank A's 19 outputs are on the top edge
+at its left end, in the order of matrix A's control pins (A_B[0] to A_B[3], then A_T[1]
+to A_T[15], 0.96 um apart from x = 2.40 um); bank B's mirror them at the right end, so
+each bank's straps to its matrix have the same lengths. CLK enters at the middle of the
+bottom edge with INTERP and D beside it.
+
+![The routed logic as the flow draws it](ampdac_logic.png)
+
+## Results
+
+From `signoff run signoff/ampdac_logic.toml` on the routed block of `make logic`, main at
+the commit that added this page, on two cores (`taskset -c 2,3`): SIGNOFF PASS. The flow
+took 99 s and the sign-off 140 s on those two cores; the flow's result was the same,
+database for database, on four cores.
+
+| Figure | Value |
+|---|---|
+| cells after synthesis | 74 (71 without ties), of 150 planned |
+| placed cells | 188 (46 registers, 13 clock buffers, 55 repair buffers) |
+| die | 147.84 x 33.60 um, 4967 um2 |
+| utilisation | 93 % |
+| setup slack, worst | 6.35 ns (interp, slow) |
+| hold slack, worst | 0.096 ns (fast) |
+| power at 40 MHz | 0.205 mW (the bench's codes) |
+| static IR drop | 0.30 mV on VDD, 0.28 mV on VSS |
+
+Setup slack is 14.4 ns in the zoh mode and 6.3 ns in the interp mode, where the paths into
+bank B have half a period.
+
+### Clock arrival at the banks
+
+`python -m larvix.bank_clocks` reads the arrival of the clock at every register from the
+routed layout and signoff's extraction, in each mode and at each corner, and takes each
+register's latency midway between early and late. Bank B's latency in the interp mode
+counts from the falling edge. The mean over all 46 registers equals signoff's own mean
+clock arrival (clock_arrival figures of its report) within 0.001 ps at every point, a second
+computation of the same figure by another route. Run on the same layout as the table above:
+
+| Mode | Corner | Bank A | Bank B | B - A |
+|---|---|---|---|---|
+| interp | slow 1.08 V 125 C | 0.7132 ns | 0.6944 ns | -18.8 ps |
+| interp | typical 1.20 V 25 C | 0.4529 ns | 0.4452 ns | -7.7 ps |
+| interp | fast 1.32 V -40 C | 0.3028 ns | 0.2946 ns | -8.1 ps |
+| zoh | slow 1.08 V 125 C | 0.7132 ns | 0.7093 ns | -3.9 ps |
+| zoh | typical 1.20 V 25 C | 0.4529 ns | 0.4504 ns | -2.6 ps |
+| zoh | fast 1.32 V -40 C | 0.3028 ns | 0.3010 ns | -1.7 ps |
+
+In the interp mode tau is the low phase minus (B - A): with a 50 % clock, 12.519 ns at the
+slow corner. The largest difference, 18.8 ps, is 6 % of the 0.3 ns skew budget; the
+check fails past 0.3 ns. signoff's own clock check holds every register on a port path
+within 0.5 ns of the mean arrival; the worst was 13 ps, and the input register, which is
+on bank A's clock behind the same XOR, needs no margin of its own. The image bench of the
+block measures tau itself, on the extracted block.
+
+## Testbench
+
+designs/ampdac/rtl/ampdac_logic_tb.v drives every code 0..255 upwards and downwards in the
+zoh mode, enters the interp mode while codes run, drives every code again both ways, then
+200 random codes with the mode changed every seventh clock. D and INTERP change a quarter
+period after the rising edge. A reference model in the bench (the decoder written as a
+function, and the two banks' edges) predicts both banks' outputs, which are compared just
+after and just before every edge of CLK, so a bank that takes its word on the wrong edge
+fails. Outputs are judged from the third clock on, since gate simulation starts the
+registers at random. The run ends with BENCH PASS. signoff runs it on the RTL, on the
+synthesised and on the routed netlist, measures line coverage (100 %) and draws 30 mutants
+(all caught).
