@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 
 CI = Path(__file__).resolve().parents[1] / ".ci" / "run"
-TOOLS = ("ngspice", "xschem", "klayout", "magic", "netgen", "signoff", "patch", "rsync", "git")
+TOOLS = ("ngspice", "xschem", "klayout", "magic", "netgen", "yosys", "openroad", "signoff", "patch",
+         "rsync", "git")
 UTILITIES = ("bash", "date", "dirname", "grep", "mktemp", "rm", "sleep", "timeout")
 
 
@@ -21,6 +22,8 @@ def ci_copy(tmp_path, limit_s, test_s):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text("# header\nlarvix:example  a reason\n")
     (tmp_path / "pdk" / "ihp-sg13g2").mkdir(parents=True)
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "Makefile").write_text("")
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     for tool in TOOLS:
@@ -37,7 +40,7 @@ def ci_copy(tmp_path, limit_s, test_s):
         found = shutil.which(utility)
         assert found, f"missing utility {utility}"
         (bin_dir / utility).symlink_to(found)
-    env = {**os.environ, "PATH": str(bin_dir), "PDK_ROOT": str(tmp_path / "pdk")}
+    env = {**os.environ, "PATH": str(bin_dir), "PDK_ROOT": str(tmp_path / "pdk"), "FLOW_HOME": str(tmp_path / "flow")}
     return [str(bin_dir / "bash"), str(tmp_path / ".ci" / "run")], env
 
 
@@ -81,3 +84,11 @@ def test_missing_tool_fails(tmp_path):
     run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=50)
     assert run.returncode != 0
     assert "ci: missing tool netgen" in run.stderr
+
+
+def test_missing_flow_scripts_fail(tmp_path):
+    command, env = ci_copy(tmp_path, limit_s=30, test_s=1)
+    (tmp_path / "flow" / "Makefile").unlink()
+    run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=50)
+    assert run.returncode != 0
+    assert "ci: missing OpenROAD-flow-scripts in" in run.stderr
