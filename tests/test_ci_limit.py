@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+import pytest
+
 CI = Path(__file__).resolve().parents[1] / ".ci" / "run"
 TOOLS = ("ngspice", "xschem", "klayout", "magic", "netgen", "yosys", "openroad", "signoff", "patch",
          "rsync", "git")
@@ -78,17 +80,11 @@ def test_run_within_the_limit_passes(tmp_path):
     assert re.search(r"wall time of \.ci/run: \d+ s of 30 s", run.stdout)
 
 
-def test_missing_tool_fails(tmp_path):
+@pytest.mark.parametrize("missing, message", [("bin/netgen", "ci: missing tool netgen"),
+                                              ("flow/Makefile", "ci: missing OpenROAD-flow-scripts in")])
+def test_missing_tool_fails(tmp_path, missing, message):
     command, env = ci_copy(tmp_path, limit_s=30, test_s=1)
-    (tmp_path / "bin" / "netgen").unlink()
+    (tmp_path / missing).unlink()
     run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=50)
     assert run.returncode != 0
-    assert "ci: missing tool netgen" in run.stderr
-
-
-def test_missing_flow_scripts_fail(tmp_path):
-    command, env = ci_copy(tmp_path, limit_s=30, test_s=1)
-    (tmp_path / "flow" / "Makefile").unlink()
-    run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=50)
-    assert run.returncode != 0
-    assert "ci: missing OpenROAD-flow-scripts in" in run.stderr
+    assert message in run.stderr

@@ -90,31 +90,7 @@ module ampdac_logic_tb;
         end
     endtask
 
-    // one clock period with code on D from a quarter period after the rising edge
-    task run_code;
-        input [7:0] code;
-        begin
-            clk = 1'b1;
-            clock_rises();
-            cycle = cycle + 1;
-            #(period / 10);
-            compare("after rise");
-            #(period / 4 - period / 10);
-            d = code;
-            #(period / 4 - period / 10);
-            compare("before fall");
-            #(period / 10);
-            clk = 1'b0;
-            clock_falls();
-            #(period / 10);
-            compare("after fall");
-            #(period / 2 - 2 * period / 10);
-            compare("before rise");
-            #(period / 10);
-        end
-    endtask
-
-    // the mode changes with D, a quarter period after the rising edge
+    // one clock period: code on D, and the mode, from a quarter period after the rising edge
     task run_code_and_mode;
         input [7:0] code;
         input       mode;
@@ -139,6 +115,13 @@ module ampdac_logic_tb;
             #(period / 2 - 2 * period / 10);
             compare("before rise");
             #(period / 10);
+        end
+    endtask
+
+    task run_code;
+        input [7:0] code;
+        begin
+            run_code_and_mode(code, model_interp);
         end
     endtask
 

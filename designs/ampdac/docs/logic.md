@@ -114,9 +114,9 @@ designs/ampdac/rtl/ampdac_logic_tb.v drives every code 0..255 upwards and downwa
 zoh mode, enters the interp mode while codes run, drives every code again both ways, then
 200 random codes with the mode changed every seventh clock. D and INTERP change a quarter
 period after the rising edge. A reference model in the bench (the decoder written as a
-function, and the two banks' edges) predicts both banks' outputs, which are compared just
-after and just before every edge of CLK, so a bank that takes its word on the wrong edge
-fails. Outputs are judged from the third clock on, since gate simulation starts the
+function, and the two banks' edges) predicts both banks' outputs, which are compared five
+times a clock (just after and just before each edge of CLK, and just after D changes), so a
+bank that takes its word on the wrong edge fails. Outputs are judged from the third clock on, since gate simulation starts the
 registers at random. The run ends with BENCH PASS. signoff runs it on the RTL, on the
 synthesised and on the routed netlist, measures line coverage (100 %) and draws 30 mutants
 (all caught).
