@@ -148,7 +148,7 @@ def main(argv=None):
         print(f"| {context} | {bench} | {count} | {points} | {seconds:.0f} s | {seconds / 60:.1f} |")
         total += seconds / 60
     if args.flow:
-        print(f"| logic | flow, {steps} steps | | | {flow_wall:.0f} s on {args.cores} cores | {flow_cpu / 60:.1f} (CPU) |")
+        print(f"| logic | flow, {steps} steps | | | {flow_wall:.0f} s in its steps on {args.cores} cores | {flow_cpu / 60:.1f} (CPU) |")
         total += flow_cpu / 60
     if args.logic_signoff:
         held = logic_wall * args.cores / 60

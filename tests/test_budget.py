@@ -170,6 +170,6 @@ def test_logic_counts_in_the_total(tmp_path, capsys):
     assert budget.main([str(tmp_path / "signoff"), "--flow", str(tmp_path / "flow"),
                         "--logic-signoff", str(report), "--cores", "2"]) == 0
     out = capsys.readouterr().out
-    assert "| logic | flow, 1 steps | | | 30 s on 2 cores | 2.0 (CPU) |" in out
+    assert "| logic | flow, 1 steps | | | 30 s in its steps on 2 cores | 2.0 (CPU) |" in out
     assert "| logic | sign-off | | | 90 s on 2 cores | 3.0 (wall x cores) |" in out
     assert "total: 65.0 core-minutes" in out

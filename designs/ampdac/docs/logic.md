@@ -52,7 +52,7 @@ the two paths unequal.
 ## Floorplan
 
 The block is a strip of seven rows under the core: 147.84 x 33.60 um (4967 um2), no wider
-than the core and one row of margin above and below for the pins. There is no power ring:
+than the core, with a margin of about one row above and below for the pins. There is no power ring:
 Metal1 rails follow the rows and eight TopMetal1 straps (four VDD, four VSS, 2.2 um wide)
 run the block's height and are its supply pins. Bank A's 19 outputs are on the top edge
 at its left end, in the order of matrix A's control pins (A_B[0] to A_B[3], then A_T[1]
