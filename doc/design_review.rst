@@ -77,13 +77,14 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        limit). ``make test`` ends with larvix.budget, which prints each bench's runs,
        points, wall time and core-minutes from signoff's run folders, with the total
        against 80 planned and 120 at most, and fails past 120 (tests/test_budget.py); it
-       counts the prediction test's own Monte Carlo too. The static deck carries
+       counts the prediction test's own Monte Carlo, the logic's flow (its CPU time) and
+       the logic's sign-off (wall time times cores) too. The static deck carries
        ``.options rshunt=1e12``, which takes 0.62 of a sweep's time and moves its curves by
        at most 5.1e-5 LSB ("ampdac_core: the two-matrix core and its static linearity",
-       section A cheaper deck). In .ci/run on a clean clone of 022c9d9 held to two cores:
-       static 45 runs 47.6, the halve_msb_segment fault's 5 static runs 8.4, the
-       prediction's Monte Carlo 13.0, 69.0 core-minutes of simulation in a run of 2358 s,
-       which held the two cores for 78.6 core-minutes.
+       section A cheaper deck). In .ci/run on a clean clone of b4139ab held to two cores:
+       static 45 runs 45.9, the halve_msb_segment fault's 5 static runs 7.3, the
+       prediction's Monte Carlo 14.2, the logic's flow 1.3 and sign-off 4.8, 73.6
+       core-minutes in a run of 2606 s, which held the two cores for 86.9 core-minutes.
    * - DR5
      - The image gain rests on the delay tau between the banks' copies of a code.
        Transparent latches behind the decoder lose up to 1.2 ns at ss, and the gain falls

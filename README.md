@@ -103,12 +103,13 @@ minutes: .ci/run stops the run at 60 minutes from its own start and fails with t
 and core-minutes from signoff's run folders, the logic's flow (its CPU time) and sign-off
 (wall time times cores), and their sum against those two figures.
 
-On a clean clone of commit 022c9d9, 2026-12-20, held to two cores (`taskset -c 0,1`), with
-an empty HOME, .ci/run took 2358 s: 337 tests, the matrix's layout checks, the Pelgrom
-fit (A_VT 1.002 and 1.010 of the kit's for nmos and pmos), the prediction's Monte Carlo,
-then the sign-off run (its drc 49 s, lvs 40 s, pex 53 s, spec rows 1502 s, faults 363 s),
-SIGNOFF OPEN with all three faults caught, the IR check and the prediction test passed,
-and the budget table gave 69.0 core-minutes of simulation (static 45 runs 47.6, the
-halve_msb_segment fault's 5 static runs 8.4, the prediction's Monte Carlo 13.0, unit 0.1).
-The whole run held two cores for 78.6 core-minutes. The same run at 81efdf9, before the
-static deck took `.options rshunt=1e12`, took 3247 s.
+On a clean clone of commit b4139ab, 2026-12-20, held to two cores (`taskset -c 0,1`), with
+an empty HOME, .ci/run took 2606 s: 398 tests, the matrix's layout checks, the logic's
+flow (its steps 63 s), the Pelgrom fit, the prediction's Monte Carlo, the logic's sign-off
+(SIGNOFF PASS in 145 s) and its bank clocks, then the DAC's sign-off run (its drc 57 s,
+lvs 45 s, pex 66 s, spec rows 1453 s, faults 357 s), SIGNOFF OPEN with all three faults
+caught, the IR check and the prediction test passed. The budget table gave 73.6
+core-minutes: static 45 runs 45.9, the halve_msb_segment fault's 5 static runs 7.3, the
+prediction's Monte Carlo 14.2, unit 0.1, the logic's flow 1.3 (CPU) and its sign-off 4.8
+(145 s times two cores). The same run at 022c9d9, before the logic, took 2358 s, and at
+81efdf9, before the static deck took `.options rshunt=1e12`, 3247 s.

@@ -64,10 +64,13 @@ bottom edge with INTERP and D beside it.
 
 ## Results
 
-From `signoff run signoff/ampdac_logic.toml` on the routed block of `make logic`, main at
-the commit that added this page, on two cores (`taskset -c 2,3`): SIGNOFF PASS. The flow
-took 99 s and the sign-off 140 s on those two cores; the flow's result was the same,
-database for database, on four cores.
+The figures come from the CI run of commit b4139ab on a clean clone, held to two cores
+(`taskset -c 0,1`) with an empty HOME: `make logic`, then `signoff run
+signoff/ampdac_logic.toml`, which ended in SIGNOFF PASS. The flow's steps took 63 s (1.3
+core-minutes of CPU) and the sign-off 145 s on the two cores. A local run of the flow on
+four cores gave the same database after every step. The bench has since been folded into one
+task that compares the outputs five times in every clock; a local sign-off run after that
+change passed with the same figures.
 
 | Figure | Value |
 |---|---|
@@ -88,9 +91,10 @@ bank B have half a period.
 `python -m larvix.bank_clocks` reads the arrival of the clock at every register from the
 routed layout and signoff's extraction, in each mode and at each corner, and takes each
 register's latency midway between early and late. Bank B's latency in the interp mode
-counts from the falling edge. The mean over all 46 registers equals signoff's own mean
-clock arrival (clock_arrival figures of its report) within 0.001 ps at every point, a second
-computation of the same figure by another route. Run on the same layout as the table above:
+counts from the falling edge. The mean over all 46 registers must equal signoff's own mean
+clock arrival (clock_arrival figures of its report) within 5 ps, a second computation of
+the same figure by another route; in a local run on this layout they agreed within 0.001
+ps at every point. From the same CI run:
 
 | Mode | Corner | Bank A | Bank B | B - A |
 |---|---|---|---|---|
