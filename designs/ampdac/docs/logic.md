@@ -33,7 +33,10 @@ D and INTERP come from the modem on the same clock. INTERP is meant to stay stil
 mode. When it changes while codes run, bank B can take the current word once, early. A
 fall of INTERP while CLK is high makes a rising edge at bank B's clock, which hands bank B
 the word that the next falling edge would have given it, so no wrong code reaches the
-matrix. The testbench changes the mode while codes run and checks this.
+matrix. The testbench changes the mode while codes run and checks this. A change of INTERP
+close to an edge of CLK can leave a short pulse on bank B's clock, and no timing check
+covers it, since each mode is timed with INTERP constant. The modem must therefore change
+INTERP with D, a quarter period or more after the rising edge and before the falling one.
 
 ## Clocking
 
