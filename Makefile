@@ -104,7 +104,8 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 LOGIC_DIR     := build/logic
 LOGIC_RESULTS := $(LOGIC_DIR)/results/ihp-sg13g2/ampdac_logic/base
-LOGIC_SOURCES := $(D)/rtl/ampdac_logic.v $(wildcard $(D)/flow/*)
+LOGIC_SOURCES := $(D)/rtl/ampdac_logic.v $(addprefix $(D)/flow/,config.mk ampdac_logic.sdc pdn.tcl \
+                   make_tracks.tcl pins.tcl post_cts.tcl)
 logic: $(LOGIC_RESULTS)/6_final.gds
 $(LOGIC_RESULTS)/6_final.gds: $(LOGIC_SOURCES)
 	rm -rf $(LOGIC_DIR) && mkdir -p $(LOGIC_DIR)

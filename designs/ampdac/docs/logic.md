@@ -67,13 +67,13 @@ bottom edge with INTERP and D beside it.
 
 ## Results
 
-The figures come from the CI run of commit b4139ab on a clean clone, held to two cores
-(`taskset -c 0,1`) with an empty HOME: `make logic`, then `signoff run
-signoff/ampdac_logic.toml`, which ended in SIGNOFF PASS. The flow's steps took 63 s (1.3
-core-minutes of CPU) and the sign-off 145 s on the two cores. A local run of the flow on
-four cores gave the same database after every step. The bench has since been folded into one
-task that compares the outputs five times in every clock; a local sign-off run after that
-change passed with the same figures.
+In the CI run of commit b4139ab on a clean clone, held to two cores (`taskset -c 0,1`) with
+an empty HOME, `make logic` and then `signoff run signoff/ampdac_logic.toml` ended in
+SIGNOFF PASS. The flow's steps took 63 s (1.3 core-minutes of CPU) and the sign-off 145 s
+on the two cores. A local run of the flow on four cores gave the same database after every
+step. The table below comes from a local `signoff run signoff/ampdac_logic.toml -v` at
+commit fe05cb5 (SIGNOFF PASS), whose recorded figures equal those of the CI run, and the
+cell classes from the flow's own report (6_report.json) of the same local build.
 
 | Figure | Value |
 |---|---|
@@ -86,8 +86,10 @@ change passed with the same figures.
 | power at 40 MHz | 0.205 mW (the bench's codes) |
 | static IR drop | 0.30 mV on VDD, 0.28 mV on VSS |
 
-Setup slack is 14.4 ns in the zoh mode and 6.3 ns in the interp mode, where the paths into
-bank B have half a period.
+The worst setup slack of the interp mode, 6.35 ns, is on bank B's outputs: they leave on
+the falling edge, so they have half a period to meet the 5 ns output budget. Paths into
+bank B keep 10.8 ns at the slow corner, and in the zoh mode the worst setup slack is 14.4
+ns, from D into the input register.
 
 ### Clock arrival at the banks
 
