@@ -15,8 +15,21 @@ class BudgetError(Exception):
     pass
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?$", re.I)
+
+
+def spice_number(word):
+    """A SPICE value with its scale suffix: 320n is 3.2e-7."""
+    found = NUMBER.match(word)
+    if not found:
+        raise ValueError(word)
+    return float(found.group(1)) * SUFFIX.get((found.group(2) or "").lower(), 1.0)
+
+
 def points_of(deck):
-    """Points of a deck's analyses: a .dc sweep counts its steps, an op one."""
+    """Points of a deck's analyses: a .dc sweep counts its steps, an op one, a transient its
+    print steps (TSTOP / TSTEP)."""
     text = Path(deck).read_text()
     total = 0
     for line in text.splitlines():
@@ -31,7 +44,15 @@ def points_of(deck):
             except ValueError:
                 raise BudgetError(f"{deck}: unparsed sweep: {line.strip()}") from None
             total += int(round((stop - start) / step)) + 1
-        elif words[0].lower() in ("tran", "ac", "noise", "pz", "sens", "tf"):
+        elif words[0].lower() == "tran":
+            try:
+                step, stop = (spice_number(w) for w in words[1:3])
+            except ValueError:
+                raise BudgetError(f"{deck}: unparsed transient: {line.strip()}") from None
+            if step <= 0 or stop <= 0:
+                raise BudgetError(f"{deck}: transient without a positive step and stop: {line.strip()}")
+            total += int(round(stop / step))
+        elif words[0].lower() in ("ac", "noise", "pz", "sens", "tf"):
             raise BudgetError(f"{deck}: no point count for the analysis '{words[0]}'")
     if total == 0:
         raise BudgetError(f"{deck}: no analysis found")
@@ -127,6 +148,7 @@ def main(argv=None):
     ap.add_argument("--montecarlo", help="folder of larvix's own Monte Carlo runs, counted too")
     ap.add_argument("--flow", help="log folder of the logic's flow, counted by its CPU time")
     ap.add_argument("--logic-signoff", help="report.json of the logic's sign-off, counted as wall time x cores")
+    ap.add_argument("--dac-signoff", help="report.json of the DAC's sign-off, whose wall time is printed")
     ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     args = ap.parse_args(argv)
     try:
@@ -136,6 +158,7 @@ def main(argv=None):
         rows = table(found)
         steps, flow_wall, flow_cpu = flow_times(args.flow) if args.flow else (0, 0.0, 0.0)
         logic_wall = signoff_seconds(args.logic_signoff) if args.logic_signoff else 0.0
+        dac_wall = signoff_seconds(args.dac_signoff) if args.dac_signoff else None
     except (BudgetError, OSError) as err:
         print(f"budget: FAIL: {err}")
         return 1
@@ -155,6 +178,9 @@ def main(argv=None):
         print(f"| logic | sign-off | | | {logic_wall:.0f} s on {args.cores} cores | {held:.1f} (wall x cores) |")
         total += held
     print(f"total: {total:.1f} core-minutes, planned {PLANNED:g}, at most {HARD:g}")
+    if dac_wall is not None:
+        print(f"the DAC's sign-off: {dac_wall:.0f} s on {args.cores} cores, {dac_wall * args.cores / 60:.1f} "
+              f"core-minutes held, its bench runs above included")
     if total > HARD:
         print(f"budget: FAIL: {total:.1f} core-minutes is over {HARD:g}")
         return 1

@@ -34,9 +34,19 @@ def test_points_of_sweeps_off_zero_and_downwards(tmp_path, sweep, points):
     assert budget.points_of(tmp_path / "a.sp") == points
 
 
+@pytest.mark.parametrize("tran, points", [("tran 1n 320n", 320), ("tran 1e-9 3.2e-7 0 1n", 320),
+                                          ("tran 10p 1u", 100000), ("tran 0.5ns 2ns", 4)])
+def test_points_of_a_transient(tmp_path, tran, points):
+    (tmp_path / "a.sp").write_text(f"* deck\n.control\n{tran}\n.endc\n")
+    assert budget.points_of(tmp_path / "a.sp") == points
+
+
 @pytest.mark.parametrize("deck, cause", [("* deck\n.end\n", "no analysis"),
-                                         ("* d\ntran 1n 10n\n", "no point count"),
-                                         ("* d\ndc vcode 0 x 1\n", "unparsed")])
+                                         ("* d\nac dec 10 1 1g\n", "no point count"),
+                                         ("* d\ndc vcode 0 x 1\n", "unparsed"),
+                                         ("* d\ntran 1x 10n\n", "unparsed transient"),
+                                         ("* d\ntran 1n\n", "unparsed transient"),
+                                         ("* d\ntran 0 10n\n", "positive")])
 def test_decks_without_a_count_fail(tmp_path, deck, cause):
     (tmp_path / "a.sp").write_text(deck)
     with pytest.raises(budget.BudgetError, match=cause):
@@ -173,3 +183,13 @@ def test_logic_counts_in_the_total(tmp_path, capsys):
     assert "| logic | flow, 1 steps | | | 30 s in its steps on 2 cores | 2.0 (CPU) |" in out
     assert "| logic | sign-off | | | 90 s on 2 cores | 3.0 (wall x cores) |" in out
     assert "total: 65.0 core-minutes" in out
+
+
+def test_dac_signoff_wall_time_is_printed_apart_from_the_total(tmp_path, capsys):
+    run(tmp_path, "static", "tt", DC, 60.0)
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"drc": {"seconds": 50}, "spec": {"seconds": 600}}}))
+    assert budget.main([str(tmp_path), "--dac-signoff", str(report), "--cores", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "total: 1.0 core-minutes" in out
+    assert "the DAC's sign-off: 600 s on 2 cores, 20.0 core-minutes held" in out

@@ -5,9 +5,21 @@ import struct
 import zlib
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 from larvix.layout.pcells import KIT, LayoutError
+
+# Drawing settings are fixed here rather than left to the view's defaults. The cell bitmap
+# cache is off: it draws a repeated cell once, at the sub-pixel offset of whichever instance
+# comes first, and pastes that for the rest, so the picture followed the instance order.
+RENDER = {
+    "drawing-workers": "1",
+    "bitmap-oversampling": "1",
+    "highres-mode": "false",
+    "bitmap-caching": "false",
+    "background-color": "#000000",
+}
 
 
 def picture(gds, png, width=900):
@@ -18,13 +30,19 @@ def picture(gds, png, width=900):
     if not lyp.is_file():
         raise LayoutError(f"missing layer properties {lyp}")
     view = lay.LayoutView()
-    view.load_layout(str(gds))
+    for name, value in RENDER.items():
+        view.set_config(name, value)
+    try:
+        view.load_layout(str(gds))
+    except RuntimeError as error:
+        raise LayoutError(f"cannot read layout {gds}: {error}") from None
     view.load_layer_props(str(lyp))
     view.max_hier()
     view.zoom_fit()
     bbox = view.active_cellview().cell.dbbox()
     height = max(200, int(width * bbox.height() / max(bbox.width(), 1e-9)))
-    view.save_image(str(png), width, height)
+    # one sample a pixel, lines one pixel wide, the fitted box
+    view.save_image_with_options(str(png), width, height, 1, 1, 1.0, db.DBox(), False)
     name_generator(png, f"larvix.layout.picture (make pictures) from {gds.name}")
 
 
