@@ -106,10 +106,11 @@ LOGIC_DIR     := build/logic
 LOGIC_RESULTS := $(LOGIC_DIR)/results/ihp-sg13g2/ampdac_logic/base
 LOGIC_SOURCES := $(D)/rtl/ampdac_logic.v $(addprefix $(D)/flow/,config.mk ampdac_logic.sdc pdn.tcl \
                    make_tracks.tcl pins.tcl post_cts.tcl)
+# The flow's own Makefile is run serially (-j1), also under the -j2 of make test.
 logic: $(LOGIC_RESULTS)/6_final.gds
 $(LOGIC_RESULTS)/6_final.gds: $(LOGIC_SOURCES)
 	rm -rf $(LOGIC_DIR) && mkdir -p $(LOGIC_DIR)
-	cd $(LOGIC_DIR) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	cd $(LOGIC_DIR) && $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/$(D)/flow/config.mk NUM_CORES=$$(nproc) > flow.log 2>&1 \
 	    || { tail -40 flow.log; exit 1; }
 	@awk '/^Log +Elapsed/ { table = "" } { table = table $$0 "\n" } END { printf "%s", table }' $(LOGIC_DIR)/flow.log
