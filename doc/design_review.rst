@@ -3,7 +3,8 @@ Design review table
 
 We keep one row for every failing case that a review of the Larvix plan or the work on a
 block has found. Cases DR1 to DR10 and LU.b come from the design review of the Larvix plan
-(its findings and its "Also seen" list), with the severity given there. Cases SR1 and SR2
+(its findings and its "Also seen" list), and DR11 to DR13 from its second round, with the
+severity given there. Cases SR1 and SR2
 come from the second review of the plan, MX1 and MX2 from the drawing of the matrix,
 CX1, ST1 and PC1 from the core and its static bench, SZ1 from the Pelgrom fit and
 the sizing, and MT1 from a mutation draw over the project's own checks. The figures in the failing cases of DR1 to
@@ -85,6 +86,9 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        static 45 runs 45.9, the halve_msb_segment fault's 5 static runs 7.3, the
        prediction's Monte Carlo 14.2, the logic's flow 1.3 and sign-off 4.8, 73.6
        core-minutes in a run of 2606 s, which held the two cores for 86.9 core-minutes.
+       With the block's settle bench, at c805b1b: 3217 s and 92.4 core-minutes (static
+       40.8, settle 26.1, the fault's static 7.7, Monte Carlo 12.8, logic 4.9), over the
+       plan by the settle bench's share (case DR11).
    * - DR5
      - The image gain rests on the delay tau between the banks' copies of a code.
        Transparent latches behind the decoder lose up to 1.2 ns at ss, and the gain falls
@@ -107,8 +111,13 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - Each edge that moves the output has its own target, the value before the next edge
        of either bank, and is timed from its own edge. A two-stair trace with each half
        settling in 1 ns gives 1 ns, and one half at 5.1 ns fails.
-     - Nothing yet. The settling measurement and the settle bench come with the block
-       (ampdac:spec:settling).
+     - larvix.settling, the settle bench's post script (tests/test_settling.py): a
+       two-stair trace whose halves each settle in 1 ns gives 1 ns, a half at 5.1 ns gives
+       5.1 ns and fails the row, the worst of two steps is found in both orders, a trace
+       that never settles fails, and a first-order step matches tau ln(step / 0.5 LSB)
+       within 1 %. In the interpolated mode the block settles in about 1.1 ns on every
+       half step; the row is unmet for another cause, a spike at the falling clock edge in
+       the zero-order-hold mode, and stands on signoff/pending (ampdac:spec:settling).
    * - DR7
      - At one aspect ratio the kit's dW and dL terms scale as 1/(WL), like the area term,
        so a refit under the wrong law A/(WL) stays within 1.35x of Monte Carlo and the
@@ -162,6 +171,50 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        still costs about 4 s, nearly all of it the kit's subcircuit expansion, so the four
        arrays cost about 11 core-minutes; ``make test`` builds them before signoff run, so
        that the faults check's copies find them built.
+   * - DR11
+     - The logic's transistors dominate the block's transients: 280 ns of the core took 27 s
+       with ideal control sources and 229 s with a stand-in of the logic, so the settle and
+       image benches cost about five times the plan's share.
+     - high
+     - The first block transient sets the table, then the levers in order: rshunt on the
+       static sweeps, both modes of a bench in one deck after one warm-up with the
+       registers started from ``.ic``, the settle steps packed into one sequence, and the
+       cheapest method and step limit that the tight reference accepts. CI prints the sum
+       against 80 and 120, and what is still over is named with the part that pays for it.
+     - The settle bench runs both modes in one deck of 295 ns with every register started
+       from ``.ic`` and one clock of warm-up, on signoff's capacitance-only extraction, at
+       gear's default tolerance with a step limit of 5 ns: 369 s at tt on one core
+       ("ampdac: the amplitude DAC block", sections Settle bench and Budget).
+       larvix.budget prints it in CI's table with the DAC's sign-off time. In .ci/run on a
+       clean clone of c805b1b held to two cores: 3217 s, settle 5 runs 26.1 and static 45
+       runs 40.8 of 92.4 core-minutes, over the 80 planned by the settle bench's share; the
+       levers that gave nothing and the next one are on the block's page.
+   * - DR12
+     - At ngspice's default tolerances a settled current jumped by 4 LSB at a clock edge,
+       and the settle figure read the solver's error as 12.5 ns.
+     - high
+     - The block's transient decks use a method and tolerance shown once against a tight
+       reference on the bench's own figure (settle within 0.1 ns).
+     - The settle bench at tt on the block's extraction: gear at the default tolerance with
+       a step limit of 5 ns gave settle_ns 12.982 against 12.947 for trapezoidal at reltol
+       1e-5 with a step limit of 1 ns, and 1.149 against 1.084 ns in the interpolated mode.
+       Four looser settings, 28 to 30 % cheaper, read 1.28 to 1.41 ns and missed the spike
+       at the falling clock edge that both the reference and gear see ("ampdac: the
+       amplitude DAC block", section Method and tolerance).
+   * - DR13
+     - A swap of two thermometer lines made in schematic and layout alike passes LVS and
+       moves the ramp by under 0.01 LSB, and the turn-on order that cancels the gradient is
+       lost unseen.
+     - medium
+     - A connectivity check in ``make check-layout``: from the block's netlist, decoder
+       output k drives exactly the cells that the matrix map puts k-th in each matrix, and
+       binary bit b its 2^b cells.
+     - larvix.checks.connectivity in ``make check-layout`` (tests/test_connectivity.py):
+       the block passes, and tests/faults/swap_thermometer_lines.patch, a deliberate test
+       bug that swaps T3 and T5 of bank A in the generators of the block's schematic and
+       layout, fails it in a copy and is named line by line. LVS of the swapped copy passes
+       (``signoff run --only lvs`` on the copy, once). One line on two segments, a line on
+       the other matrix, a moved unit and a missing or garbled netlist fail too.
    * - LU.b
      - A bare array of PCells fails the kit's LU.b rule, because its rows have no
        substrate tie within the rule's distance.

@@ -1,6 +1,5 @@
 """CI budget: each bench's runs, points and core-minutes, and the logic's flow and sign-off."""
 import argparse
-import json
 import os
 import re
 import sys
@@ -119,17 +118,19 @@ def flow_times(folder):
 
 
 def signoff_seconds(report):
-    """Wall seconds of a sign-off run: its checks' times count from its start."""
-    try:
-        checks = json.loads(Path(report).read_text())["checks"]
-        seconds = [float(check["seconds"]) for check in checks.values() if check.get("seconds") is not None]
-    except FileNotFoundError:
-        raise BudgetError(f"missing {report}: run the sign-off first") from None
-    except (KeyError, TypeError, ValueError, AttributeError) as err:
-        raise BudgetError(f"{report}: unreadable check times: {err}") from None
-    if not seconds:
-        raise BudgetError(f"{report}: no check has a time")
-    return max(seconds)
+    """Wall seconds of a sign-off run: from the marker that signoff writes as it empties the
+    run's folder to the last write of its report. The checks' own times do not serve: the
+    faults check counts from its own start, after the others."""
+    report = Path(report)
+    marker = report.with_name(".signoff")
+    if not report.is_file():
+        raise BudgetError(f"missing {report}: run the sign-off first")
+    if not marker.is_file():
+        raise BudgetError(f"missing {marker}: not a sign-off run's folder")
+    seconds = report.stat().st_mtime - marker.stat().st_mtime
+    if seconds <= 0:
+        raise BudgetError(f"{report} is not newer than its run's start")
+    return seconds
 
 
 def table(found):

@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from larvix import settling  # noqa: E402
+from larvix.layout.picture import name_generator  # noqa: E402
 
 
 def collect(folder):
@@ -39,8 +40,9 @@ def draw(runs, path):
     bottom.legend(fontsize=7, loc="center left")
     top.set_title("ampdac settle bench, extracted: INTERP low, then high")
     fig.tight_layout()
-    fig.savefig(path, dpi=110)
+    fig.savefig(path, dpi=110, metadata={"Software": None})
     plt.close(fig)
+    name_generator(path, "larvix.settleplot from the settle bench's run folders")
 
 
 def scale(table):

@@ -1,5 +1,4 @@
 """Tests of the CI budget table (larvix.budget)."""
-import json
 import os
 
 import pytest
@@ -154,20 +153,31 @@ def test_no_flow_logs_fail(tmp_path):
         budget.flow_times(tmp_path)
 
 
-@pytest.mark.parametrize("times", [(12.0, 43.5), (43.5, 12.0)])
-def test_signoff_seconds_is_the_latest_check(tmp_path, times):
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps({"checks": {"bench": {"seconds": times[0]}, "drc": {"seconds": times[1]},
-                                             "levels": {"seconds": None}}}))
-    assert budget.signoff_seconds(report) == 43.5
+def signoff_run(folder, seconds):
+    """A sign-off folder whose report was written seconds after the run's start marker."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".signoff").write_text("")
+    report = folder / "report.json"
+    report.write_text("{}")
+    os.utime(folder / ".signoff", (1000.0, 1000.0))
+    os.utime(report, (1000.0 + seconds, 1000.0 + seconds))
+    return report
 
 
-@pytest.mark.parametrize("text, cause", [(None, "missing"), ("{", "unreadable"),
-                                         ('{"checks": {}}', "no check has a time")])
-def test_bad_signoff_report_fails(tmp_path, text, cause):
-    report = tmp_path / "report.json"
-    if text is not None:
-        report.write_text(text)
+def test_signoff_seconds_runs_from_the_start_marker_to_the_report(tmp_path):
+    assert budget.signoff_seconds(signoff_run(tmp_path, 2552.0)) == 2552.0
+
+
+@pytest.mark.parametrize("damage, cause", [("report", "missing"), ("marker", "not a sign-off run"),
+                                           ("older", "not newer")])
+def test_bad_signoff_folder_fails(tmp_path, damage, cause):
+    report = signoff_run(tmp_path, 90.0)
+    if damage == "report":
+        report.unlink()
+    elif damage == "marker":
+        (tmp_path / ".signoff").unlink()
+    else:
+        os.utime(report, (900.0, 900.0))
     with pytest.raises(budget.BudgetError, match=cause):
         budget.signoff_seconds(report)
 
@@ -175,8 +185,7 @@ def test_bad_signoff_report_fails(tmp_path, text, cause):
 def test_logic_counts_in_the_total(tmp_path, capsys):
     run(tmp_path / "signoff", "static", "tt", DC, 60 * 60)
     flow_log(tmp_path / "flow", "1_2_yosys.log", STEP.format("30.00", "110.0", "10.0"))
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps({"checks": {"drc": {"seconds": 90.0}}}))
+    report = signoff_run(tmp_path / "logic", 90.0)
     assert budget.main([str(tmp_path / "signoff"), "--flow", str(tmp_path / "flow"),
                         "--logic-signoff", str(report), "--cores", "2"]) == 0
     out = capsys.readouterr().out
@@ -187,8 +196,7 @@ def test_logic_counts_in_the_total(tmp_path, capsys):
 
 def test_dac_signoff_wall_time_is_printed_apart_from_the_total(tmp_path, capsys):
     run(tmp_path, "static", "tt", DC, 60.0)
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps({"checks": {"drc": {"seconds": 50}, "spec": {"seconds": 600}}}))
+    report = signoff_run(tmp_path / "dac", 600.0)
     assert budget.main([str(tmp_path), "--dac-signoff", str(report), "--cores", "2"]) == 0
     out = capsys.readouterr().out
     assert "total: 1.0 core-minutes" in out

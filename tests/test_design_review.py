@@ -13,6 +13,7 @@ COLUMNS = ("Case", "Failing case", "Severity", "Fix or reason for none", "Covere
 # MT1 is a check of ours without the test of its verdict.
 SEVERITY = {"DR1": "high", "DR2": "medium", "DR3": "high", "DR4": "high", "DR5": "high",
             "DR6": "high", "DR7": "high", "DR8": "high", "DR9": "low", "DR10": "medium",
+            "DR11": "high", "DR12": "high", "DR13": "medium",
             "LU.b": "high", "MX1": "high", "MX2": "high", "CX1": "high", "ST1": "high",
             "PC1": "high", "SZ1": "high", "SR1": "high", "SR2": "high", "MT1": "medium"}
 

@@ -43,11 +43,17 @@ pyproject.toml). Nothing else needs installing.
     make schematic   xschem views written by larvix.schematic, netlisted by xschem into designs/ampdac/netlist/
     make layout      build/gds/*.gds drawn by larvix.layout (GDS is never committed), and
                      build/pex/ampdac_core.spice, the core's own RC extraction for its static bench
-    make check-layout       the matrix's dummy ring and shield checks on its GDS
+    make block-schematic    ampdac_logic's xschem schematic from the routed netlist (larvix.blockschematic),
+                     the block's schematic and its settle bench (larvix.blockbench), netlisted by xschem
+    make block       build/gds/ampdac.gds: the core and the routed logic, straps and supplies
+                     (larvix.layout.block), after make block-schematic
+    make check-layout       the matrix's dummy ring and shield checks on its GDS, and the block's
+                            connectivity check (decoder lines to the cells of the matrix map)
     make matrix-parasitics  VSS and OUT resistance and control-to-RF coupling of the
                             extracted matrix, with and without its shields
     make place       designs/ampdac/docs/placement_map.png: the matrix map
-    make pictures    designs/ampdac/docs/*.png of the unit, the tile, the matrix, the core and the logic
+    make pictures    designs/ampdac/docs/*.png of the unit, the tile, the matrix, the core, the logic
+                     and the block
     make check-prediction   the fitted law's unit sigma and DNL spread beside Monte Carlo of
                      four arrays at schematic level (40 samples each); fails on a pair more than
                      a factor 1.5 apart and prints "prediction"
@@ -81,30 +87,42 @@ samples on the extracted core. drc, lvs and RC extraction of all four cells pass
 `signoff run`, and the planted faults drop_dummy_ring, halve_msb_segment and
 pelgrom_area_not_root are caught. The DAC's digital part `ampdac_logic` (input register,
 thermometer decoder, two banks of edge-triggered registers, its Verilog bench) is routed
-by OpenROAD-flow-scripts and signed off on its own, SIGNOFF PASS. Also built: the kit reader, the matrix map, the image
-theory, the IR check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
+by OpenROAD-flow-scripts and signed off on its own, SIGNOFF PASS. The block `ampdac` joins
+the core and the routed logic: its layout, its schematic with the logic as the routed
+netlist of kit cells, drc, lvs and extraction in `signoff run`, the connectivity check of
+its decoder lines with the planted swap of two lines as a test, and its settle bench at
+five corners (the settling row is unmet and on signoff/pending). Also built: the kit
+reader, the matrix map, the image theory, the IR check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
 the prediction test", "ampdac_unit: the DAC's unit cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
 two-matrix core and its static linearity", "ampdac_logic: the DAC's input register,
-decoder and banks" and "The DAC's image: sinc theory", all under
+decoder and banks", "ampdac: the amplitude DAC block" and "The DAC's image: sinc theory", all under
 designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
 that a review of the plan or the work found, its severity, its fix and what covers it.
 
-Not built: everything on signoff/pending, each with its reason (the block that joins the
-core and the logic, its benches and faults, the segmentation study, the views, the charge
-pump).
+Not built: everything on signoff/pending, each with its reason (the block's image and ramp
+benches, the segmentation study, the views, the charge pump).
 
 ## CI
 
 `.ci/run` installs what it uses, makes a fresh virtual environment, runs `make test` with
-an empty HOME, and prints signoff/pending, then its own wall time. CI must end within 60
+an empty HOME, fails when `make test` leaves `git status` unclean (a generated view that
+came out other than committed), and prints signoff/pending, then its own wall time. CI must end within 60
 minutes: .ci/run stops the run at 60 minutes from its own start and fails with the message
 "over the time limit of CI". On a 2-core machine that is 120 core-minutes, and we plan for
 80. `make test` ends with larvix.budget, which prints each bench's runs, points, wall time
 and core-minutes from signoff's run folders, the logic's flow (its CPU time) and sign-off
 (wall time times cores), and their sum against those two figures.
 
-On a clean clone of commit b4139ab, 2026-12-20, held to two cores (`taskset -c 0,1`), with
-an empty HOME, .ci/run took 2606 s: 398 tests, the matrix's layout checks, the logic's
+On a clean clone of commit c805b1b, 2026-12-20, held to two cores (`taskset -c 0,1`), with
+an empty HOME, .ci/run took 3217 s and left the tree clean: 526 tests, the layout checks
+with the block's connectivity, the logic's sign-off (SIGNOFF PASS), then the DAC's
+sign-off run (42.5 minutes), SIGNOFF OPEN with every open item on signoff/pending and all
+three faults caught, the IR check and the prediction test passed. The budget table gave
+92.4 core-minutes: static 45 runs 40.8, settle 5 runs 26.1, the halve_msb_segment fault's
+5 static runs 7.7, the prediction's Monte Carlo 12.8, unit 0.1, the logic's flow 1.2 (CPU)
+and its sign-off 3.7. That is over the 80 planned by the settle bench's share; "ampdac:
+the amplitude DAC block", section Budget, names the levers taken and the next one. Before
+the block, at commit b4139ab, .ci/run took 2606 s: 398 tests, the matrix's layout checks, the logic's
 flow (its steps 63 s), the Pelgrom fit, the prediction's Monte Carlo, the logic's sign-off
 (SIGNOFF PASS in 145 s) and its bank clocks, then the DAC's sign-off run (its drc 57 s,
 lvs 45 s, pex 66 s, spec rows 1453 s, faults 357 s), SIGNOFF OPEN with all three faults

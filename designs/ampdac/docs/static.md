@@ -177,6 +177,11 @@ of the prediction test. Each run is one ngspice thread, so its wall time is its 
 | montecarlo (prediction test) | devices and four arrays | 365 | 365 | | | 13.2 |
 | total | | | | 62.6 | 71.9 | 95.9 |
 
+With the block and its settle bench, on a clean clone of commit c805b1b held to two cores,
+.ci/run took 3217 s: the static bench's 45 runs 40.8 core-minutes, the halve_msb_segment
+fault's 5 static runs 7.7, and 92.4 in all with the settle bench's 26.1 ("ampdac: the
+amplitude DAC block", section Budget). There a sweep took about 54 s.
+
 On a clean clone of commit 022c9d9, whose static deck carries `.options rshunt=1e12` (see
 A cheaper deck below), .ci/run held to two cores gave static 45 runs 47.6, the
 halve_msb_segment fault's 5 static runs 8.4, unit 0.1 and the prediction's Monte Carlo 13.0
