@@ -141,7 +141,7 @@ block: block-schematic $(GDS_DIR)/ampdac.gds
 $(GDS_DIR)/ampdac.gds: $(GDS_DIR)/ampdac_core.gds $(LOGIC_RESULTS)/6_final.gds larvix/layout/block.py | $(VENV)/.stamp
 	$(PYTHON) -m larvix.layout.block --out $(GDS_DIR)
 
-# --- the matrix's own layout checks: dummy ring and shields -----------------------------
+# --- layout checks: the matrix's dummy ring and shields, the block's connectivity -------
 check-layout: $(GDS_DIR)/ampdac_array.gds $(NET_DIR)/ampdac.spice
 	$(PYTHON) -m larvix.checks.dummy_ring $<
 	$(PYTHON) -m larvix.checks.shields $<

@@ -37,7 +37,7 @@ def strap_boxes(ly, top):
 
 def test_every_block_port_labelled_once_and_no_subcell_label(drawn):
     ly, top, core, logic = drawn
-    assert sorted(texts(ly, top)) == sorted(block.BLOCK_PORTS)
+    assert sorted(texts(ly, top)) == sorted(block.DAC_PORTS)
     for cell in (core, logic):
         for index in [cell.cell_index()] + list(cell.called_cells()):
             assert texts(ly, ly.cell(index)) == []

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from larvix.blockschematic import DAC_PORTS
 from larvix.layout.pcells import DBU, LAYERS, PIN, TEXT, LayoutError, label, new_layout, rect
 from larvix.schematic import CONTROLS, core_port
 
@@ -17,7 +18,7 @@ SUPPLY_BAR = (4.0, 10.0)   # TopMetal2 VDD bar, in y above the logic's bottom ed
 VSS_BAR = 2.0         # TopMetal1 bar under the core's VSS plane
 TV2 = 0.90            # TopVia2 edge
 TV2_ENCLOSURE = 0.50  # TopMetal enclosure of TopVia2 (TV2.c, TV2.d)
-BLOCK_PORTS = ["OUT", "RF", "VDD", "VSS", "CLK"] + [f"D[{k}]" for k in range(8)] + ["INTERP"]
+TV2_SPACE = 1.06      # TopVia2 spacing (TV2.b)
 
 
 def control_lines():
@@ -81,7 +82,7 @@ def via2(ly, cell, x, y):
 
 def topvia2_column(ly, cell, x1, x2, y1, y2):
     """TopVia2 cuts in one column inside the overlap of a strap and a bar."""
-    pitch = TV2 + 1.06
+    pitch = TV2 + TV2_SPACE
     centre = round((x1 + x2) / 2 * 200) / 200
     n = int((y2 - y1 - 2 * TV2_ENCLOSURE - TV2) // pitch) + 1
     if x2 - x1 < TV2 + 2 * TV2_ENCLOSURE or n < 1:
@@ -123,7 +124,7 @@ def draw_block(ly, core, logic, name="ampdac"):
         via2(ly, top, x, y)
 
     # VSS: the logic's TopMetal1 straps up to a bar under the core's plane
-    vss = supply_straps(ly, logic, logic_ports, "VSS", x0, y0)
+    vss = supply_straps(ly, logic, logic_ports, "VSS", x0)
     plane_left, plane_bottom, plane_right, _ = tm1_plane(ly, core)
     bar_left = min(min(a for a, _ in vss), plane_left)
     bar_right = max(max(b for _, b in vss), plane_right)
@@ -132,7 +133,7 @@ def draw_block(ly, core, logic, name="ampdac"):
         rect(ly, top, "TopMetal1", a, logic_top, b, plane_bottom - VSS_BAR)
 
     # VDD: a TopMetal2 bar over the logic, TopVia2 onto each VDD strap
-    vdd = supply_straps(ly, logic, logic_ports, "VDD", x0, y0)
+    vdd = supply_straps(ly, logic, logic_ports, "VDD", x0)
     y1, y2 = round(y0 + SUPPLY_BAR[0], 3), round(y0 + SUPPLY_BAR[1], 3)
     left, right = min(a for a, _ in vdd), max(b for _, b in vdd)
     rect(ly, top, "TopMetal2", left, y1, right, y2)
@@ -162,7 +163,7 @@ def logic_boundary(ly, logic):
     return b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU
 
 
-def supply_straps(ly, logic, logic_ports, net, x0, y0):
+def supply_straps(ly, logic, logic_ports, net, x0):
     """x ranges, in the block, of the logic's TopMetal1 straps of one supply net. The flow
     labels one strap of each net, and the straps of VDD and VSS alternate."""
     layer, (a, _, c, _) = logic_ports[net]

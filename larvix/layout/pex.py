@@ -1,4 +1,4 @@
-"""Magic RC extraction of a cell with resistance on chosen nets, as signoff's own netlist (extracted)."""
+"""Magic RC extraction of ampdac_core for its static bench, as signoff's own netlist (extracted)."""
 import argparse
 import os
 import re
@@ -9,8 +9,8 @@ from pathlib import Path
 import klayout.db as db
 
 SCRIPT = Path(__file__).with_name("static_rc.tcl")
-# The core's default: only these nets carry the static current; gates and controls carry
-# none, so their resistance cannot move a .dc result and is left out to keep the sweep affordable.
+# Only these nets carry the static current; gates and controls carry none, so their
+# resistance cannot move a .dc result and is left out to keep the sweep affordable.
 R_NETS = ("VSS", "OUT")
 PIN_PURPOSE = 2
 
@@ -87,13 +87,13 @@ def rewrite(raw, cell, ports, title):
     return "\n".join(lines) + "\n"
 
 
-def extract(gds, cell, schematic, folder, out, nets=R_NETS):
+def extract(gds, cell, schematic, folder, out):
     folder.mkdir(parents=True, exist_ok=True)
     flatten(gds, cell, folder / "flat.gds")
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     if not rc.is_file() or not shutil.which("magic"):
         raise ExtractionError(f"needs magic and {rc}")
-    env = os.environ | {"CELL": cell, "R_NETS": " ".join(nets)}
+    env = os.environ | {"CELL": cell, "R_NETS": " ".join(R_NETS)}
     with open(folder / "magic.log", "w") as log:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPT)],
                               cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT,
@@ -101,7 +101,7 @@ def extract(gds, cell, schematic, folder, out, nets=R_NETS):
     raw = folder / f"{cell}.rc.spice"
     if done.returncode or "STATIC_RC DONE" not in (folder / "magic.log").read_text() or not raw.is_file():
         raise ExtractionError(f"Magic's extraction failed; see {folder}/magic.log")
-    title = f"* {cell}: Magic RC extraction, resistance of {', '.join(nets)} (larvix.layout.pex)"
+    title = f"* {cell}: Magic RC extraction, resistance of {' and '.join(R_NETS)} (larvix.layout.pex, make layout)"
     Path(out).write_text(rewrite(raw, cell, schematic_ports(schematic, cell), title))
 
 
@@ -111,12 +111,11 @@ def main(argv=None):
     ap.add_argument("--cell", default="ampdac_core")
     ap.add_argument("--schematic", required=True, help="the cell's schematic netlist, for the port order")
     ap.add_argument("--out", required=True)
-    ap.add_argument("--nets", default=" ".join(R_NETS), help="nets with resistance, by their labels")
     args = ap.parse_args(argv)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     try:
-        extract(Path(args.gds), args.cell, args.schematic, out.parent / f"{args.cell}.magic", out, args.nets.split())
+        extract(Path(args.gds), args.cell, args.schematic, out.parent / f"{args.cell}.magic", out)
     except (ExtractionError, OSError) as err:
         print(f"pex: {err}")
         return 1
