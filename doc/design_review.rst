@@ -198,7 +198,7 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - The settle bench at tt on the block's extraction: gear at the default tolerance with
        a step limit of 5 ns gave settle_ns 12.982 against 12.947 for trapezoidal at reltol
        1e-5 with a step limit of 1 ns, and 1.149 against 1.084 ns in the interpolated mode.
-       Four looser settings, 28 to 30 % cheaper, read 1.28 to 1.41 ns and missed the spike
+       Four looser settings, 24 to 30 % cheaper, read 1.28 to 1.41 ns and missed the spike
        at the falling clock edge that both the reference and gear see ("ampdac: the
        amplitude DAC block", section Method and tolerance).
    * - DR13

@@ -42,8 +42,8 @@ Metal3 track in the core's bottom channel, where one Via2 lands on it. Matrix A'
 start at the core's left edge and matrix B's at its right edge, and both run under their
 matrix, so every strap meets its track within the core's outline and no strap crosses
 another. The straps of the two banks mirror each other about the centre line, so each
-line of bank A has the same length as its twin of bank B: from 1.15 um (T15) to 11.95 um
-(B0).
+line of bank A has the same length as its twin of bank B, from the logic's edge to the via
+1.15 um (T15) to 11.95 um (B0).
 
 The logic's four VSS straps (TopMetal1) run up to a TopMetal1 bar under the core's VSS
 plane, so the logic and the core share one ground, which also ties the substrate. The four
@@ -90,11 +90,13 @@ there, and the check fails and names both lines. We built that copy's layout and
 The settle bench runs on signoff's own extraction of the block with capacitance only
 (`parasitics = "c"`): 16,502 capacitors, 3,630 devices. We tried signoff's RC extraction
 first: 27,293 resistors and 50,597 capacitors, with resistance on every net. On it the
-settle bench did not end within signoff's 30 minutes at tt, and a 40 ns run of the same
-deck outside signoff took 305 s, where the capacitance-only netlist takes about 50 s.
-ngspice spends that time factoring a matrix with 1.16 million fill-in entries.
-We compared the two once at tt (1.2 V, 27 C) on the settle figure. The same deck on the RC netlist, run
-with ngspice outside signoff on one core, took 36.5 minutes and gave settle_ns 13.032 ns
+settle bench did not end within signoff's 30 minutes at tt. Outside signoff, 40 ns of the
+same deck took 305 s on it, while 60 ns took 80 s on the capacitance-only netlist
+(ngspice's rusage, one core each); ngspice spends the difference factoring a matrix with
+1.16 million fill-in entries.
+
+We compared the two once at tt (1.2 V, 27 C) on the settle figure. The same deck on the RC
+netlist, run with ngspice outside signoff on one core, took 36.5 minutes and gave settle_ns 13.032 ns
 (the zero-order-hold mode, with the spike after the step at 30 ns) and 1.254 ns in the
 interpolated mode. The capacitance-only netlist gave 12.982 and 1.149 ns. The resistance
 of VSS lowers the settled full-scale current from 10.745 to 10.721 mA and moves no
@@ -180,25 +182,29 @@ or back moved its target by no more than 0.5 LSB.
 ### The zero-order hold fails at the falling clock edge
 
 In the zero-order-hold mode the falling edge of CLK moves no register output, yet about
-0.45 ns after it the output current swings by +-31 uA, 0.74 LSB, for about 0.1 ns. The
-current has left the band after the last edge that moved it, so settle_ns reads the time
-to the falling edge plus this spike, about 12.9 ns. The reference run has the same spike
-at all four of the mode's large steps. A probe of the control lines in a 50 ns run at tt
-(the same netlist, ngspice outside signoff) showed every line of bank A bump by 0.4 to 16
-mV at the falling edges at 17.6 and 42.6 ns, most on A_T[3] and A_T[5], while no register
-changed. The lines
-reach OUT through the switches' gate-drain capacitance and about 4 to 6 fF of wiring each,
-so 38 lines bumping together put the spike on OUT. In the interpolated mode the falling
-edge is a bank edge and the spike falls inside that edge's own settling.
+0.45 ns after it a short spike of about 0.1 ns sits on the output current. At tt and 1.2 V
+it swings by +-31 uA, 0.74 LSB. At 1.08 V it stays inside the band of +-0.5 LSB at tt, ff
+and fs and leaves it at ss and sf. Where it leaves the band, the current leaves it after
+the last edge that moved it, so settle_ns reads the time to the falling edge plus the
+spike, about 13 ns. The tight reference at tt and 1.2 V has the same spike at all four of
+the mode's large steps, so it is no solver error.
 
-In the capacitance-only netlist A_T[3] and A_T[5] each couple 1.4 to 1.5 fF to one leaf
-net of bank A's clock tree (clknet_2_1__leaf_clock_a), against 67.6 fF of wiring
-capacitance on A_T[3] besides its 16 switch gates, which accounts for their 13 to 16 mV. We tried the clock tree's non-default rule on
-every clock net (`-apply_ndr full` in the flow's CTS_ARGS): the routed database came out
-the same as before, so that is not the lever. The settling row stays on signoff/pending
-with its figures. The next steps are to keep the output routes inside the logic off the
-clock leaf nets (a routing blockage or a pin order that shortens them) or to hold the
-lines with stronger drivers, and then to run the bench again.
+A probe of the control lines in a 50 ns run at tt and 1.2 V (the same netlist, ngspice
+outside signoff) showed every line of bank A bump by 0.4 to 16 mV at the falling edges at
+17.6 and 42.6 ns, most on A_T[3] and A_T[5], while no register changed. The lines reach
+OUT through the switches' gate-drain capacitance and 4 to 6 fF of wiring each, so 38
+lines bumping together put the spike on OUT. In the capacitance-only netlist A_T[3] and
+A_T[5] each couple 1.4 to 1.5 fF to one leaf net of bank A's clock tree
+(clknet_2_1__leaf_clock_a), against 67.6 fF of wiring capacitance on A_T[3] besides its
+16 switch gates, which accounts for their 13 to 16 mV. In the interpolated mode the
+falling edge is a bank edge, and the spike falls inside that edge's own settling.
+
+We tried the clock tree's non-default rule on every clock net (`-apply_ndr full` in the
+flow's CTS_ARGS): the routed database came out the same as before, so that is not the
+lever. The settling row stays on signoff/pending with its figures. The next steps are to
+keep the output routes inside the logic off the clock leaf nets (a routing blockage, or a
+pin order that shortens them) or to hold the lines with stronger drivers, and then to run
+the bench again.
 
 ## Budget
 
@@ -215,16 +221,18 @@ share one deck with one warm-up clock, since every register starts from `.ic`. T
 codes run as one sequence of 295 ns. Gear at the default tolerance is the cheapest method
 that the tight reference accepts. A first version of 320 ns with a step limit of 1 ns took
 382 s at tt; 295 ns with a step limit of 5 ns takes 369 s, since the clock edges set the
-steps. Three more
-levers gave nothing. ngspice's device bypass left a 60 ns run at 90 s. Pruning the
-inner nodes of the core's VSS and OUT network (9,402 of them to 1,186, exact at DC) took
-a static sweep at tt from 52.9 to 45.5 s, with its factor time barely moving (16.0 to
-14.9 s). A looser reltol on the static sweeps moved the curves by 1.7e-4 LSB and saved
-nothing. None of these is in the decks.
+steps. ngspice's device bypass left a 60 ns run of the settle bench at 90 s, and a looser
+reltol on the static sweeps moved their curves by 1.7e-4 LSB and saved nothing; neither
+is in the decks. Pruning the inner nodes of the core's VSS and OUT network (9,402 of them
+to 1,186, exact at DC) took one static sweep at tt from 52.9 to 45.5 s, on one core beside
+other runs, and moved its curve by 1.2e-5 LSB. Its factor time barely moved (16.0 to
+14.9 s), so part of that gain may be the machine's load. It is not in the deck: it needs
+the comparison at five corners and two samples that rshunt had, and it is the next lever
+for the static bench.
 
 The rest is time the solver needs. On the capacitance-only netlist the settle bench spends
 86 % of its time in device evaluation (55.5 of 64.4 s of a 60 ns run), for 3,630 devices
-at 5.4 Newton iterations a point. The logic's 46 registers hold about 1,470 of them. The next
-lever is the tail of the sign-off's queue. signoff runs the settle bench after all 45
+at 5.4 Newton iterations a point. The logic's 46 registers hold about 1,470 of them.
+Another lever is the tail of the sign-off's queue. signoff runs the settle bench after all 45
 static sweeps, so on two cores the fifth settle run ran alone for 5.3 minutes while the
 other core waited.
