@@ -82,7 +82,7 @@ def parse_value(text):
     return value
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """Yield (line number, fields) with continuations joined and comments dropped."""
     current, start = None, 0
     for number, raw in enumerate(text.splitlines(), 1):
@@ -138,7 +138,7 @@ def read_netlist(source):
         text = source
     netlist, closed, names = None, False, set()
 
-    for number, fields in _logical_lines(text):
+    for number, fields in logical_lines(text):
         keyword = fields[0].lower()
         if keyword == ".subckt":
             if netlist is not None:

@@ -250,7 +250,7 @@ GARBLED = {
     "stray .ends": (lambda t: ".ends\n" + t, "line 1: .ends outside a .subckt"),
     "nested .subckt": (lambda t: t.replace("xlogic ", ".subckt inner A\nxlogic ", 1),
                        ".subckt inside .subckt ampdac"),
-    "leading continuation": (lambda t: "+ A B\n" + t, "line 1 continues no statement"),
+    "leading continuation": (lambda t: "+ A B\n" + t, "line 1: continuation with no line before it"),
     "no logic port": (lambda t: t.replace(" B_T[15] VDD VSS\n", " B_T[16] VDD VSS\n", 1),
                       ".subckt ampdac_logic has no port B_T[15]"),
     "no VSS port": (lambda t: t.replace("VDD VSS CLK", "VDD GND CLK", 1),

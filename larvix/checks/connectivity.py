@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from larvix.checks import CheckError, report
+from larvix.parasitics import logical_lines
 from larvix.placement import N, build_map
 
 TOP = "ampdac"
@@ -38,27 +39,15 @@ class Subckt:
     others: list = field(default_factory=list)  # (line, first word) of elements not read
 
 
-def logical_lines(text):
-    """Line number and words of every statement, continuations joined and comments dropped."""
-    statements = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not statements:
-                raise CheckError(f"line {number} continues no statement")
-            statements[-1][1].extend(stripped[1:].split())
-            continue
-        statements.append((number, stripped.split()))
-    return statements
-
-
 def parse(text):
     """Subckts by lower-case name, and the global net names."""
     subckts, globals_ = {}, set()
     current = None
-    for number, words in logical_lines(text):
+    try:
+        statements = list(logical_lines(text))
+    except ValueError as error:
+        raise CheckError(str(error)) from None
+    for number, words in statements:
         keyword = words[0].lower()
         if keyword == ".subckt":
             if current is not None:
