@@ -49,7 +49,8 @@ The logic's four VSS straps (TopMetal1) run up to a TopMetal1 bar under the core
 plane, so the logic and the core share one ground, which also ties the substrate. The four
 VDD straps are joined by a TopMetal2 bar across the logic, with TopVia2 cuts on each
 strap, and the VDD pin is on that bar. The block measures 152.30 x 110.75 um (16,867
-um2), against 20,000 um2 for the stretch row block_area.
+um2, as `make block` prints it and signoff's lvs measures it), against 20,000 um2 for the
+stretch row block_area.
 
 Subcells keep no labels in the block: the block's own labels name its nets, and a pin
 label of the core or the logic would give a net a second name.
@@ -88,8 +89,10 @@ there, and the check fails and names both lines. We built that copy's layout and
 ## Extraction for the dynamic rows
 
 The settle bench runs on signoff's own extraction of the block with capacitance only
-(`parasitics = "c"`): 16,502 capacitors, 3,630 devices. We tried signoff's RC extraction
-first: 27,293 resistors and 50,597 capacitors, with resistance on every net. On it the
+(`parasitics = "c"`): 16,502 capacitors, 3,630 devices in the netlist of a local
+`signoff sim` of the settle bench at tt (commit 7347e77). We tried signoff's RC extraction
+first: 27,293 resistors and 50,597 capacitors in the same kind of run, with resistance on
+every net. On it the
 settle bench did not end within signoff's 30 minutes at tt. Outside signoff, 40 ns of the
 same deck took 305 s on it, while 60 ns took 80 s on the capacitance-only netlist
 (ngspice's rusage, one core each); ngspice spends the difference factoring a matrix with
