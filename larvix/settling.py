@@ -60,9 +60,8 @@ def crossings(time, wave, level):
     return rising, falling
 
 
-def bank_edges(time, clk, interp):
-    """(time, clock edge, INTERP high) of every rising edge and of every falling edge with
-    INTERP high, in time order."""
+def clock_edges(time, clk, interp):
+    """(time, clock edge, INTERP high) of every clock edge, in time order."""
     low, high = clk.min(), clk.max()
     if high - low < MIN_SWING_V:
         raise SettlingError(f"clk swings {high - low:.3g} V only: no clock in the trace")
@@ -72,8 +71,14 @@ def bank_edges(time, clk, interp):
 
     rising, falling = crossings(time, clk, middle)
     edges = [(at, "rise", bool(np.interp(at, time, interp) > threshold)) for at in rising]
-    edges += [(at, "fall", True) for at in falling if np.interp(at, time, interp) > threshold]
-    edges.sort()
+    edges += [(at, "fall", bool(np.interp(at, time, interp) > threshold)) for at in falling]
+    return sorted(edges)
+
+
+def bank_edges(time, clk, interp):
+    """(time, clock edge, INTERP high) of every rising edge and of every falling edge with
+    INTERP high, in time order."""
+    edges = [edge for edge in clock_edges(time, clk, interp) if edge[1] == "rise" or edge[2]]
     if len(edges) < MIN_EDGES:
         raise SettlingError(f"the trace holds {len(edges)} bank edges, expected at least {MIN_EDGES}")
     for (first, _, _), (second, _, _) in zip(edges, edges[1:]):
@@ -113,8 +118,26 @@ def settle_time(time, current, edge, end, target, band):
     return exit_time - edge
 
 
+def feedthrough(time, current, starts, targets, idle):
+    """(largest |current - target|, its edge) over the edges that move no bank, each from the
+    edge to the next bank edge against the target of the bank edge before it, or None when
+    no such edge lies between two bank edges."""
+    worst = None
+    for at in idle:
+        k = np.searchsorted(starts, at) - 1
+        if not 0 <= k < len(targets):
+            continue
+        _, values = segment(time, current, at, starts[k + 1])
+        peak = np.max(np.abs(values - targets[k]))
+        if worst is None or peak > worst[0]:
+            worst = (peak, at)
+    return worst
+
+
 def measure(time, current, clk, interp):
-    """The table of bank edges, each a dict, and the figures."""
+    """The table of bank edges, each a dict, and the figures. feedthrough_lsb and the time of
+    its edge (feedthrough_edge_ns) are left out when no edge that moves no bank lies between
+    two bank edges."""
     edges = bank_edges(time, clk, interp)
     starts = [edge for edge, _, _ in edges]
     targets = [mean(time, current, end - WINDOW_S, end) for end in starts[1:]]
@@ -149,8 +172,16 @@ def measure(time, current, clk, interp):
             raise SettlingError(f"no edge moves the output with the {mode} mode: the deck must step the code in both modes")
         worst[mode] = max(judged)
     count = sum(row["settle_ns"] is not None for row in table)
-    return table, {"settle_ns": max(worst.values()), "settle_zoh_ns": worst["zoh"],
-                   "settle_interp_ns": worst["interp"], "settle_edges": count}
+    figures = {"settle_ns": max(worst.values()), "settle_zoh_ns": worst["zoh"],
+               "settle_interp_ns": worst["interp"], "settle_edges": count}
+
+    # clock feedthrough after the edges that move no bank
+    idle = [at for at, clock, high in clock_edges(time, clk, interp) if clock == "fall" and not high]
+    spike = feedthrough(time, current, starts, targets, idle)
+    if spike is not None:
+        figures["feedthrough_lsb"] = spike[0] / lsb
+        figures["feedthrough_edge_ns"] = spike[1] * 1e9
+    return table, figures
 
 
 def format_row(row):
@@ -174,6 +205,12 @@ def main(argv=None):
     print("*    edge_ns clock   mode  target_ma step_lsb settle_ns")
     for row in table:
         print(format_row(row))
+    edge_ns = result.pop("feedthrough_edge_ns", None)
+    if edge_ns is None:
+        print("* no edge that moves no bank (a zoh falling edge) lies between two bank edges, "
+              "so feedthrough_lsb is not measured")
+    else:
+        print(f"* {edge_ns:10.3f}  fall    zoh  feedthrough_lsb: this edge moves no bank")
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
