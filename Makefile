@@ -192,6 +192,7 @@ ir-check:
 # and the CI budget
 # The layouts and the logic's flow are built side by side: each leaves a core idle part of the time.
 test: | $(VENV)/.stamp
+	echo $${CI_START:-$$(date +%s)} > build/test.start
 	$(MAKE) --no-print-directory -j2 layout logic
 	$(MAKE) --no-print-directory block
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -206,7 +207,7 @@ test: | $(VENV)/.stamp
 	$(MAKE) --no-print-directory check-prediction
 	$(PYTHON) -m larvix.budget build/signoff/ampdac --montecarlo $(MC_DIR) \
 	    --flow $(LOGIC_DIR)/logs --logic-signoff build/signoff/ampdac_logic/report.json \
-	    --dac-signoff build/signoff/ampdac/report.json
+	    --dac-signoff build/signoff/ampdac/report.json --start build/test.start
 
 clean:
 	rm -rf build

@@ -3,11 +3,17 @@ import argparse
 import os
 import re
 import sys
-from collections import defaultdict
+import time
+from collections import defaultdict, namedtuple
 from pathlib import Path
 
 PLANNED = 80.0    # core-minutes
 HARD = 120.0
+WALL_LIMIT = 60.0    # minutes of CI's wall time
+SHOWN_CORES = (2, 8)
+
+# The phase of a run is its signoff context, or montecarlo/ and its batch.
+Run = namedtuple("Run", "context bench points seconds phase start end")
 
 
 class BudgetError(Exception):
@@ -59,8 +65,8 @@ def points_of(deck):
 
 
 def runs(folder):
-    """Every bench run under signoff's folder: (context, bench, points, seconds). A run's wall
-    time is from its command file, written as ngspice starts, to the last write of its log."""
+    """Every bench run under signoff's folder as a Run. A run's wall time is from its command
+    file, written as ngspice starts, to the last write of its log."""
     found = []
     for command in sorted(Path(folder).rglob("run.log.cmd")):
         run = command.parent
@@ -71,16 +77,18 @@ def runs(folder):
         if not deck.is_file() or not log.is_file():
             raise BudgetError(f"{run}: run without its deck or log")
         context = spec.parent.relative_to(folder).as_posix()
-        seconds = log.stat().st_mtime - command.stat().st_mtime
-        found.append((context if context != "." else "spec", run.parent.name, points_of(deck), max(seconds, 0.0)))
+        context = context if context != "." else "spec"
+        start = command.stat().st_mtime
+        end = max(log.stat().st_mtime, start)
+        found.append(Run(context, run.parent.name, points_of(deck), end - start, context, start, end))
     if not found:
         raise BudgetError(f"no simulation runs under {folder}: run the sign-off first")
     return found
 
 
 def spice_runs(folder):
-    """Every larvix.spice run under folder: ("montecarlo", its batch, points, seconds). Its deck
-    is written as ngspice starts, its log when ngspice ends."""
+    """Every larvix.spice run under folder as a Run of the context "montecarlo", its batch as
+    the bench. Its deck is written as ngspice starts, its log when ngspice ends."""
     found = []
     for deck in sorted(Path(folder).rglob("deck.sp")):
         run = deck.parent
@@ -88,7 +96,9 @@ def spice_runs(folder):
         if not log.is_file():
             raise BudgetError(f"{run}: run without its log")
         batch = run.relative_to(folder).parts[0]
-        found.append(("montecarlo", batch, points_of(deck), max(log.stat().st_mtime - deck.stat().st_mtime, 0.0)))
+        start = deck.stat().st_mtime
+        end = max(log.stat().st_mtime, start)
+        found.append(Run("montecarlo", batch, points_of(deck), end - start, f"montecarlo/{batch}", start, end))
     if not found:
         raise BudgetError(f"no simulation runs under {folder}: run `make prediction-data` first")
     return found
@@ -135,12 +145,90 @@ def signoff_seconds(report):
 
 def table(found):
     rows = defaultdict(lambda: [0, 0, 0.0])
-    for context, bench, points, seconds in found:
+    for context, bench, points, seconds, *_ in found:
         row = rows[(context, bench)]
         row[0] += 1
         row[1] += points
         row[2] += seconds
     return {key: tuple(value) for key, value in sorted(rows.items())}
+
+
+class Phase:
+    """Runs that a queue ran side by side: their span, core time and longest run, in seconds."""
+
+    def __init__(self, name, members):
+        self.name = name
+        self.members = list(members)
+        self.start = min(run.start for run in self.members)
+        self.end = max(run.end for run in self.members)
+        self.span = self.end - self.start
+        self.seconds = sum(run.seconds for run in self.members)
+        self.longest = max(run.seconds for run in self.members)
+
+    def projected(self, cores):
+        return max(self.seconds / cores, self.longest)
+
+
+def phases(found):
+    """The runs' phases in order of start. Phases that overlap in time share the cores (signoff
+    plants its faults side by side), so they are joined into one."""
+    groups = defaultdict(list)
+    for run in found:
+        groups[run.phase].append(run)
+    ordered = sorted((Phase(name, members) for name, members in groups.items()), key=lambda phase: (phase.start, phase.name))
+    joined = []
+    for phase in ordered:
+        if joined and phase.start < joined[-1].end:
+            last = joined.pop()
+            joined.append(Phase(f"{last.name} + {phase.name}", last.members + phase.members))
+        else:
+            joined.append(phase)
+    return joined
+
+
+STAMP = re.compile(r"[0-9]+")
+
+
+def start_of(stamp, now):
+    """The run's start in seconds since the epoch, as `date +%s` wrote it into the stamp."""
+    stamp = Path(stamp)
+    if not stamp.is_file():
+        raise BudgetError(f"missing start stamp {stamp}: no wall time to project from")
+    text = stamp.read_text().strip()
+    if not STAMP.fullmatch(text):
+        raise BudgetError(f"{stamp}: not a start time in whole seconds (date +%s): {text[:40]!r}")
+    start = int(text)
+    if start > now:
+        raise BudgetError(f"{stamp}: the start time {start} is {start - now:.0f} s in the future")
+    return start
+
+
+def serial_part(found_phases, start, now):
+    """Seconds of the run outside its phases: the wall time since the start stamp less the spans
+    of the phases that ran in it. A phase that ended before the stamp (Monte Carlo data that make
+    found up to date) takes nothing from this run's wall time."""
+    for phase in found_phases:
+        if phase.end > now:
+            raise BudgetError(f"phase {phase.name} ends {phase.end - now:.0f} s after now: its files' times are wrong")
+        groups = defaultdict(list)
+        for run in phase.members:
+            groups[run.phase].append(run)
+        for name, members in groups.items():
+            if min(run.start for run in members) < start < max(run.end for run in members):
+                raise BudgetError(f"phase {name} holds runs from before the start stamp and after it: "
+                                  f"remove its old run folders")
+    spans = sum(phase.span for phase in found_phases if phase.start >= start)
+    serial = now - start - spans
+    if serial < 0:
+        raise BudgetError(f"the phases' spans add up to {spans / 60:.1f} minutes, more than the "
+                          f"{(now - start) / 60:.1f} minutes since the start stamp")
+    return serial
+
+
+def projected(found_phases, serial, cores):
+    """Projected wall seconds on cores: the serial part, then each phase as long as its core time
+    over the cores or its longest run, whichever is more."""
+    return serial + sum(phase.projected(cores) for phase in found_phases)
 
 
 def main(argv=None):
@@ -151,8 +239,12 @@ def main(argv=None):
     ap.add_argument("--logic-signoff", help="report.json of the logic's sign-off, counted as wall time x cores")
     ap.add_argument("--dac-signoff", help="report.json of the DAC's sign-off, whose wall time is printed")
     ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--start", help="stamp of the run's start (date +%%s), for the projected wall time")
     args = ap.parse_args(argv)
+    now = time.time()
     try:
+        if args.cores < 1:
+            raise BudgetError(f"--cores {args.cores}: at least one core is needed")
         found = runs(args.folder)
         if args.montecarlo:
             found += spice_runs(args.montecarlo)
@@ -160,6 +252,10 @@ def main(argv=None):
         steps, flow_wall, flow_cpu = flow_times(args.flow) if args.flow else (0, 0.0, 0.0)
         logic_wall = signoff_seconds(args.logic_signoff) if args.logic_signoff else 0.0
         dac_wall = signoff_seconds(args.dac_signoff) if args.dac_signoff else None
+        found_phases = phases(found)
+        if args.start is not None:
+            start = start_of(args.start, now)
+            serial = serial_part(found_phases, start, now)
     except (BudgetError, OSError) as err:
         print(f"budget: FAIL: {err}")
         return 1
@@ -182,12 +278,39 @@ def main(argv=None):
     if dac_wall is not None:
         print(f"the DAC's sign-off: {dac_wall:.0f} s on {args.cores} cores, {dac_wall * args.cores / 60:.1f} "
               f"core-minutes held, its bench runs above included")
+
+    # phases and projected wall time
+    print()
+    print("| phase | runs | core-minutes | span | longest run |")
+    print("|---|---|---|---|---|")
+    for phase in found_phases:
+        before = ", before the start stamp" if args.start is not None and phase.end <= start else ""
+        print(f"| {phase.name}{before} | {len(phase.members)} | {phase.seconds / 60:.1f} | {phase.span:.0f} s "
+              f"| {phase.longest:.0f} s |")
+    longest = max(found, key=lambda run: run.seconds)
+    print(f"longest single run: {longest.seconds / 60:.1f} min ({longest.bench} in {longest.context})")
+    print(f"nproc: {args.cores}")
+    failed = False
+    if args.start is None:
+        print("projected wall time: none made, no --start stamp given")
+    else:
+        print(f"serial part: {serial / 60:.1f} min of the {(now - start) / 60:.1f} min since {args.start}")
+        if any(phase.end <= start for phase in found_phases):
+            print("the projection counts the phases before the start stamp as if they ran again")
+        shown = list(SHOWN_CORES) + ([args.cores] if args.cores not in SHOWN_CORES else [])
+        print("projected wall time: " + ", ".join(f"{projected(found_phases, serial, cores) / 60:.1f} min on {cores} cores"
+                                                 for cores in shown) + f", at most {WALL_LIMIT:g}")
+        own = projected(found_phases, serial, args.cores) / 60
+        if own > WALL_LIMIT:
+            print(f"budget: FAIL: the projected wall time on {args.cores} cores, {own:.1f} minutes, is over {WALL_LIMIT:g}")
+            failed = True
+
     if total > HARD:
         print(f"budget: FAIL: {total:.1f} core-minutes is over {HARD:g}")
         return 1
     if total > PLANNED:
         print(f"budget: over the plan of {PLANNED:g} core-minutes")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Tests of the CI budget table (larvix.budget)."""
 import os
+import time
 
 import pytest
 
@@ -9,14 +10,14 @@ DC = "* deck\n.control\nsave vout#branch\ndc vcode 0 255 1\n.endc\n"
 OP = "* deck\n.control\nop\n.endc\n"
 
 
-def run(root, bench, point, deck, seconds, context=""):
+def run(root, bench, point, deck, seconds, context="", start=1000.0):
     folder = root / context / "spec" / bench / point
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
     (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
     (folder / "run.log").write_text("done\n")
-    os.utime(folder / "run.log.cmd", (1000.0, 1000.0))
-    os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+    os.utime(folder / "run.log.cmd", (start, start))
+    os.utime(folder / "run.log", (start + seconds, start + seconds))
 
 
 def test_points_of_a_sweep_and_an_op(tmp_path):
@@ -94,13 +95,13 @@ def test_other_command_logs_are_not_runs(tmp_path):
     assert budget.table(budget.runs(tmp_path)) == {("spec", "static"): (1, 256, 80.0)}
 
 
-def spice_run(root, batch, name, deck, seconds):
+def spice_run(root, batch, name, deck, seconds, start=2000.0):
     folder = root / batch / name
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(deck)
     (folder / "ngspice.log").write_text("done\n")
-    os.utime(folder / "deck.sp", (2000.0, 2000.0))
-    os.utime(folder / "ngspice.log", (2000.0 + seconds, 2000.0 + seconds))
+    os.utime(folder / "deck.sp", (start, start))
+    os.utime(folder / "ngspice.log", (start + seconds, start + seconds))
 
 
 def test_own_monte_carlo_runs_are_counted_by_batch(tmp_path):
@@ -201,3 +202,179 @@ def test_dac_signoff_wall_time_is_printed_apart_from_the_total(tmp_path, capsys)
     out = capsys.readouterr().out
     assert "total: 1.0 core-minutes" in out
     assert "the DAC's sign-off: 600 s on 2 cores, 20.0 core-minutes held" in out
+
+
+def test_phases_are_signoff_contexts_and_monte_carlo_batches(tmp_path):
+    run(tmp_path / "signoff", "static", "tt", OP, 300, start=1000.0)
+    run(tmp_path / "signoff", "static", "ss", OP, 200, start=1100.0)
+    run(tmp_path / "signoff", "static", "tt", OP, 90, context="faults/halve", start=1500.0)
+    spice_run(tmp_path / "montecarlo", "devices", "seed1", OP, 2.0, start=100.0)
+    spice_run(tmp_path / "montecarlo", "devices", "seed2", OP, 3.0, start=101.0)
+    spice_run(tmp_path / "montecarlo", "chosen", "seed1", OP, 4.0, start=200.0)
+    found = budget.runs(tmp_path / "signoff") + budget.spice_runs(tmp_path / "montecarlo")
+    shown = [(phase.name, len(phase.members), phase.seconds, phase.span, phase.longest)
+             for phase in budget.phases(found)]
+    assert shown == [("montecarlo/devices", 2, 5.0, 4.0, 3.0), ("montecarlo/chosen", 1, 4.0, 4.0, 4.0),
+                     ("spec", 2, 500.0, 300.0, 300.0), ("faults/halve", 1, 90.0, 90.0, 90.0)]
+
+
+@pytest.mark.parametrize("a, b, span", [((1000.0, 600), (1050.0, 100), 600.0), ((1050.0, 100), (1000.0, 600), 600.0),
+                                        ((1000.0, 100), (1050.0, 600), 650.0), ((1050.0, 600), (1000.0, 100), 650.0)])
+def test_phase_span_and_longest_run_in_both_orders(tmp_path, a, b, span):
+    run(tmp_path, "a", "tt", OP, a[1], start=a[0])
+    run(tmp_path, "b", "tt", OP, b[1], start=b[0])
+    phase, = budget.phases(budget.runs(tmp_path))
+    assert (phase.start, phase.span, phase.longest, phase.seconds) == (1000.0, span, 600.0, 700.0)
+
+
+@pytest.mark.parametrize("cores, term", [(8, 1800.0), (2, 4200.0 / 2)])
+def test_longest_run_or_core_time_over_cores_decides_a_phase(tmp_path, cores, term):
+    run(tmp_path, "settle", "tt", OP, 1800, start=1000.0)
+    for i in range(4):
+        run(tmp_path, "static", f"point{i}", OP, 600, start=1001.0 + i)
+    phase, = budget.phases(budget.runs(tmp_path))
+    assert phase.seconds == 4200.0
+    assert phase.projected(cores) == term
+    assert budget.projected([phase], 120.0, cores) == 120.0 + term
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_unequal_phases_in_both_orders(tmp_path, wide_first):
+    """A wide phase, decided by its core time over the cores, and a narrow one, decided by its longest run."""
+    wide, narrow = (1000.0, 5000.0) if wide_first else (5000.0, 1000.0)
+    for i in range(10):
+        run(tmp_path, "static", f"point{i}", OP, 600, start=wide + i)
+    run(tmp_path, "settle", "tt", OP, 900, context="faults/halve", start=narrow)
+    run(tmp_path, "settle", "ss", OP, 100, context="faults/halve", start=narrow)
+    found_phases = budget.phases(budget.runs(tmp_path))
+    assert [phase.name for phase in found_phases] == (["spec", "faults/halve"] if wide_first else ["faults/halve", "spec"])
+    assert budget.projected(found_phases, 60.0, 2) == pytest.approx(60.0 + 6000.0 / 2 + 900.0)
+    assert budget.projected(found_phases, 60.0, 8) == pytest.approx(60.0 + 6000.0 / 8 + 900.0)
+
+
+def test_phases_that_overlap_in_time_are_one(tmp_path):
+    run(tmp_path, "static", "tt", OP, 600, context="faults/one", start=1000.0)
+    run(tmp_path, "static", "tt", OP, 600, context="faults/two", start=1300.0)
+    run(tmp_path, "static", "tt", OP, 100, context="faults/three", start=1900.0)
+    found_phases = budget.phases(budget.runs(tmp_path))
+    assert [(phase.name, phase.span, phase.seconds) for phase in found_phases] == [
+        ("faults/one + faults/two", 900.0, 1200.0), ("faults/three", 100.0, 100.0)]
+
+
+def stamped(tmp_path, minutes_ago):
+    """A start stamp written minutes ago; its time in seconds."""
+    start = int(time.time()) - round(minutes_ago * 60)
+    (tmp_path / "test.start").write_text(f"{start}\n")
+    return start
+
+
+@pytest.mark.parametrize("cores, count, seconds", [(2, 4, 600), (8, 32, 200), (3, 6, 600)])
+@pytest.mark.parametrize("margin, code", [(-6, 0), (6, 1)])
+def test_projection_just_under_and_past_the_wall_limit(tmp_path, capsys, cores, count, seconds, margin, code):
+    """Runs side by side whose core time over the cores is 10 minutes more than their span, so the
+    projection is the wall time plus 10 minutes."""
+    start = stamped(tmp_path, 50 + margin / 60)
+    for i in range(count):
+        run(tmp_path / "signoff", "static", f"point{i}", OP, seconds, start=start + 300.0)
+    assert budget.main([str(tmp_path / "signoff"), "--cores", str(cores), "--start", str(tmp_path / "test.start")]) == code
+    out = capsys.readouterr().out
+    assert f"| spec | {count} | {count * seconds / 60:.1f} | {seconds} s | {seconds} s |" in out
+    assert f"nproc: {cores}" in out
+    assert f"serial part: {(3000 + margin - seconds) / 60:.1f} min" in out
+    assert f"{(3600 + margin) / 60:.1f} min on {cores} cores" in out
+    assert ("budget: FAIL: the projected wall time" in out) == (code == 1)
+
+
+def test_own_cores_decide_not_two(tmp_path, capsys):
+    start = stamped(tmp_path, 20)
+    for i in range(32):
+        run(tmp_path / "signoff", "static", f"point{i}", OP, 200, start=start + 60.0)
+    assert budget.main([str(tmp_path / "signoff"), "--cores", "8", "--start", str(tmp_path / "test.start")]) == 0
+    out = capsys.readouterr().out
+    assert "projected wall time: 70.0 min on 2 cores, 30.0 min on 8 cores, at most 60" in out
+    assert "FAIL" not in out
+
+
+@pytest.mark.parametrize("damage, cause", [("report", "missing"), ("stamp", "missing start stamp"),
+                                           ("garbled", "not a start time"), ("empty", "not a start time"),
+                                           ("fraction", "not a start time"), ("future", "in the future")])
+def test_missing_or_garbled_input_of_the_projection_fails(tmp_path, capsys, damage, cause):
+    start = stamped(tmp_path, 30)
+    run(tmp_path / "signoff", "static", "tt", OP, 60, start=start + 60.0)
+    report = signoff_run(tmp_path / "dac", 600.0)
+    stamp = tmp_path / "test.start"
+    if damage == "report":
+        report.unlink()
+    elif damage == "stamp":
+        stamp.unlink()
+    elif damage == "garbled":
+        stamp.write_text("Sun Dec 20 23:26:20 UTC 2026\n")
+    elif damage == "empty":
+        stamp.write_text("")
+    elif damage == "fraction":
+        stamp.write_text(f"{start}.5\n")
+    else:
+        stamp.write_text(f"{int(time.time()) + 600}\n")
+    assert budget.main([str(tmp_path / "signoff"), "--dac-signoff", str(report), "--cores", "2",
+                        "--start", str(stamp)]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("budget: FAIL: ")
+    assert cause in out
+
+
+def test_no_cores_fail(tmp_path, capsys):
+    run(tmp_path, "static", "tt", OP, 60)
+    assert budget.main([str(tmp_path), "--cores", "0"]) == 1
+    assert capsys.readouterr().out.startswith("budget: FAIL: --cores 0")
+
+
+def test_negative_serial_part_fails(tmp_path):
+    """Two phases that overlap but were not joined: their spans exceed the wall time."""
+    run(tmp_path, "static", "tt", OP, 600, context="faults/one", start=1000.0)
+    run(tmp_path, "static", "tt", OP, 600, context="faults/two", start=1300.0)
+    found = budget.runs(tmp_path)
+    unjoined = [budget.Phase(context, [each for each in found if each.context == context])
+                for context in ("faults/one", "faults/two")]
+    assert budget.serial_part(budget.phases(found), 1000.0, 2000.0) == 100.0
+    with pytest.raises(budget.BudgetError, match="add up to 20.0 minutes, more than the 16.7 minutes"):
+        budget.serial_part(unjoined, 1000.0, 2000.0)
+
+
+def test_run_ending_after_now_fails(tmp_path, capsys):
+    start = stamped(tmp_path, 10)
+    run(tmp_path / "signoff", "static", "tt", OP, 1200, start=start + 60.0)
+    assert budget.main([str(tmp_path / "signoff"), "--cores", "2", "--start", str(tmp_path / "test.start")]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("budget: FAIL: phase spec ends")
+
+
+def test_phase_before_the_stamp_counts_in_the_projection_only(tmp_path, capsys):
+    """Monte Carlo data that make found up to date: its batch ran before the stamp."""
+    start = stamped(tmp_path, 30)
+    run(tmp_path / "signoff", "static", "tt", OP, 600, start=start + 60.0)
+    spice_run(tmp_path / "montecarlo", "chosen", "seed1", OP, 300, start=start - 4000.0)
+    spice_run(tmp_path / "montecarlo", "chosen", "seed2", OP, 100, start=start - 4000.0)
+    assert budget.main([str(tmp_path / "signoff"), "--montecarlo", str(tmp_path / "montecarlo"), "--cores", "2",
+                        "--start", str(tmp_path / "test.start")]) == 0
+    out = capsys.readouterr().out
+    assert "| montecarlo/chosen, before the start stamp | 2 | 6.7 | 300 s | 300 s |" in out
+    assert "serial part: 20.0 min of the 30.0 min" in out
+    assert "projected wall time: 35.0 min on 2 cores, 35.0 min on 8 cores" in out
+
+
+def test_phase_across_the_stamp_fails(tmp_path, capsys):
+    start = stamped(tmp_path, 30)
+    run(tmp_path / "signoff", "static", "tt", OP, 600, start=start + 60.0)
+    spice_run(tmp_path / "montecarlo", "chosen", "seed1", OP, 300, start=start - 4000.0)
+    spice_run(tmp_path / "montecarlo", "chosen", "seed2", OP, 300, start=start + 900.0)
+    assert budget.main([str(tmp_path / "signoff"), "--montecarlo", str(tmp_path / "montecarlo"), "--cores", "2",
+                        "--start", str(tmp_path / "test.start")]) == 1
+    assert "budget: FAIL: phase montecarlo/chosen holds runs from before the start stamp and after it" in capsys.readouterr().out
+
+
+def test_no_stamp_no_projection(tmp_path, capsys):
+    run(tmp_path, "static", "tt", OP, 60)
+    assert budget.main([str(tmp_path), "--cores", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "projected wall time: none made, no --start stamp given" in out
+    assert "serial part" not in out
