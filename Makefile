@@ -105,7 +105,7 @@ export FLOW_HOME
 LOGIC_DIR     := build/logic
 LOGIC_RESULTS := $(LOGIC_DIR)/results/ihp-sg13g2/ampdac_logic/base
 LOGIC_SOURCES := $(D)/rtl/ampdac_logic.v $(addprefix $(D)/flow/,config.mk ampdac_logic.sdc pdn.tcl \
-                   make_tracks.tcl pins.tcl post_cts.tcl)
+                   make_tracks.tcl pins.tcl place_outputs.tcl post_cts.tcl)
 # The flow's own Makefile is run serially (-j1), also under the -j2 of make test.
 logic: $(LOGIC_RESULTS)/6_final.gds
 $(LOGIC_RESULTS)/6_final.gds: $(LOGIC_SOURCES)

@@ -26,6 +26,9 @@ export PDN_TCL         = $(LOGIC_FLOW)pdn.tcl
 export MAKE_TRACKS     = $(LOGIC_FLOW)make_tracks.tcl
 export IO_CONSTRAINTS  = $(LOGIC_FLOW)pins.tcl
 
+# port buffers of the bank outputs under their pins, fixed before detailed placement
+export POST_GLOBAL_PLACE_TCL = $(LOGIC_FLOW)place_outputs.tcl
+
 # clock tree: Liberty's fanout limit of 8 holds on the clock nets too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
