@@ -154,7 +154,8 @@ def table(found):
 
 
 class Phase:
-    """Runs that a queue ran side by side: their span, core time and longest run, in seconds."""
+    """Runs that a queue ran side by side: their span, core time and longest run, in seconds, and
+    the most runs that were under way at once."""
 
     def __init__(self, name, members):
         self.name = name
@@ -164,9 +165,23 @@ class Phase:
         self.span = self.end - self.start
         self.seconds = sum(run.seconds for run in self.members)
         self.longest = max(run.seconds for run in self.members)
+        events = sorted([(run.start, 1) for run in self.members] + [(run.end, -1) for run in self.members])
+        under_way = self.width = 0
+        for _, step in events:
+            under_way += step
+            self.width = max(self.width, under_way)
 
-    def projected(self, cores):
-        return max(self.seconds / cores, self.longest)
+    def projected(self, cores, own=None):
+        """Seconds on cores, with the runs taken in their order of start, each by the first core
+        that is free. A queue that ran its runs in the order of the rows leaves cores idle at its
+        tail, which core time over the cores does not see. A phase that never had as many runs
+        under way as the own cores holds its own limit (a fault's sign-off runs two at a time)."""
+        lanes = cores if own is None or self.width >= own else min(cores, self.width)
+        free = [0.0] * lanes
+        for run in sorted(self.members, key=lambda run: (run.start, run.bench)):
+            first = free.index(min(free))
+            free[first] += run.seconds
+        return max(free)
 
 
 def phases(found):
@@ -225,10 +240,9 @@ def serial_part(found_phases, start, now):
     return serial
 
 
-def projected(found_phases, serial, cores):
-    """Projected wall seconds on cores: the serial part, then each phase as long as its core time
-    over the cores or its longest run, whichever is more."""
-    return serial + sum(phase.projected(cores) for phase in found_phases)
+def projected(found_phases, serial, cores, own=None):
+    """Projected wall seconds on cores: the serial part, then each phase in turn."""
+    return serial + sum(phase.projected(cores, own) for phase in found_phases)
 
 
 def main(argv=None):
@@ -281,12 +295,12 @@ def main(argv=None):
 
     # phases and projected wall time
     print()
-    print("| phase | runs | core-minutes | span | longest run |")
-    print("|---|---|---|---|---|")
+    print(f"| phase | runs | core-minutes | span | longest run | most at once | projected on {args.cores} cores |")
+    print("|---|---|---|---|---|---|---|")
     for phase in found_phases:
         before = ", before the start stamp" if args.start is not None and phase.end <= start else ""
         print(f"| {phase.name}{before} | {len(phase.members)} | {phase.seconds / 60:.1f} | {phase.span:.0f} s "
-              f"| {phase.longest:.0f} s |")
+              f"| {phase.longest:.0f} s | {phase.width} | {phase.projected(args.cores, args.cores):.0f} s |")
     longest = max(found, key=lambda run: run.seconds)
     print(f"longest single run: {longest.seconds / 60:.1f} min ({longest.bench} in {longest.context})")
     print(f"nproc: {args.cores}")
@@ -298,9 +312,9 @@ def main(argv=None):
         if any(phase.end <= start for phase in found_phases):
             print("the projection counts the phases before the start stamp as if they ran again")
         shown = list(SHOWN_CORES) + ([args.cores] if args.cores not in SHOWN_CORES else [])
-        print("projected wall time: " + ", ".join(f"{projected(found_phases, serial, cores) / 60:.1f} min on {cores} cores"
+        print("projected wall time: " + ", ".join(f"{projected(found_phases, serial, cores, args.cores) / 60:.1f} min on {cores} cores"
                                                  for cores in shown) + f", at most {WALL_LIMIT:g}")
-        own = projected(found_phases, serial, args.cores) / 60
+        own = projected(found_phases, serial, args.cores, args.cores) / 60
         if own > WALL_LIMIT:
             print(f"budget: FAIL: the projected wall time on {args.cores} cores, {own:.1f} minutes, is over {WALL_LIMIT:g}")
             failed = True

@@ -227,15 +227,29 @@ def test_phase_span_and_longest_run_in_both_orders(tmp_path, a, b, span):
     assert (phase.start, phase.span, phase.longest, phase.seconds) == (1000.0, span, 600.0, 700.0)
 
 
-@pytest.mark.parametrize("cores, term", [(8, 1800.0), (2, 4200.0 / 2)])
-def test_longest_run_or_core_time_over_cores_decides_a_phase(tmp_path, cores, term):
-    run(tmp_path, "settle", "tt", OP, 1800, start=1000.0)
+@pytest.mark.parametrize("settle_first, cores, term", [(True, 8, 1800.0), (True, 2, 2400.0),
+                                                       (False, 8, 1800.0), (False, 2, 3000.0)])
+def test_the_longest_run_and_the_queue_order_decide_a_phase(tmp_path, settle_first, cores, term):
+    """On 8 cores the longest run decides. On 2 the runs are taken in their order of start, so a
+    long run queued last ends alone at the tail."""
+    run(tmp_path, "settle", "tt", OP, 1800, start=1000.0 if settle_first else 1010.0)
     for i in range(4):
         run(tmp_path, "static", f"point{i}", OP, 600, start=1001.0 + i)
     phase, = budget.phases(budget.runs(tmp_path))
     assert phase.seconds == 4200.0
-    assert phase.projected(cores) == term
+    assert phase.projected(cores) == term >= max(phase.seconds / cores, phase.longest)
     assert budget.projected([phase], 120.0, cores) == 120.0 + term
+
+
+def test_a_phase_keeps_its_own_limit_of_runs_at_once(tmp_path):
+    """Five runs of 60 s that went two at a time on 8 cores, as a fault's sign-off runs them."""
+    for i in range(5):
+        run(tmp_path, "static", f"point{i}", OP, 60, context="faults/halve", start=1000.0 + 61.0 * (i // 2))
+    phase, = budget.phases(budget.runs(tmp_path))
+    assert phase.width == 2
+    assert phase.projected(8, own=8) == phase.projected(2, own=8) == 180.0
+    assert phase.projected(8, own=2) == 60.0
+    assert phase.projected(8) == 60.0
 
 
 @pytest.mark.parametrize("wide_first", [True, False])
@@ -249,7 +263,8 @@ def test_unequal_phases_in_both_orders(tmp_path, wide_first):
     found_phases = budget.phases(budget.runs(tmp_path))
     assert [phase.name for phase in found_phases] == (["spec", "faults/halve"] if wide_first else ["faults/halve", "spec"])
     assert budget.projected(found_phases, 60.0, 2) == pytest.approx(60.0 + 6000.0 / 2 + 900.0)
-    assert budget.projected(found_phases, 60.0, 8) == pytest.approx(60.0 + 6000.0 / 8 + 900.0)
+    # ten runs of 600 s on 8 cores take two rounds
+    assert budget.projected(found_phases, 60.0, 8) == pytest.approx(60.0 + 1200.0 + 900.0)
 
 
 def test_phases_that_overlap_in_time_are_one(tmp_path):
