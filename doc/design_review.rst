@@ -3,11 +3,12 @@ Design review table
 
 We keep one row for every failing case that a review of the Larvix plan or the work on a
 block has found. Cases DR1 to DR10 and LU.b come from the design review of the Larvix plan
-(its findings and its "Also seen" list), and DR11 to DR13 from its second round, with the
-severity given there. Cases SR1 and SR2
+(its findings and its "Also seen" list), DR11 to DR13 from its second round, and DR15 and
+DR16 from its third round, with the severity given there. Cases SR1 and SR2
 come from the second review of the plan, MX1 and MX2 from the drawing of the matrix,
 CX1, ST1 and PC1 from the core and its static bench, SZ1 from the Pelgrom fit and
-the sizing, and MT1 from a mutation draw over the project's own checks. The figures in the failing cases of DR1 to
+the sizing, FT1 from the block's settle bench, and MT1 from a mutation draw over the
+project's own checks. The figures in the failing cases of DR1 to
 DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
@@ -215,6 +216,41 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        layout, fails it in a copy and is named line by line. LVS of the swapped copy passes
        (``signoff run --only lvs`` on the copy, once). One line on two segments, a line on
        the other matrix, a moved unit and a missing or garbled netlist fail too.
+   * - DR15
+     - The settle method was chosen against a tight reference at tt and 1.2 V, where the
+       spike at the falling clock edge was 48 % past the band's edge. Near the band an
+       amplitude error of 10 to 30 % would decide the settling row, and that choice could
+       not have shown it.
+     - high
+     - The design's own target is a spike under 0.25 LSB at every corner, half the band,
+       and the tight reference runs once at ss and sf at 1.08 V on the design that passes,
+       with feedthrough_lsb within 0.05 LSB of the chosen method.
+     - The project's row feedthrough (settle.feedthrough_lsb at most 0.25 LSB) in signoff
+       run: 0.006 to 0.017 LSB over the five corners in the CI run of 859fc8e. The tight
+       reference (trapezoidal at reltol 1e-5, step limit 1 ns) on the changed block read
+       feedthrough_lsb 0.0325 at ss and 0.0341 at sf against 0.0173 and 0.0113 for gear,
+       within 0.015 and 0.023 LSB. settle_ns read 0.022 ns long at ss and 0.133 ns long at
+       sf, the latter past the 0.1 ns met at tt, on the slow side ("ampdac: the amplitude
+       DAC block", section The method near the band).
+   * - DR16
+     - Core-minutes neither bound nor predict CI's wall time. The two-core runs fit about
+       10.4 minutes of serial steps plus 0.467 minutes a core-minute, so 60 minutes falls
+       near 106 core-minutes, and on eight cores the longest run and the serial steps set
+       the time.
+     - medium
+     - larvix.budget prints nproc, the run's serial part and its longest single run, and a
+       projected wall time for 2 and for 8 cores, and fails when the projection for the
+       machine's own cores passes 60 minutes. The plan is 45 minutes on eight cores.
+     - larvix.budget at the end of ``make test`` (tests/test_budget.py: projections just
+       under and past 60 minutes on 2, 3 and 8 cores, the longest run or the queue's order
+       deciding a phase, a phase held to its own runs at once, a missing report, a missing
+       or garbled stamp). In the CI run of 859fc8e on eight cores .ci/run took 1446 s; the
+       first projection gave 19.3 minutes, since signoff queues the settle runs after the
+       static sweeps and runs a fault's sweeps two at a time. Taking each phase's runs in
+       their order of start gives 24.0 minutes on eight cores and 59.5 on two for the same
+       run folders ("ampdac: the amplitude DAC block", section Budget). The [[bench]]
+       entries are listed longest first, but signoff's queue follows the specification's
+       rows, so that order does not reach it.
    * - LU.b
      - A bare array of PCells fails the kit's LU.b rule, because its rows have no
        substrate tie within the rule's distance.
@@ -311,6 +347,25 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        the image bench runs at the duty limit that shortens tau.
      - tests/test_spectrum.py holds 9.56 and 8.78 dB. The bench at the duty limit stands
        in the reason of ampdac:spec:image.
+   * - FT1
+     - In the zero-order-hold mode the falling edge of CLK moves no bank but runs through
+       both clock trees. The port buffers that drive the bank lines lay scattered over the
+       logic, and their nets to the pins ran beside the clock leaves: A_T[3] and A_T[5]
+       each took about 1.5 fF from one leaf and bumped by 14 mV. The spike on OUT, 0.56 LSB
+       at ss and 0.60 at sf at 1.08 V, left the band after the step had settled, and the
+       settling row read 13.19 and 13.04 ns against 5 ns.
+     - high
+     - After global placement the flow puts each port buffer of a bank output under its pin
+       and fixes it (designs/ampdac/flow/place_outputs.tcl), so the net that drives the
+       matrix is a short stub with no clock wire beside it. The settle post script prints
+       feedthrough_lsb, and the project's row feedthrough holds it under 0.25 LSB.
+     - Rows settling and feedthrough in signoff run, met at five corners in the CI run of
+       859fc8e: settle_ns 1.22 to 1.87 ns, feedthrough_lsb 0.006 to 0.017 LSB. ``make
+       feedthrough`` (larvix.feedthrough, tests/test_feedthrough.py) prints each line's
+       coupling to the clock nets and its bump from a probe at ss, and the hand estimate of
+       the spike: 0.58 of the simulated spike on the layout of eafd9ef; after the change
+       every line couples at most 0.003 fF to the clock nets ("ampdac: the amplitude DAC
+       block", section Clock feedthrough). The logic keeps SIGNOFF PASS in both modes.
    * - MT1
      - A draw of 40 single-point mutations (seed 20261220) over eight of our check and
        measurement modules at 23a6b81 left ten survivors. Six of them, at five places, were

@@ -62,6 +62,9 @@ pyproject.toml). Nothing else needs installing.
                      prediction's Monte Carlo first)
     make ir-check    after a sign-off run: the hand INL from the core's shared VSS resistance
                      beside the extracted static run at ff
+    make feedthrough after a sign-off run: each bank line's extracted coupling to the clock nets,
+                     its bump at the falling clock edge from a probe of the settle deck at ss,
+                     and the hand estimate of the spike on OUT beside the simulated one
 
 The specification is locked: signoff/ampdac.limits.toml, signoff/ampdac_logic.limits.toml
 and signoff/chargepump.limits.toml are equal copies of the project's locked files, and signoff/pending may only drop or
@@ -91,7 +94,8 @@ by OpenROAD-flow-scripts and signed off on its own, SIGNOFF PASS. The block `amp
 the core and the routed logic: its layout, its schematic with the logic as the routed
 netlist of kit cells, drc, lvs and extraction in `signoff run`, the connectivity check of
 its decoder lines with the planted swap of two lines as a test, and its settle bench at
-five corners (the settling row is unmet and on signoff/pending). Also built: the kit
+five corners, where the settling row and the project's clock feedthrough row are met with
+the logic's port buffers placed under their pins. Also built: the kit
 reader, the matrix map, the image theory, the IR check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
 the prediction test", "ampdac_unit: the DAC's unit cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
 two-matrix core and its static linearity", "ampdac_logic: the DAC's input register,

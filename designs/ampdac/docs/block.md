@@ -132,6 +132,14 @@ whose current is still outside the band in the target window fails, as does a mi
 short or garbled trace. tests/test_settling.py holds a first-order step of time constant
 tau against the hand figure tau ln(step / 0.5 LSB).
 
+In the zero-order-hold mode the falling edge of CLK moves no bank, yet it still runs
+through both clock trees. The script prints the largest excursion of the current from its
+target after such an edge, up to the next bank edge, as feedthrough_lsb, with the edge in
+its table. A trace without such an edge (INTERP high throughout) gets no figure and a line
+that says so. The project's own row `feedthrough` in signoff/ampdac.toml holds it under
+0.25 LSB at every corner, half the band, since the method's error grows near the band's
+edge (case DR15 of the review table).
+
 ### Method and tolerance
 
 At ngspice's default trapezoidal integration a settled current jumped by 4 LSB at a clock
@@ -159,83 +167,231 @@ runs beside them.
 
 ## Results
 
-The table comes from the CI run of commit c805b1b on a clean clone, held to two cores
-(`signoff run signoff/ampdac.toml` in `make test`), and the picture from the same run's
-traces (`python -m larvix.settleplot` on its run folders). Every run is at 1.08 V, as the
-row asks. In that run drc, lvs and extraction of ampdac passed, the connectivity check
-passed (38 lines, 2 x 255 cells as the map puts them), and the stretch row block_area was
-met at 16,867 um2.
+The table comes from the CI run of commit 859fc8e on a clean clone, on the machine's eight
+cores (`signoff run signoff/ampdac.toml` in `make test`), and the picture from the same
+run's traces (`python -m larvix.settleplot` on its run folders). Every run is at 1.08 V, as
+the row asks. In that run drc, lvs and extraction of ampdac passed, the connectivity check
+passed (38 lines, 2 x 255 cells as the map puts them), the settling row and the project's
+feedthrough row were met at every corner, and the stretch row block_area was met at 16,867
+um2.
 
-| Run | settle_ns | zero-order hold | interpolation | Edges judged | LSB (uA) |
-|---|---|---|---|---|---|
-| tt, 1.08 V | 1.624 | 1.624 | 1.484 | 14 | 40.874 |
-| ss, 1.08 V, 125 C | 13.188 | 13.188 | 1.820 | 13 | 28.849 |
-| ff, 1.08 V, -40 C | 1.247 | 1.247 | 1.132 | 15 | 61.280 |
-| sf, 1.08 V, 27 C | 13.042 | 13.042 | 1.467 | 15 | 33.455 |
-| fs, 1.08 V, 27 C | 1.732 | 1.732 | 1.575 | 15 | 48.963 |
+| Run | settle_ns | zero-order hold | interpolation | feedthrough_lsb | Edges judged | LSB (uA) |
+|---|---|---|---|---|---|---|
+| tt, 1.08 V | 1.589 | 1.589 | 1.471 | 0.0167 | 15 | 40.874 |
+| ss, 1.08 V, 125 C | 1.868 | 1.868 | 1.863 | 0.0173 | 14 | 28.849 |
+| ff, 1.08 V, -40 C | 1.221 | 1.221 | 1.118 | 0.0060 | 15 | 61.280 |
+| sf, 1.08 V, 27 C | 1.485 | 1.441 | 1.485 | 0.0113 | 15 | 33.455 |
+| fs, 1.08 V, 27 C | 1.695 | 1.695 | 1.580 | 0.0096 | 15 | 48.963 |
 
 ![Output current of the settle bench at the five corners, in each run's LSB](block_settle.png)
 
-The interpolated mode settles within 1.82 ns at every corner, each half step timed from
-its own bank's edge. The zero-order-hold mode settles as fast at tt, ff and fs, but at ss
-and sf its figure is about 13 ns against the row's 5 ns, for the cause below. The row
-fails and stands on signoff/pending. Edges judged is under 15 where a step of 127 to 128
-or back moved its target by no more than 0.5 LSB.
+Both modes settle within 1.87 ns at every corner, against the row's 5 ns, each half step
+of the interpolated mode timed from its own bank's edge. The spike after the falling edge
+of the zero-order-hold mode is under 0.02 LSB, against the project's 0.25 LSB. Edges
+judged is under 15 where a step of 127 to 128 or back moved its target by no more than 0.5
+LSB. Before the change below, at commit c805b1b, the zero-order-hold mode read 13.188 ns at
+ss and 13.042 ns at sf.
 
-### The zero-order hold fails at the falling clock edge
+## Clock feedthrough
 
-In the zero-order-hold mode the falling edge of CLK moves no register output, yet about
-0.45 ns after it a short spike of about 0.1 ns sits on the output current. At tt and 1.2 V
-it swings by +-31 uA, 0.74 LSB. At 1.08 V it stays inside the band of +-0.5 LSB at tt, ff
-and fs and leaves it at ss and sf. Where it leaves the band, the current leaves it after
-the last edge that moved it, so settle_ns reads the time to the falling edge plus the
-spike, about 13 ns. The tight reference at tt and 1.2 V has the same spike at all four of
-the mode's large steps, so it is no solver error.
+Until commit eafd9ef the zero-order-hold mode missed the settling row at ss and sf. The
+falling edge of CLK moves no register in that mode, yet it still runs through both clock
+trees, and about 0.45 ns after it a short spike sat on the output current. At 1.08 V it
+reached 0.56 LSB at ss_1v08_125 and 0.60 LSB at sf_1v08_27. Where it left the band of
++-0.5 LSB, it did so after the step had settled, so settle_ns read the time to the falling
+edge plus the spike, 13.19 ns at ss and 13.04 ns at sf. The tight reference at tt and 1.2
+V had the same spike, so it was no solver error.
 
-A probe of the control lines in a 50 ns run at tt and 1.2 V (the same netlist, ngspice
-outside signoff) showed every line of bank A bump by 0.4 to 16 mV at the falling edges at
-17.6 and 42.6 ns, most on A_T[3] and A_T[5], while no register changed. The lines reach
-OUT through the switches' gate-drain capacitance and 4 to 6 fF of wiring each, so 38
-lines bumping together put the spike on OUT. In the capacitance-only netlist A_T[3] and
-A_T[5] each couple 1.4 to 1.5 fF to one leaf net of bank A's clock tree
-(clknet_2_1__leaf_clock_a), against 67.6 fF of wiring capacitance on A_T[3] besides its
-16 switch gates, which accounts for their 13 to 16 mV. In the interpolated mode the
-falling edge is a bank edge, and the spike falls inside that edge's own settling.
+### Where the spike came from
 
-We tried the clock tree's non-default rule on every clock net (`-apply_ndr full` in the
-flow's CTS_ARGS): the routed database came out the same as before, so that is not the
-lever. The settling row stays on signoff/pending with its figures. The next steps are to
-keep the output routes inside the logic off the clock leaf nets (a routing blockage, or a
-pin order that shortens them) or to hold the lines with stronger drivers, and then to run
-the bench again.
+The flow puts a port buffer (sg13g2_buf_1) on every output of the logic, and global
+placement had scattered the 38 buffers over the block. The buffer of A_T[12] sat 61 um from
+its pin, and that of A_T[3] three rows below the top edge. The net from a port buffer to
+its pin is the one that drives the matrix, and on its way up it ran beside the leaf nets of
+the clock trees. Below, `python -m larvix.feedthrough` (`make feedthrough` after a sign-off
+run) on the design of commit eafd9ef gives each line's extracted capacitance to the clock
+nets of the logic and to OUT (signoff's capacitance-only extraction), and its largest bump
+at a falling edge of the zero-order-hold mode from a probe of the settle deck at
+ss_1v08_125 that saves the lines. The probe is the deck of a local `signoff sim
+signoff/ampdac.toml settle --corner ss_1v08_125 --at vdd=1.08` run, with the saves added.
+The tool lists every clock net of a line; the table keeps the largest and the sum. The
+last two columns come from the same tool and probe after the change below.
+
+| Line | Units | Largest clock net before (fF) | All clock nets before (fF) | Bump before (mV) | All clock nets after (fF) | Bump after (mV) | To OUT (fF) |
+|---|---|---|---|---|---|---|---|
+| a_b[0] | 1 | clknet_2_1__leaf_clock_a 0.406 | 0.532 | -7.57 | 0.000 | +0.03 | 0.39 |
+| a_b[1] | 2 | clknet_2_0__leaf_clock_a 0.130 | 0.273 | -4.43 | 0.000 | -0.04 | 0.73 |
+| a_b[2] | 4 | xbank_a_4_dff_p_clkpos 0.021 | 0.051 | -2.40 | 0.000 | -0.02 | 1.55 |
+| a_b[3] | 8 | clknet_2_0__leaf_clock_a 0.423 | 0.592 | -5.23 | 0.000 | -0.03 | 3.38 |
+| a_t[1] | 16 | xbank_a_5_dff_p_clkneg 0.001 | 0.003 | -1.27 | 0.000 | -0.01 | 4.16 |
+| a_t[2] | 16 | xbank_a_5_dff_p_clkpos 0.012 | 0.016 | -2.74 | 0.000 | -0.03 | 4.56 |
+| a_t[3] | 16 | clknet_2_1__leaf_clock_a 1.383 | 1.543 | -14.37 | 0.000 | -0.02 | 4.15 |
+| a_t[4] | 16 | xbank_a_4_dff_p_clkpos 0.040 | 0.128 | -3.83 | 0.000 | -0.05 | 4.46 |
+| a_t[5] | 16 | clknet_2_1__leaf_clock_a 1.526 | 1.684 | -14.36 | 0.000 | -0.03 | 4.16 |
+| a_t[6] | 16 | clknet_2_0__leaf_clock_a 0.665 | 0.944 | -10.41 | 0.002 | -0.13 | 4.16 |
+| a_t[7] | 16 | clknet_2_1__leaf_clock_a 0.141 | 0.339 | -2.56 | 0.000 | -0.03 | 4.51 |
+| a_t[8] | 16 | clknet_2_1__leaf_clock_a 0.284 | 0.353 | -3.62 | 0.000 | -0.08 | 4.23 |
+| a_t[9] | 16 | - | 0.000 | -1.46 | 0.000 | -0.02 | 4.47 |
+| a_t[10] | 16 | xbank_a_18_dff_p_clkpos 0.006 | 0.010 | -1.07 | 0.000 | -0.04 | 4.15 |
+| a_t[11] | 16 | - | 0.000 | -0.82 | 0.000 | -0.02 | 4.69 |
+| a_t[12] | 16 | xclkbuf_2_1_f_clock_b_net1 0.063 | 0.076 | +0.49 | 0.000 | -0.02 | 4.14 |
+| a_t[13] | 16 | clknet_2_1__leaf_clock_a 0.028 | 0.047 | -1.41 | 0.000 | -0.02 | 5.67 |
+| a_t[14] | 16 | xbank_a_13_dff_p_clkpos 0.003 | 0.005 | -0.70 | 0.000 | -0.06 | 4.48 |
+| a_t[15] | 16 | clknet_2_1__leaf_clock_a 0.308 | 0.546 | -5.45 | 0.003 | +0.02 | 4.49 |
+| b_b[0] | 1 | - | 0.000 | -0.43 | 0.000 | -0.03 | 0.39 |
+| b_b[1] | 2 | clknet_2_2__leaf_clock_a 0.037 | 0.175 | -1.42 | 0.000 | -0.07 | 0.73 |
+| b_b[2] | 4 | clknet_2_3__leaf_clock_b 0.004 | 0.004 | -0.84 | 0.000 | -0.04 | 1.55 |
+| b_b[3] | 8 | clknet_2_3__leaf_clock_b 0.090 | 0.124 | -1.63 | 0.000 | -0.04 | 3.38 |
+| b_t[1] | 16 | - | 0.000 | -0.35 | 0.001 | -0.03 | 4.16 |
+| b_t[2] | 16 | - | 0.000 | -0.60 | 0.003 | -0.08 | 4.56 |
+| b_t[3] | 16 | - | 0.000 | -0.33 | 0.000 | -0.03 | 4.15 |
+| b_t[4] | 16 | - | 0.000 | -0.24 | 0.000 | -0.06 | 4.46 |
+| b_t[5] | 16 | - | 0.000 | -0.78 | 0.000 | -0.03 | 4.16 |
+| b_t[6] | 16 | clknet_2_3__leaf_clock_b 0.020 | 0.020 | -0.67 | 0.001 | -0.07 | 4.16 |
+| b_t[7] | 16 | clknet_2_2__leaf_clock_b 0.213 | 0.346 | -2.44 | 0.000 | -0.03 | 4.51 |
+| b_t[8] | 16 | clknet_2_2__leaf_clock_b 0.133 | 0.259 | -2.52 | 0.001 | -0.08 | 4.23 |
+| b_t[9] | 16 | - | 0.000 | -0.32 | 0.000 | -0.04 | 4.47 |
+| b_t[10] | 16 | - | 0.000 | -0.49 | 0.000 | -0.14 | 4.15 |
+| b_t[11] | 16 | clknet_2_3__leaf_clock_b 0.009 | 0.009 | -0.35 | 0.000 | -0.05 | 4.69 |
+| b_t[12] | 16 | - | 0.000 | -0.36 | 0.000 | -0.12 | 4.14 |
+| b_t[13] | 16 | clknet_2_3__leaf_clock_b 0.473 | 0.604 | -5.20 | 0.000 | -0.04 | 5.67 |
+| b_t[14] | 16 | xclkbuf_2_3_f_clock_b_net1 0.001 | 0.002 | -0.43 | 0.000 | -0.09 | 4.48 |
+| b_t[15] | 16 | clknet_2_3__leaf_clock_b 0.030 | 0.063 | -0.98 | 0.001 | +0.03 | 4.49 |
+
+The clock nets are every net of the logic whose name holds clk or clock: the tree's own
+nets, the internal node of each clock buffer and the clock nodes inside each register.
+A_T[3] and A_T[5] each took about 1.5 fF from one leaf net of bank A's clock and bumped
+by 14 mV. Bank B's lines took 0.6 fF at most (b_t[13]).
+
+### Hand estimate
+
+The spike is a second computation from these capacitances and the clock edge's slope. A
+clock net that falls at slope s pushes C s into a line, and the line's own capacitance
+(the extraction's total plus the gates of its switches) turns that into a slope of the
+line. The line reaches OUT through its wiring to OUT and the gate-drain overlap of each of
+its switches, and a falling line pulls current from the source that holds OUT:
+
+    i_OUT = - sum over lines of (C_out + n c_ov) x (sum over clock nets of C_clock s) / (C_total + n c_gate)
+
+n is the line's count of units. The estimate is made at the falling edges where every
+line is low (code 0), so every switch is off and its gate reaches OUT only through the
+overlap. The probe's deck holds one more unit cell with its switch off, whose operating
+point at the same corner gives c_ov = 0.604 fF (cgdol) and c_gate = 1.394 fF (cgdol +
+cgsol + cgg). s is each clock net's steepest slope in the probe. With the LSB of that
+run, 28.849 uA:
+
+| Falling edge | Simulated spike | Hand estimate | Ratio |
+|---|---|---|---|
+| 17.684 ns | +0.559 LSB | +0.325 LSB | 0.58 |
+| 67.684 ns | +0.553 LSB | +0.326 LSB | 0.59 |
+
+The estimate is within a factor of 2 of the simulation and has the right sign, and the
+tool fails outside that factor. It reads low: the lines with no clock coupling still
+bumped by 0.3 to 1.5 mV (a_t[9], with none, by 1.46 mV), from nets that are not clock
+nets, such as the registers' master latches, which take the next word at that edge. The
+estimate leaves them out. A simulated spike twice as large would fail the comparison (a
+ratio of 0.29); a spike half as large would not (1.16).
+
+### The change
+
+designs/ampdac/flow/place_outputs.tcl runs after global placement. It moves each port
+buffer of a bank output under its pin, fixes it and keeps the resizer off it. The pins are
+0.96 um apart and the buffer is 1.92 um wide, so neighbours alternate between the two top
+rows, and bank B's buffers mirror bank A's. The net from a buffer to its pin is then a
+vertical stub of 3 to 10 um with no clock wire beside it. What couples on the register's
+side of a buffer stays there, since a buffer's output does not follow a few millivolts at
+its input. The buffers are tied to the supplies before they are fixed, because a
+dont-touch instance takes no later connection (signoff's grid check failed on that in a
+first build).
+
+We tried the levers in order of cost. The clock tree's non-default rule on every clock
+net (`-apply_ndr full` in the flow's CTS_ARGS, in the session of the block) left the
+routed database as it was. Placing the port buffers was the next lever, and it was enough,
+so spacing or shields on the output nets and slower clock edges were not tried.
+
+| Attempt | What changed | feedthrough_lsb at ss | at sf | settle_ns at ss | at sf |
+|---|---|---|---|---|---|
+| before (eafd9ef) | nothing | 0.559 | 0.597 | 13.188 | 13.042 |
+| 1 | `-apply_ndr full` on the clock tree | routed database unchanged, not simulated | | | |
+| 2 | port buffers under their pins | 0.0173 | 0.0113 | 1.868 | 1.485 |
+
+The before figures at ss come from a local `signoff sim` of the settle bench on the layout
+of eafd9ef, and those at sf from ngspice on that run's deck and netlist with the sf model
+section and 27 C, on one core. Attempt 2 is a local `signoff sim` at each corner, and a
+local `signoff run signoff/ampdac.toml` gave the same figures. After the change every line
+couples at most 0.003 fF to the clock nets and bumps by at most 0.14 mV, and the spike that
+is left is under 0.02 LSB at every corner. The logic keeps SIGNOFF PASS in both modes with
+its recorded figures within 2 % (runs/signoff.csv), its bank clocks stay within 38 ps of each
+other ("ampdac_logic: the DAC's input register, decoder and banks", section Clock arrival
+at the banks), and the block keeps clean DRC, LVS and extraction and passes the
+connectivity check.
+
+### The method near the band
+
+The method was chosen at tt and 1.2 V (section Method and tolerance). On the changed design
+we ran the tight reference once at ss_1v08_125 and sf_1v08_27 (trapezoidal at reltol 1e-5,
+step limit 1 ns, ngspice on the decks and netlists of the attempt's `signoff sim` runs, one
+core each with other runs beside them):
+
+| Corner | Method | Run time | Points | settle_ns | settle_zoh_ns | settle_interp_ns | feedthrough_lsb |
+|---|---|---|---|---|---|---|---|
+| ss_1v08_125 | trapezoidal, reltol 1e-5, step limit 1 ns | 1571 s | 4611 | 1.846 | 1.846 | 1.732 | 0.0325 |
+| ss_1v08_125 | gear, default tolerance, step limit 5 ns (chosen) | 395 s | 1114 | 1.868 | 1.868 | 1.863 | 0.0173 |
+| sf_1v08_27 | trapezoidal, reltol 1e-5, step limit 1 ns | 1592 s | 4634 | 1.352 | 1.352 | 1.319 | 0.0341 |
+| sf_1v08_27 | gear, default tolerance, step limit 5 ns (chosen) | 381 s | 1102 | 1.485 | 1.441 | 1.485 | 0.0113 |
+
+feedthrough_lsb agrees within 0.015 LSB at ss and 0.023 LSB at sf, inside the 0.05 LSB
+that case DR15 asks. settle_ns reads 0.022 ns long at ss and 0.133 ns long at sf, where the
+interpolated mode's figure is 0.166 ns long. That is more than the 0.1 ns the method met at
+tt, on the side that reads slow, with 3.5 ns left to the row's limit.
 
 ## Budget
 
-In the same CI run (commit c805b1b, two cores, empty HOME) .ci/run took 3217 s, within
-CI's 60 minutes. larvix.budget printed, in core-minutes: static 45 runs 40.8, settle 5
-runs 26.1, the halve_msb_segment fault's 5 static runs 7.7, the prediction's Monte Carlo
-12.8, unit 0.1, the logic's flow 1.2 (CPU) and its sign-off 3.7 (111 s on two cores),
-92.4 in all against 80 planned and 120 at most. The DAC's sign-off took 42.5 minutes of
-the run. A settle run took about 5.2 minutes on one core.
+In the CI run of commit 859fc8e (clean clone, empty HOME, nproc 8) .ci/run took 1446 s,
+24.1 minutes of CI's 60. larvix.budget printed, in core-minutes: static 45 runs 52.4,
+settle 5 runs 28.1, the halve_msb_segment fault's 5 static runs 5.1, the prediction's
+Monte Carlo 14.7, unit 0.1, the logic's flow 2.7 (CPU) and its sign-off 5.6 (42 s on eight
+cores), 108.7 in all. The DAC's sign-off took 1011 s. A run is slower with eight side by
+side than with two: a static sweep took 70 s on average against about 55 s in the two-core
+runs of c805b1b, and a settle run 5.6 minutes against 5.2. The plan's 80 core-minutes were
+set on two cores, so the sum is printed against them but the wall time now decides.
 
-The 12.4 core-minutes over the plan are the settle bench's: without it the run stays at
-66.3. We took the levers in order. rshunt was on the static sweeps already. Both modes
-share one deck with one warm-up clock, since every register starts from `.ic`. The settle
-codes run as one sequence of 295 ns. Gear at the default tolerance is the cheapest method
-that the tight reference accepts. A first version of 320 ns with a step limit of 1 ns took
-382 s at tt; 295 ns with a step limit of 5 ns takes 369 s, since the clock edges set the
-steps. ngspice's device bypass left a 60 ns run of the settle bench at 90 s, and a looser
-reltol on the static sweeps moved their curves by 1.7e-4 LSB and saved nothing; neither
-is in the decks. Pruning the inner nodes of the core's VSS and OUT network (9,402 of them
-to 1,186, exact at DC) took one static sweep at tt from 52.9 to 45.5 s, on one core beside
-other runs, and moved its curve by 1.2e-5 LSB. Its factor time barely moved (16.0 to
-14.9 s), so part of that gain may be the machine's load. It is not in the deck: it needs
-the comparison at five corners and two samples that rshunt had, and it is the next lever
-for the static bench.
+larvix.budget projects the wall time from the run's phases, the groups of runs that a
+queue runs side by side: the sign-off's spec runs, each fault's runs and each batch of the
+prediction's Monte Carlo. The serial part is the wall time since .ci/run started (its
+stamp, build/test.start) less the phases' spans: 6.3 minutes in that run, the tests, the
+layouts, the flow, drc, lvs and extraction, and the faults' builds. The first projection,
+serial part plus the larger of core time over the cores and the longest run for each
+phase, gave 19.3 minutes on eight cores against the 24.1 that the run took. Two things
+were missing. signoff queues its runs in the order of the specification's rows, so the
+five settle runs start after the 45 static sweeps and, on eight cores, three cores wait
+for the last 5.8 minutes of the spec check (a span of 766 s against 604 s of core time
+over the cores). We ordered the [[bench]] entries longest first, as planned, but the run
+folders show every static sweep starting before the first settle run, so that order does
+not reach the queue. And the fault's sign-off runs its sweeps two at a time, so its five
+sweeps of about a minute spanned 182 s. The projection now takes each phase's runs in their
+order of start, each on the first core that is free, and holds a phase that never ran as
+many runs at once as the machine has cores to its own limit. On the same run folders it
+gives 24.0 minutes on eight cores and 59.5 on two. larvix.budget fails when the projection
+for the machine's own cores passes 60 minutes.
+
+On two cores that is at the limit, from run times measured on eight and so on the slow
+side: the two-core runs of c805b1b to eafd9ef took 3217 to 3517 s. The levers left are
+the queue's order, which is signoff's (the settle runs first would save 2.2 minutes on
+two cores and 2.2 on eight, by the same schedule on the same run times), and pruning the core's VSS and OUT network for the static
+sweeps. rshunt was on the static sweeps already. Both modes of the settle bench share one
+deck with one warm-up clock, since every register starts from `.ic`. The settle codes run
+as one sequence of 295 ns. Gear at the default tolerance is the cheapest method that the
+tight reference accepts. A first version of 320 ns with a step limit of 1 ns took 382 s at
+tt; 295 ns with a step limit of 5 ns takes 369 s, since the clock edges set the steps.
+ngspice's device bypass left a 60 ns run of the settle bench at 90 s, and a looser reltol
+on the static sweeps moved their curves by 1.7e-4 LSB and saved nothing; neither is in the
+decks. Pruning the inner nodes of the core's VSS and OUT network (9,402 of them to 1,186,
+exact at DC) took one static sweep at tt from 52.9 to 45.5 s, on one core beside other
+runs, and moved its curve by 1.2e-5 LSB. Its factor time barely moved (16.0 to 14.9 s), so
+part of that gain may be the machine's load. It is not in the deck: it needs the
+comparison at five corners and two samples that rshunt had.
 
 The rest is time the solver needs. On the capacitance-only netlist the settle bench spends
 86 % of its time in device evaluation (55.5 of 64.4 s of a 60 ns run), for 3,630 devices
 at 5.4 Newton iterations a point. The logic's 46 registers hold about 1,470 of them.
-Another lever is the tail of the sign-off's queue. signoff runs the settle bench after all 45
-static sweeps, so on two cores the fifth settle run ran alone for 5.3 minutes while the
-other core waited.

@@ -63,17 +63,27 @@ to A_T[15], 0.96 um apart from x = 2.40 um); bank B's mirror them at the right e
 each bank's straps to its matrix have the same lengths. CLK enters at the middle of the
 bottom edge with INTERP and D beside it.
 
+Every output leaves through a port buffer (sg13g2_buf_1) that the flow adds, and the net
+from that buffer to the pin is the one that drives the matrix. After global placement,
+designs/ampdac/flow/place_outputs.tcl moves the 38 buffers under their pins in the two top
+rows and fixes them. The pins are 0.96 um apart and a buffer is 1.92 um wide, so
+neighbours alternate between the rows. Each driving net is then a short stub with no clock
+wire beside it, which keeps the falling clock edge off the lines ("ampdac: the amplitude
+DAC block", section Clock feedthrough). The buffers are tied to the supplies before they
+are fixed, since a dont-touch instance takes no later connection.
+
 ![The routed logic as the flow draws it](ampdac_logic.png)
 
 ## Results
 
-In the CI run of commit b4139ab on a clean clone, held to two cores (`taskset -c 0,1`) with
-an empty HOME, `make logic` and then `signoff run signoff/ampdac_logic.toml` ended in
-SIGNOFF PASS. The flow's steps took 63 s (1.3 core-minutes of CPU) and the sign-off 145 s
-on the two cores. A local run of the flow on four cores gave the same database after every
-step. The table below comes from a local `signoff run signoff/ampdac_logic.toml -v` at
-commit fe05cb5 (SIGNOFF PASS), whose recorded figures equal those of the CI run, and the
-cell classes from the flow's own report (6_report.json) of the same local build.
+In the CI run of commit 859fc8e on a clean clone, on the machine's eight cores with an
+empty HOME, `make logic` and then `signoff run signoff/ampdac_logic.toml` ended in SIGNOFF
+PASS. The flow's steps took 84 s (2.7 core-minutes of CPU) and the sign-off 42 s. Earlier,
+at commit b4139ab held to two cores, they took 63 s and 145 s, and a local run of the flow
+on four cores gave the same database after every step as on two. The table below comes
+from a local `signoff run signoff/ampdac_logic.toml -v` on the layout of 859fc8e (SIGNOFF
+PASS, its recorded figures within 2 % of runs/signoff.csv), and the cell classes from the
+flow's own report (6_report.json) of the same local build.
 
 | Figure | Value |
 |---|---|
@@ -81,15 +91,14 @@ cell classes from the flow's own report (6_report.json) of the same local build.
 | placed cells | 188 (46 registers, 13 clock buffers, 55 repair buffers) |
 | die | 147.84 x 33.60 um, 4967 um2 |
 | utilisation | 93 % |
-| setup slack, worst | 6.35 ns (interp, slow) |
-| hold slack, worst | 0.096 ns (fast) |
-| power at 40 MHz | 0.205 mW (the bench's codes) |
-| static IR drop | 0.30 mV on VDD, 0.28 mV on VSS |
+| setup slack, worst | 6.36 ns (interp, slow) |
+| hold slack, worst | 0.094 ns (fast) |
+| power at 40 MHz | 0.204 mW (the bench's codes) |
+| static IR drop | 0.27 mV on VDD, 0.25 mV on VSS |
 
-The worst setup slack of the interp mode, 6.35 ns, is on bank B's outputs: they leave on
-the falling edge, so they have half a period to meet the 5 ns output budget. Paths into
-bank B keep 10.8 ns at the slow corner, and in the zoh mode the worst setup slack is 14.4
-ns, from D into the input register.
+The worst setup slack of the interp mode, 6.36 ns, is on bank B's outputs: they leave on
+the falling edge, so they have half a period to meet the 5 ns output budget. In the zoh
+mode the worst setup slack is 14.4 ns.
 
 ### Clock arrival at the banks
 
@@ -98,22 +107,23 @@ routed layout and signoff's extraction, in each mode and at each corner, and tak
 register's latency midway between early and late. Bank B's latency in the interp mode
 counts from the falling edge. The mean over all 46 registers must equal signoff's own mean
 clock arrival (clock_arrival figures of its report) within 5 ps, a second computation of
-the same figure by another route; in a local run on this layout they agreed within 0.001
-ps at every point. From the same CI run:
+the same figure by another route; in the CI run below they agreed within 0.0001 ns at
+every point. From the CI run of 859fc8e:
 
 | Mode | Corner | Bank A | Bank B | B - A |
 |---|---|---|---|---|
-| interp | slow 1.08 V 125 C | 0.7132 ns | 0.6944 ns | -18.8 ps |
-| interp | typical 1.20 V 25 C | 0.4529 ns | 0.4452 ns | -7.7 ps |
-| interp | fast 1.32 V -40 C | 0.3028 ns | 0.2946 ns | -8.1 ps |
-| zoh | slow 1.08 V 125 C | 0.7132 ns | 0.7093 ns | -3.9 ps |
-| zoh | typical 1.20 V 25 C | 0.4529 ns | 0.4504 ns | -2.6 ps |
-| zoh | fast 1.32 V -40 C | 0.3028 ns | 0.3010 ns | -1.7 ps |
+| interp | slow 1.08 V 125 C | 0.7110 ns | 0.7334 ns | +22.4 ps |
+| interp | typical 1.20 V 25 C | 0.4516 ns | 0.4659 ns | +14.4 ps |
+| interp | fast 1.32 V -40 C | 0.3019 ns | 0.3066 ns | +4.7 ps |
+| zoh | slow 1.08 V 125 C | 0.7110 ns | 0.7493 ns | +38.3 ps |
+| zoh | typical 1.20 V 25 C | 0.4516 ns | 0.4716 ns | +20.0 ps |
+| zoh | fast 1.32 V -40 C | 0.3019 ns | 0.3133 ns | +11.4 ps |
 
-In the interp mode tau is the low phase minus (B - A): with a 50 % clock, 12.519 ns at the
-slow corner. The largest difference, 18.8 ps, is 6 % of the 0.3 ns skew budget; the
-check fails past 0.3 ns. signoff's own clock check holds every register on a port path
-within 0.5 ns of the mean arrival; the worst was 13 ps, and the input register, which is
+In the interp mode tau is the low phase minus (B - A): with a 50 % clock, 12.478 ns at the
+slow corner. The largest difference, 38.3 ps in the zoh mode, is 13 % of the 0.3 ns skew
+budget; the check fails past 0.3 ns. signoff's own clock check holds every register on a
+port path within 0.5 ns of the mean arrival; the worst was 24 ps (port_skew_ns of the
+local run), and the input register, which is
 on bank A's clock behind the same XOR, needs no margin of its own. The image bench of the
 block measures tau itself, on the extracted block.
 
