@@ -1,8 +1,4 @@
-# Output buffers under their pins, after global placement
-# Each bank output leaves the logic through its port buffer. A buffer placed at its pin keeps
-# the net that drives the matrix a short stub, away from the clock tree: a clock edge that
-# moves no register then has no wire beside that net to bump it. Coupling on the register's
-# side of the buffer stays there, since the buffer's output does not follow a small input bump.
+# Port buffers of the bank outputs under their pins, after global placement
 set block [ord::get_db_block]
 
 # The port buffers are new since the power grid was built, and a dont-touch instance takes no
@@ -37,8 +33,11 @@ foreach bterm [$block getBTerms] {
     lappend buffers [list [expr {([$box xMin] + [$box xMax]) / 2}] $driver]
 }
 
-# Pins are closer than a buffer is wide, so neighbours alternate between the two rows. The
-# right half is mirrored so that each buffer of bank B sits as its twin of bank A.
+# A buffer at its pin makes the net that drives the matrix a short stub with no clock wire
+# beside it, so a clock edge that moves no register cannot bump the line. What couples on
+# the register's side stays there, since a buffer's output does not follow a small bump at
+# its input. Pins are closer than a buffer is wide, so neighbours alternate between the two
+# rows, and the right half is mirrored so that each buffer of bank B sits as its twin of bank A.
 proc place_side {buffers rows site_width mirrored} {
     set count 0
     foreach entry $buffers {
