@@ -248,7 +248,9 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        first projection gave 19.3 minutes, since signoff queues the settle runs after the
        static sweeps and runs a fault's sweeps two at a time. Taking each phase's runs in
        their order of start gives 24.0 minutes on eight cores and 59.5 on two for the same
-       run folders ("ampdac: the amplitude DAC block", section Budget). The [[bench]]
+       run folders. In the CI run of 12fc88d .ci/run took 1457 s and the budget projected
+       24.2 minutes on eight cores and 59.7 on two ("ampdac: the amplitude DAC block",
+       section Budget). The [[bench]]
        entries are listed longest first, but signoff's queue follows the specification's
        rows, so that order does not reach it.
    * - LU.b

@@ -112,26 +112,25 @@ benches, the segmentation study, the views, the charge pump).
 an empty HOME, fails when `make test` leaves `git status` unclean (a generated view that
 came out other than committed), and prints signoff/pending, then its own wall time. CI must end within 60
 minutes: .ci/run stops the run at 60 minutes from its own start and fails with the message
-"over the time limit of CI". On a 2-core machine that is 120 core-minutes, and we plan for
-80. `make test` ends with larvix.budget, which prints each bench's runs, points, wall time
-and core-minutes from signoff's run folders, the logic's flow (its CPU time) and sign-off
-(wall time times cores), and their sum against those two figures.
+"over the time limit of CI". `make test` ends with larvix.budget, which prints each bench's
+runs, points, wall time and core-minutes from signoff's run folders, the logic's flow (its
+CPU time) and sign-off (wall time times cores), and their sum against the 80 core-minutes
+planned on two cores and 120 at most. It then prints each phase of runs that a queue ran
+side by side, nproc, the serial part since .ci/run started and the longest single run, and
+projects the wall time on 2 and 8 cores by taking each phase's runs in their order of start
+on the first free core. It fails when the projection for the machine's own cores passes 60
+minutes.
 
-On a clean clone of commit c805b1b, 2026-12-20, held to two cores (`taskset -c 0,1`), with
-an empty HOME, .ci/run took 3217 s and left the tree clean: 526 tests, the layout checks
-with the block's connectivity, the logic's sign-off (SIGNOFF PASS), then the DAC's
-sign-off run (42.5 minutes), SIGNOFF OPEN with every open item on signoff/pending and all
-three faults caught, the IR check and the prediction test passed. The budget table gave
-92.4 core-minutes: static 45 runs 40.8, settle 5 runs 26.1, the halve_msb_segment fault's
-5 static runs 7.7, the prediction's Monte Carlo 12.8, unit 0.1, the logic's flow 1.2 (CPU)
-and its sign-off 3.7. That is over the 80 planned by the settle bench's share; "ampdac:
-the amplitude DAC block", section Budget, names the levers taken and the next one. Before
-the block, at commit b4139ab, .ci/run took 2606 s: 398 tests, the matrix's layout checks, the logic's
-flow (its steps 63 s), the Pelgrom fit, the prediction's Monte Carlo, the logic's sign-off
-(SIGNOFF PASS in 145 s) and its bank clocks, then the DAC's sign-off run (its drc 57 s,
-lvs 45 s, pex 66 s, spec rows 1453 s, faults 357 s), SIGNOFF OPEN with all three faults
-caught, the IR check and the prediction test passed. The budget table gave 73.6
-core-minutes: static 45 runs 45.9, the halve_msb_segment fault's 5 static runs 7.3, the
-prediction's Monte Carlo 14.2, unit 0.1, the logic's flow 1.3 (CPU) and its sign-off 4.8
-(145 s times two cores). The same run at 022c9d9, before the logic, took 2358 s, and at
-81efdf9, before the static deck took `.options rshunt=1e12`, 3247 s.
+On a clean clone of commit 12fc88d, 2026-12-21, on the machine's eight cores (nproc 8) with
+an empty HOME, .ci/run took 1457 s and left the tree clean: 666 tests, the layout checks
+with the block's connectivity, the logic's sign-off (SIGNOFF PASS in 39 s), then the DAC's
+sign-off run (1036 s), SIGNOFF OPEN with the image and ramp rows open on signoff/pending,
+the settling and feedthrough rows met at every corner and all three faults caught, the IR
+check and the prediction test passed. The budget table gave 108.8 core-minutes: static 45
+runs 51.1, settle 5 runs 31.7, the halve_msb_segment fault's 5 static runs 5.1, the
+prediction's Monte Carlo 13.1, unit 0.1, the logic's flow 2.6 (CPU) and its sign-off 5.2.
+The serial part was 6.2 minutes and the longest run a settle run of 6.8 minutes, and the
+projection gave 24.2 minutes on eight cores and 59.7 on two. Runs are slower eight side by
+side than two, so the two-core figure is on the slow side. Held to two cores, .ci/run took
+3217 s at c805b1b and 3517 s at eafd9ef ("ampdac: the amplitude DAC block", section Budget,
+names the levers left).

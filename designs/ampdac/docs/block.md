@@ -301,8 +301,8 @@ rows, and bank B's buffers mirror bank A's. The net from a buffer to its pin is 
 vertical stub of 3 to 10 um with no clock wire beside it. What couples on the register's
 side of a buffer stays there, since a buffer's output does not follow a few millivolts at
 its input. The buffers are tied to the supplies before they are fixed, because a
-dont-touch instance takes no later connection (signoff's grid check failed on that in a
-first build).
+dont-touch instance takes no later connection (the logic's sign-off failed its grid check
+on that in a first build).
 
 We tried the levers in order of cost. The clock tree's non-default rule on every clock
 net (`-apply_ndr full` in the flow's CTS_ARGS, in the session of the block) left the
@@ -372,8 +372,10 @@ not reach the queue. And the fault's sign-off runs its sweeps two at a time, so 
 sweeps of about a minute spanned 182 s. The projection now takes each phase's runs in their
 order of start, each on the first core that is free, and holds a phase that never ran as
 many runs at once as the machine has cores to its own limit. On the same run folders it
-gives 24.0 minutes on eight cores and 59.5 on two. larvix.budget fails when the projection
-for the machine's own cores passes 60 minutes.
+gives 24.0 minutes on eight cores and 59.5 on two. In the CI run of commit 12fc88d, with
+the projection in place, .ci/run took 1457 s (24.3 minutes) and larvix.budget projected
+24.2 minutes on eight cores and 59.7 on two, from a serial part of 6.2 minutes. It fails
+when the projection for the machine's own cores passes 60 minutes.
 
 On two cores that is at the limit, from run times measured on eight and so on the slow
 side: the two-core runs of c805b1b to eafd9ef took 3217 to 3517 s. The levers left are
