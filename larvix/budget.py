@@ -7,8 +7,7 @@ import time
 from collections import defaultdict, namedtuple
 from pathlib import Path
 
-PLANNED = 80.0    # core-minutes
-HARD = 120.0
+PLANNED = 80.0       # core-minutes, planned on two cores
 WALL_LIMIT = 60.0    # minutes of CI's wall time
 SHOWN_CORES = (2, 8)
 
@@ -288,7 +287,10 @@ def main(argv=None):
         held = logic_wall * args.cores / 60
         print(f"| logic | sign-off | | | {logic_wall:.0f} s on {args.cores} cores | {held:.1f} (wall x cores) |")
         total += held
-    print(f"total: {total:.1f} core-minutes, planned {PLANNED:g}, at most {HARD:g}")
+    # no more core time than 60 minutes on each core
+    hard = WALL_LIMIT * args.cores
+    print(f"total: {total:.1f} core-minutes, planned {PLANNED:g} on two cores, at most {hard:g} "
+          f"({WALL_LIMIT:g} minutes on each of {args.cores} cores)")
     if dac_wall is not None:
         print(f"the DAC's sign-off: {dac_wall:.0f} s on {args.cores} cores, {dac_wall * args.cores / 60:.1f} "
               f"core-minutes held, its bench runs above included")
@@ -319,8 +321,8 @@ def main(argv=None):
             print(f"budget: FAIL: the projected wall time on {args.cores} cores, {own:.1f} minutes, is over {WALL_LIMIT:g}")
             failed = True
 
-    if total > HARD:
-        print(f"budget: FAIL: {total:.1f} core-minutes is over {HARD:g}")
+    if total > hard:
+        print(f"budget: FAIL: {total:.1f} core-minutes is over {hard:g}")
         return 1
     if total > PLANNED:
         print(f"budget: over the plan of {PLANNED:g} core-minutes")

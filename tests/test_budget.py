@@ -64,16 +64,20 @@ def test_table_sums_runs_of_a_bench(tmp_path):
     assert rows[("faults/halve", "static")] == (1, 256, 90.0)
 
 
-def test_just_past_the_hard_limit_fails(tmp_path, capsys):
-    run(tmp_path, "static", "tt", DC, 120 * 60 + 6)
-    assert budget.main([str(tmp_path)]) == 1
-    assert "budget: FAIL" in capsys.readouterr().out
+@pytest.mark.parametrize("cores", [2, 8])
+def test_just_past_the_hard_limit_fails(tmp_path, capsys, cores):
+    run(tmp_path, "static", "tt", DC, cores * 60 * 60 + 6)
+    assert budget.main([str(tmp_path), "--cores", str(cores)]) == 1
+    assert f"budget: FAIL: {cores * 60 + 0.1:.1f} core-minutes is over {cores * 60}" in capsys.readouterr().out
 
 
-def test_just_under_the_hard_limit_passes_over_the_plan(tmp_path, capsys):
-    run(tmp_path, "static", "tt", DC, 120 * 60 - 6)
-    assert budget.main([str(tmp_path)]) == 0
-    assert "over the plan" in capsys.readouterr().out
+@pytest.mark.parametrize("cores", [2, 8])
+def test_just_under_the_hard_limit_passes_over_the_plan(tmp_path, capsys, cores):
+    run(tmp_path, "static", "tt", DC, cores * 60 * 60 - 6)
+    assert budget.main([str(tmp_path), "--cores", str(cores)]) == 0
+    out = capsys.readouterr().out
+    assert f"at most {cores * 60} (60 minutes on each of {cores} cores)" in out
+    assert "over the plan" in out
 
 
 def test_no_runs_fail(tmp_path, capsys):
