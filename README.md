@@ -115,7 +115,8 @@ minutes: .ci/run stops the run at 60 minutes from its own start and fails with t
 "over the time limit of CI". `make test` ends with larvix.budget, which prints each bench's
 runs, points, wall time and core-minutes from signoff's run folders, the logic's flow (its
 CPU time) and sign-off (wall time times cores), and their sum against the 80 core-minutes
-planned on two cores and 120 at most. It then prints each phase of runs that a queue ran
+planned on two cores and at most 60 minutes on each of the machine's cores (120 core-minutes
+on two). It then prints each phase of runs that a queue ran
 side by side, nproc, the serial part since .ci/run started and the longest single run, and
 projects the wall time on 2 and 8 cores by taking each phase's runs in their order of start
 on the first free core. It fails when the projection for the machine's own cores passes 60

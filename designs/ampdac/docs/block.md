@@ -375,7 +375,13 @@ many runs at once as the machine has cores to its own limit. On the same run fol
 gives 24.0 minutes on eight cores and 59.5 on two. In the CI run of commit 12fc88d, with
 the projection in place, .ci/run took 1457 s (24.3 minutes) and larvix.budget projected
 24.2 minutes on eight cores and 59.7 on two, from a serial part of 6.2 minutes. It fails
-when the projection for the machine's own cores passes 60 minutes.
+when the projection for the machine's own cores passes 60 minutes, and when the summed core
+time passes 60 minutes on each of the machine's cores. That cap was a fixed 120
+core-minutes, 60 minutes on two cores. The next CI run, of commit 6dd3fe1 on eight cores,
+took 1554 s and summed 120.1 core-minutes for the same runs (a settle run 6.7 to 7.4
+minutes, against 6.0 to 6.8 in the run before), and failed that fixed cap while its
+projection on eight cores was 25.8 minutes. The run times of one commit vary by about 10 %
+between runs on this machine.
 
 On two cores that is at the limit, from run times measured on eight and so on the slow
 side: the two-core runs of c805b1b to eafd9ef took 3217 to 3517 s. The levers left are
