@@ -122,7 +122,7 @@ def probe(run_folder, out, table):
 
     out.mkdir(parents=True, exist_ok=True)
     cells = run_folder.joinpath("cells.spice").read_text()
-    renamed = re.sub(r"(\w)\[(\d+)\]", r"\1_\2_", cells)
+    renamed = probe_name(cells)
     before = set(re.findall(r"\S+", cells))
     clashes = {probe_name(word) for word in before if "[" in word} & before
     if clashes:
@@ -182,11 +182,6 @@ def read_unit_op(folder):
     if missing:
         raise FeedthroughError(f"{path}: no {missing[0]}")
     return values["cgdol"], values["cgdol"] + values["cgsol"] + values["cgg"]
-
-
-def idle_edges(time, clk, interp):
-    """Falling clock edges with INTERP low: they move no bank."""
-    return [at for at, clock, high in settling.clock_edges(time, clk, interp) if clock == "fall" and not high]
 
 
 def deviation(time, wave, at):
@@ -249,7 +244,7 @@ def main(argv=None):
         targets = [row["target_ma"] for row in edges if row["target_ma"] is not None]
         lsb = (max(targets) - min(targets)) * 1e-3 / (settling.CODES - 1)
         overlap, gate = read_unit_op(args.probe)
-        idle = idle_edges(time, clk, interp)
+        idle = settling.idle_edges(time, clk, interp)
         if not idle:
             raise FeedthroughError("the probe holds no falling edge with INTERP low")
     except (FeedthroughError, settling.SettlingError, ValueError, OSError) as err:

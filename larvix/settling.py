@@ -75,6 +75,11 @@ def clock_edges(time, clk, interp):
     return sorted(edges)
 
 
+def idle_edges(time, clk, interp):
+    """Falling clock edges with INTERP low: they move no bank."""
+    return [at for at, clock, high in clock_edges(time, clk, interp) if clock == "fall" and not high]
+
+
 def bank_edges(time, clk, interp):
     """(time, clock edge, INTERP high) of every rising edge and of every falling edge with
     INTERP high, in time order."""
@@ -176,8 +181,7 @@ def measure(time, current, clk, interp):
                "settle_interp_ns": worst["interp"], "settle_edges": count}
 
     # clock feedthrough after the edges that move no bank
-    idle = [at for at, clock, high in clock_edges(time, clk, interp) if clock == "fall" and not high]
-    spike = feedthrough(time, current, starts, targets, idle)
+    spike = feedthrough(time, current, starts, targets, idle_edges(time, clk, interp))
     if spike is not None:
         figures["feedthrough_lsb"] = spike[0] / lsb
         figures["feedthrough_edge_ns"] = spike[1] * 1e9

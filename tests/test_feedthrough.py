@@ -374,7 +374,7 @@ def test_deviation_keeps_the_larger_of_either_sign(first, second):
 
 def test_idle_edges_are_the_falling_edges_with_interp_low():
     rows = stairs(FEEDTHROUGH)
-    assert ft.idle_edges(rows[:, 0], rows[:, 3], rows[:, 5]) == pytest.approx([17.5e-9, 42.5e-9])
+    assert ft.settling.idle_edges(rows[:, 0], rows[:, 3], rows[:, 5]) == pytest.approx([17.5e-9, 42.5e-9])
 
 
 # --- hand estimate --------------------------------------------------------------------
