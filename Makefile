@@ -116,25 +116,26 @@ $(LOGIC_RESULTS)/6_final.gds: $(LOGIC_SOURCES)
 	@awk '/^Log +Elapsed/ { table = "" } { table = table $$0 "\n" } END { printf "%s", table }' $(LOGIC_DIR)/flow.log
 
 # --- the block ampdac: the logic's views from its routed netlist, the block's schematic and
-# settle bench, and its layout (the core and the routed logic, straps and supplies)
+# settle and image benches, and its layout (the core and the routed logic, straps and supplies)
 BLOCK_SCH  := $(XS_DIR)/ampdac_logic.sch $(XS_DIR)/ampdac_logic.sym $(XS_DIR)/ampdac.sch $(XS_DIR)/ampdac.sym
 BLOCK_NETS := $(NET_DIR)/ampdac_logic.spice $(NET_DIR)/ampdac.spice
-BLOCK_TB   := $(XS_DIR)/ampdac_settle_tb.sch
-block-schematic: $(BLOCK_NETS) $(NET_DIR)/ampdac_settle_tb.spice
+BLOCK_TB   := $(XS_DIR)/ampdac_settle_tb.sch $(XS_DIR)/ampdac_image_tb.sch
+BLOCK_DECKS := $(NET_DIR)/ampdac_settle_tb.spice $(NET_DIR)/ampdac_image_tb.spice
+block-schematic: $(BLOCK_NETS) $(BLOCK_DECKS)
 # the flow writes 6_final.v with 6_final.gds; the .gds stands for both
 $(BLOCK_SCH) &: $(LOGIC_RESULTS)/6_final.gds larvix/blockschematic.py larvix/schematic.py | $(VENV)/.stamp
 	$(PYTHON) -m larvix.blockschematic --verilog $(LOGIC_RESULTS)/6_final.v --out $(XS_DIR)
-$(BLOCK_TB): $(XS_DIR)/ampdac.sym $(NET_DIR)/ampdac_logic.spice larvix/blockbench.py larvix/schematic.py | $(VENV)/.stamp
+$(BLOCK_TB) &: $(XS_DIR)/ampdac.sym $(NET_DIR)/ampdac_logic.spice larvix/blockbench.py larvix/schematic.py | $(VENV)/.stamp
 	$(PYTHON) -m larvix.blockbench --out $(XS_DIR)
 $(BLOCK_NETS): $(NET_DIR)/%.spice: $(BLOCK_SCH) $(SCH)
 	@mkdir -p build/xschem-home/.xschem build/xschem $(NET_DIR)
 	cd $(XS_DIR) && $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/build/xschem $*.sch
 	$(call NETFIX,$(XS_DIR)/$*.sch,block-schematic) build/xschem/$*.spice > $@
-$(NET_DIR)/ampdac_settle_tb.spice: $(BLOCK_TB) $(BLOCK_SCH) $(SCH)
+$(BLOCK_DECKS): $(NET_DIR)/%.spice: $(XS_DIR)/%.sch $(BLOCK_SCH) $(SCH)
 	@mkdir -p build/xschem-home/.xschem build/xschem $(NET_DIR)
-	cd $(XS_DIR) && $(XSCHEM) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem ampdac_settle_tb.sch
-	$(call NETFIX,$(BLOCK_TB),block-schematic) build/xschem/ampdac_settle_tb.spice > $@
+	cd $(XS_DIR) && $(XSCHEM) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $*.sch
+	$(call NETFIX,$<,block-schematic) build/xschem/$*.spice > $@
 
 block: block-schematic $(GDS_DIR)/ampdac.gds
 $(GDS_DIR)/ampdac.gds: $(GDS_DIR)/ampdac_core.gds $(LOGIC_RESULTS)/6_final.gds larvix/layout/block.py | $(VENV)/.stamp

@@ -104,8 +104,12 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        size; its bench checks each bank's edge in both modes, and ``signoff run
        signoff/ampdac_logic.toml`` passes. ``python -m larvix.bank_clocks`` in ``make test``
        gives the bank clocks' difference at three corners and both modes (at most 18.8 ps
-       at the slow corner, on the logic's page) and fails past 0.3 ns. tau itself comes
-       with the block's image bench (ampdac:spec:image).
+       at the slow corner, on the logic's page) and fails past 0.3 ns. Row image in signoff
+       run: the image bench on the extracted block measures tau from the two banks' half
+       steps on OUT and prints the theory at that tau. In local ``signoff sim`` runs at
+       five corners the gain was 12.92 to 13.03 dB with tau 12.248 to 12.273 ns, each
+       within 0.03 dB of its theory ("ampdac: the amplitude DAC block", section Image
+       bench).
    * - DR6
      - In INTERP = 1 bank B moves 12.5 ns after bank A, so a step timed to its final value
        takes at least 12.5 ns against a 5 ns limit, whatever the circuit.
@@ -345,14 +349,21 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - Nothing yet. The rule stands in the reason of ampdac:spec:model_ramp.
    * - SR2
      - The banks take opposite clock edges, so tau is one phase of the user's clock. A
-       45/55 clock gives tau 11.25 ns and an image gain of 9.56 dB, and 0.3 ns of skew on
-       top gives 8.78 dB, against a row of 10 dB (the plan's formula, printed by
-       ``python -m larvix.spectrum --duty 0.45 --tau-ns 10.95``).
+       clock high 55 % of its period gives tau 11.25 ns and an image gain of 9.56 dB, and
+       0.3 ns of skew on top gives 8.78 dB, against a row of 10 dB (the plan's formula,
+       printed by ``python -m larvix.spectrum --duty 0.55 --tau-ns 10.95``).
      - high
-     - The datasheet states the permitted CLK duty cycle, the tau budget includes it, and
-       the image bench runs at the duty limit that shortens tau.
-     - tests/test_spectrum.py holds 9.56 and 8.78 dB. The bench at the duty limit stands
-       in the reason of ampdac:spec:image.
+     - The block accepts a CLK high 49 to 51 % of its period at the pin, stated in the
+       block page's pin table with the tau budget (11.75 dB by theory at 51 % with 0.3 ns
+       of skew). Bank B takes a word on the falling edge and bank A the same word on the
+       next rising edge, so tau is the low phase and 51 % is the end that shortens it. The
+       image page had taken tau as the shorter phase, which made 45 % and 55 % alike; a
+       45 % clock in fact gives 24.4 dB. The image bench runs at 51 %.
+     - Row image in signoff run, on the image bench with CLK high 51 % at its source (50.99
+       to 51.02 % at the pin), met at five corners in local ``signoff sim`` runs of the
+       bench ("ampdac: the amplitude DAC block", section Image bench).
+       tests/test_spectrum.py holds 9.56 and 8.78 dB and that 51 % gives less gain than
+       49 %.
    * - FT1
      - In the zero-order-hold mode the falling edge of CLK moves no bank but runs through
        both clock trees. The port buffers that drive the bank lines lay scattered over the

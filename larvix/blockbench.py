@@ -1,5 +1,6 @@
-"""Writes the xschem testbenches of the block ampdac: the settle bench."""
+"""Writes the xschem testbenches of the block ampdac: the settle and image benches."""
 import argparse
+import math
 import re
 from pathlib import Path
 
@@ -17,6 +18,13 @@ EDGE_NS = 0.1
 CHANGE_NS = 7.5
 SETTLE_CODES = [0, 255, 0, 127, 128, 127]
 STEP_LIMIT_NS = 5.0
+# image bench: a full-scale 5 MHz tone, 8 codes a period, at the duty-cycle end that shortens tau
+TONE_CODES_PER_PERIOD = 8
+# bank B takes a word on the fall, bank A the same word on the next rise: tau is the low phase
+IMAGE_DUTY = 0.51
+WARMUP_CLOCKS = 3
+# each mode's window ends this long before a rising edge, after the falling edge's settling
+WINDOW_BEFORE_EDGE_NS = 2.5
 INPUTS = ["CLK", "INTERP"] + [f"D[{k}]" for k in range(8)]
 REGISTER = "sg13g2_dfrbpq_1"
 # node of the kit register's second latch: Q follows it through two inverters
@@ -62,6 +70,28 @@ def settle_schedule():
     return codes, interp_ns, stop_ns
 
 
+def tone_codes():
+    """One period of the full-scale tone: round(127.5 + 127.5 sin(2 pi k / 8)), halves up."""
+    return [math.floor(127.5 + 127.5 * math.sin(2 * math.pi * k / TONE_CODES_PER_PERIOD) + 0.5)
+            for k in range(TONE_CODES_PER_PERIOD)]
+
+
+def image_schedule():
+    """Codes sampled at the rising edges 1, 2, ..., the time INTERP rises, the two windows
+    (start, stop) in ns as the source's edges place them, and the stop time. The zero-order-hold window follows the warm-up;
+    INTERP rises after the window's last rising edge, bank B takes its first word on that
+    clock's fall, and the interpolated window starts before the next rise."""
+    tone = tone_codes()
+    periods = 2 * len(tone) + WARMUP_CLOCKS + 1
+    codes = [tone[k % len(tone)] for k in range(periods)]
+    zoh = (rising_edge_ns(WARMUP_CLOCKS + 1) - WINDOW_BEFORE_EDGE_NS,
+           rising_edge_ns(WARMUP_CLOCKS + 1 + len(tone)) - WINDOW_BEFORE_EDGE_NS)
+    interp_ns = rising_edge_ns(WARMUP_CLOCKS + 1 + len(tone)) + CHANGE_NS
+    interp = (zoh[1] + PERIOD_NS, zoh[1] + PERIOD_NS * (1 + len(tone)))
+    # the post script times the windows from CLK at the pin, behind its buffer
+    return codes, interp_ns, zoh, interp, interp[1] + WINDOW_BEFORE_EDGE_NS
+
+
 def code_pwl(bit, codes):
     """PWL of one D bit: code k is set CHANGE_NS after rising edge k - 1 (the first from t = 0)."""
     points, level = [(0.0, codes[0] >> bit & 1)], codes[0] >> bit & 1
@@ -85,23 +115,66 @@ SETTLE_CONTROL = """* Settle bench of ampdac: the codes {codes} at 40 MHz with I
 * The post script (larvix.settling) reads settle_trace.txt.
 * Gear at the default tolerance: trapezoidal integration made a settled current jump at the
 * clock edges. The step limit is {step:g} ns; the sources' corners are breakpoints.
-.options method=gear klu
+"""
+
+
+IMAGE_CONTROL = """* Image bench of ampdac: a full-scale 5 MHz tone ({codes}) at 40 MHz, CLK high {duty:g} %
+* of the period, the end of the accepted range whose low phase, and so tau, is shorter.
+* INTERP low: {warmup} clocks of warm-up and one 200 ns period from {zoh0:g} ns; INTERP rises at
+* {interp:g} ns and the interpolated period runs from {int0:g} ns. Each window is timed from CLK at the pin.
+* OUT held at {{vdd}}, RF at {rf} V; CLK, D and INTERP from ideal sources through kit buffers.
+* The post script (larvix.image) reads image_trace.txt.
+* Gear at the default tolerance, as in the settle bench. The step limit is {step:g} ns.
+"""
+
+
+RUN = """.options method=gear klu
 {ic}
 .control
 save vout#branch v(clk) v(interp)
 tran 1n {stop:g}n 0 {step:g}n
 let iout = -vout#branch
-wrdata settle_trace.txt iout v(clk) v(interp)
+wrdata {trace} iout v(clk) v(interp)
 .endc
 """
 
 
+def run_control(trace, stop_ns, register_names):
+    """The run of a block bench: every register from 0, the transient and the trace for its post script."""
+    ic = "\n".join(f".ic v(xdut.xlogic.{name}.{STATE_NODE})=0" for name in register_names)
+    return RUN.format(ic=ic, stop=stop_ns, step=STEP_LIMIT_NS, trace=trace)
+
+
+def clock_pulse(duty):
+    """PULSE of CLK: high for duty of the period between the edges' midpoints."""
+    width = duty * PERIOD_NS - EDGE_NS
+    return (f"PULSE(0 {{vdd}} {FIRST_EDGE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+            f"{round(width, 6):g}n {PERIOD_NS:g}n)")
+
+
 def settle_tb_sch(block_pins, buffer_pins, register_names):
     codes, interp_ns, stop_ns = settle_schedule()
+    control = (SETTLE_CONTROL.format(codes=" ".join(map(str, SETTLE_CODES)), rf=RF_BIAS_V, step=STEP_LIMIT_NS)
+               + run_control("settle_trace.txt", stop_ns, register_names))
+    note = f"codes {' '.join(map(str, SETTLE_CODES))} with INTERP low, then high; OUT at vdd, RF bias {RF_BIAS_V} V"
+    return bench_sch(block_pins, buffer_pins, note, codes, interp_ns, clock_pulse(0.5), control)
+
+
+def image_tb_sch(block_pins, buffer_pins, register_names):
+    codes, interp_ns, zoh, interp, stop_ns = image_schedule()
+    control = (IMAGE_CONTROL.format(codes=" ".join(map(str, tone_codes())), duty=100 * IMAGE_DUTY,
+                                    warmup=WARMUP_CLOCKS, zoh0=zoh[0], interp=interp_ns, int0=interp[0],
+                                    rf=RF_BIAS_V, step=STEP_LIMIT_NS)
+               + run_control("image_trace.txt", stop_ns, register_names))
+    note = (f"5 MHz tone {' '.join(map(str, tone_codes()))}, CLK high {100 * IMAGE_DUTY:g} %, INTERP low, "
+            f"then high; OUT at vdd, RF bias {RF_BIAS_V} V")
+    return bench_sch(block_pins, buffer_pins, note, codes, interp_ns, clock_pulse(IMAGE_DUTY), control)
+
+
+def bench_sch(block_pins, buffer_pins, note, codes, interp_ns, clock, control):
     c = counter()
     s = HEADER + text(NOTE, -900, -700)
-    s += text(f"codes {' '.join(map(str, SETTLE_CODES))} with INTERP low, then high; OUT at vdd, "
-              f"RF bias {RF_BIAS_V} V", -900, -660)
+    s += text(note, -900, -660)
     s += "C {ampdac.sym} 0 0 0 0 {name=xdut}\n"
     nets = {"OUT": "out", "RF": "rf", "VDD": "vdd", "VSS": "0", "CLK": "clk", "INTERP": "interp"}
     nets.update({f"D[{k}]": f"d{k}" for k in range(8)})
@@ -118,18 +191,13 @@ def settle_tb_sch(block_pins, buffer_pins, register_names):
             s += label(x0 + x, y0 + y, ends[pin_name], next(c))
 
     sources = [("Vvdd", "vdd", "{vdd}"), ("Vout", "out", "{vdd}"), ("Vrf", "rf", f"{RF_BIAS_V}"),
-               ("Vclk", "clk_source",
-                f"PULSE(0 {{vdd}} {FIRST_EDGE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
-                f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)"),
+               ("Vclk", "clk_source", clock),
                ("Vinterp", "interp_source", pwl([(0.0, 0), (interp_ns, 0), (interp_ns + EDGE_NS, 1)]))]
     sources += [(f"Vd{k}", f"d{k}_source", code_pwl(k, codes)) for k in range(8)]
     for i, (name, net, value) in enumerate(sources):
         x, y = 300 + 140 * (i % 7), -500 + 120 * (i // 7)
         s += f"C {{vsource.sym}} {x} {y} 0 0 {{name={name} value=\"{esc(value)}\" savecurrent=false}}\n"
         s += label(x, y - 30, net, next(c)) + label(x, y + 30, "0", next(c))
-    ic = "\n".join(f".ic v(xdut.xlogic.{name}.{STATE_NODE})=0" for name in register_names)
-    control = SETTLE_CONTROL.format(codes=" ".join(map(str, SETTLE_CODES)), rf=RF_BIAS_V, stop=stop_ns,
-                                    step=STEP_LIMIT_NS, ic=ic)
     s += f"C {{code_shown.sym}} -900 500 0 0 {{name=CONTROL only_toplevel=false value=\"{esc(control)}\"}}\n"
     return s
 
@@ -145,7 +213,8 @@ def main(argv=None):
     buffer_pins = symbol_pins(out / "cells" / "sg13g2_buf_1.sym")
     names = registers(args.logic)
     (out / "ampdac_settle_tb.sch").write_text(settle_tb_sch(block_pins, buffer_pins, names))
-    print(f"wrote the settle bench of ampdac in {out}")
+    (out / "ampdac_image_tb.sch").write_text(image_tb_sch(block_pins, buffer_pins, names))
+    print(f"wrote the settle and image benches of ampdac in {out}")
 
 
 if __name__ == "__main__":

@@ -22,13 +22,16 @@ def level(pwl, t_ns):
     return value
 
 
+def sampled_codes(codes):
+    """The code on D at each rising edge, from the writer's PWL sources."""
+    pwls = [blockbench.code_pwl(bit, codes) for bit in range(8)]
+    return [sum(level(pwls[bit], blockbench.rising_edge_ns(k)) << bit for bit in range(8))
+            for k in range(1, len(codes) + 1)]
+
+
 def test_each_rising_edge_samples_its_code():
     codes, _, _ = blockbench.settle_schedule()
-    pwls = [blockbench.code_pwl(bit, codes) for bit in range(8)]
-    for k, code in enumerate(codes, start=1):
-        edge = blockbench.rising_edge_ns(k)
-        sampled = sum(level(pwls[bit], edge) << bit for bit in range(8))
-        assert sampled == code
+    assert sampled_codes(codes) == codes
 
 
 def test_codes_change_between_a_quarter_period_and_the_fall():
@@ -91,3 +94,80 @@ def test_symbol_without_pins_fails(tmp_path):
     (tmp_path / "x.sym").write_text("v {xschem version=3.4.8RC file_version=1.2}\nG {}\n")
     with pytest.raises(ValueError, match="no pins"):
         blockbench.symbol_pins(tmp_path / "x.sym")
+
+
+def test_tone_codes_are_the_full_scale_sine():
+    codes = blockbench.tone_codes()
+    assert codes == [128, 218, 255, 218, 128, 37, 0, 37]
+    assert len(codes) == blockbench.TONE_CODES_PER_PERIOD
+    assert min(codes) == 0 and max(codes) == 255
+
+    # mirrored about each peak, and half a period apart the codes add to full scale, except
+    # at midscale, where 127.5 rounds up on both sides
+    for k in range(8):
+        assert codes[(2 - k) % 8] == codes[(2 + k) % 8]
+        assert codes[k] + codes[(k + 4) % 8] == (256 if k % 4 == 0 else 255)
+
+
+def test_each_rising_edge_samples_the_image_code():
+    codes, _, _, _, stop_ns = blockbench.image_schedule()
+    assert codes == [blockbench.tone_codes()[k % 8] for k in range(len(codes))]
+    # every rising edge before the stop takes a code of the schedule
+    assert blockbench.rising_edge_ns(len(codes)) < stop_ns <= blockbench.rising_edge_ns(len(codes) + 1)
+    assert sampled_codes(codes) == codes
+
+
+def test_image_windows_sit_before_rising_edges_and_interp_between():
+    _, interp_ns, zoh, interp, stop_ns = blockbench.image_schedule()
+    period, before = blockbench.PERIOD_NS, blockbench.WINDOW_BEFORE_EDGE_NS
+
+    def edge_index(t_ns):
+        k = (t_ns + before - blockbench.FIRST_EDGE_NS) / period + 1
+        assert k == round(k), f"{t_ns} ns is not {before} ns before a rising edge"
+        return round(k)
+
+    assert zoh[1] - zoh[0] == 200.0
+    assert interp[1] - interp[0] == 200.0
+    assert [edge_index(t) for t in zoh + interp] == [4, 12, 13, 21]
+    assert zoh[0] == blockbench.rising_edge_ns(blockbench.WARMUP_CLOCKS + 1) - before
+
+    # INTERP rises after the edge that ends the zero-order-hold window and before its fall
+    last_low = blockbench.rising_edge_ns(edge_index(zoh[1]))
+    fall = last_low + blockbench.IMAGE_DUTY * period
+    assert interp_ns == last_low + blockbench.CHANGE_NS
+    assert zoh[1] < last_low < interp_ns < interp_ns + blockbench.EDGE_NS < fall
+
+    # the interpolated window begins after that fall, the first with INTERP high
+    assert fall < interp[0] < blockbench.rising_edge_ns(edge_index(interp[0]))
+    # the run goes on past the window, which the post script times from CLK behind its buffer
+    assert stop_ns == interp[1] + before
+
+
+def test_clock_pulse_duty_between_the_edges_midpoints():
+    def high_ns(pulse):
+        found = re.fullmatch(r"PULSE\(0 \{vdd\} ([0-9.]+)n ([0-9.]+)n ([0-9.]+)n ([0-9.]+)n ([0-9.]+)n\)", pulse)
+        delay, rise, fall, width, period = map(float, found.groups())
+        assert (delay, rise, fall, period) == (blockbench.FIRST_EDGE_NS, blockbench.EDGE_NS, blockbench.EDGE_NS,
+                                               blockbench.PERIOD_NS)
+        return (delay + rise + width + fall / 2) - (delay + rise / 2)
+
+    assert high_ns(blockbench.clock_pulse(0.51)) == pytest.approx(12.75, abs=1e-9)
+    assert high_ns(blockbench.clock_pulse(0.49)) == pytest.approx(12.25, abs=1e-9)
+    assert high_ns(blockbench.clock_pulse(0.5)) == pytest.approx(12.5, abs=1e-9)
+    assert f"Vclk clk_source 0 {blockbench.clock_pulse(0.5)}\n" in DECK.read_text()
+
+
+def test_committed_image_deck_runs_the_schedule_and_writes_the_trace():
+    text = (ROOT / "designs/ampdac/netlist/ampdac_image_tb.spice").read_text()
+    assert len(re.findall(r"^\.ic v\(xdut\.xlogic\.\S+\.net5\)=0$", text, re.M)) == 46
+    assert re.findall(r"^save .*$", text, re.M) == ["save vout#branch v(clk) v(interp)"]
+    assert re.search(r"^\.options method=gear\b", text, re.M)
+    assert re.search(r"^wrdata image_trace\.txt iout v\(clk\) v\(interp\)$", text, re.M)
+
+    codes, interp_ns, _, _, stop_ns = blockbench.image_schedule()
+    assert re.search(rf"^tran 1n {stop_ns:g}n 0 [1-9]\d*n$", text, re.M)
+    assert f"Vclk clk_source 0 {blockbench.clock_pulse(blockbench.IMAGE_DUTY)}\n" in text
+    assert f"Vinterp interp_source 0 PWL(0n 0 {interp_ns:g}n 0 {interp_ns + blockbench.EDGE_NS:g}n {{vdd}})" in text
+    joined = text.replace("\n+ ", " ")
+    for bit in range(8):
+        assert f"Vd{bit} d{bit}_source 0 {blockbench.code_pwl(bit, codes)}\n" in joined

@@ -44,7 +44,7 @@ pyproject.toml). Nothing else needs installing.
     make layout      build/gds/*.gds drawn by larvix.layout (GDS is never committed), and
                      build/pex/ampdac_core.spice, the core's own RC extraction for its static bench
     make block-schematic    ampdac_logic's xschem schematic from the routed netlist (larvix.blockschematic),
-                     the block's schematic and its settle bench (larvix.blockbench), netlisted by xschem
+                     the block's schematic and its settle and image benches (larvix.blockbench), netlisted by xschem
     make block       build/gds/ampdac.gds: the core and the routed logic, straps and supplies
                      (larvix.layout.block), after make block-schematic
     make check-layout       the matrix's dummy ring and shield checks on its GDS, and the block's
@@ -95,16 +95,17 @@ the core and the routed logic: its layout, its schematic with the logic as the r
 netlist of kit cells, drc, lvs and extraction in `signoff run`, the connectivity check of
 its decoder lines with the planted swap of two lines as a test, and its settle bench at
 five corners, where the settling row and the project's clock feedthrough row are met with
-the logic's port buffers placed under their pins. Also built: the kit
-reader, the matrix map, the image theory, the IR check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
+the logic's port buffers placed under their pins, and its image bench at five corners, where
+the image row is met with CLK at the end of its duty-cycle range that shortens tau. Also
+built: the kit reader, the matrix map, the image theory, the IR check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
 the prediction test", "ampdac_unit: the DAC's unit cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
 two-matrix core and its static linearity", "ampdac_logic: the DAC's input register,
 decoder and banks", "ampdac: the amplitude DAC block" and "The DAC's image: sinc theory", all under
 designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
 that a review of the plan or the work found, its severity, its fix and what covers it.
 
-Not built: everything on signoff/pending, each with its reason (the block's image and ramp
-benches, the segmentation study, the views, the charge pump).
+Not built: everything on signoff/pending, each with its reason (the block's ramp bench and
+the envelope model, the segmentation study, the views, the charge pump).
 
 ## CI
 

@@ -11,7 +11,7 @@ matrices' currents add on OUT. One LSB of the block is two unit currents, since 
 matrices hold the same code once both banks have taken it.
 
 `make block` builds it. `make block-schematic` writes the logic's schematic from the
-routed netlist and the block's schematic and settle bench (larvix.blockschematic,
+routed netlist and the block's schematic and its settle and image benches (larvix.blockschematic,
 larvix.blockbench), and larvix.layout.block draws the layout from the core's GDS and the
 logic's routed GDS (build/gds/ampdac.gds).
 
@@ -25,12 +25,17 @@ logic's routed GDS (build/gds/ampdac.gds).
 | RF | in | Metal4 | shared strap on the core's centre line | gates of all current sources: DC bias and carrier |
 | VDD | supply | TopMetal2 | bar across the logic | the logic's supply, 1.2 V |
 | VSS | supply | TopMetal2 | bar near the core's top edge | sources, dummies, shields, substrate ties and the logic's ground |
-| CLK | in | Metal2 | middle of the logic's bottom edge | code clock, 40 MHz |
+| CLK | in | Metal2 | middle of the logic's bottom edge | code clock, 40 MHz, high for 49 to 51 % of its period at the pin |
 | D[7:0] | in | Metal2 | logic's bottom edge, beside CLK | amplitude code, taken on the rising edge |
 | INTERP | in | Metal2 | logic's bottom edge, beside CLK | 1: bank B on the falling edge; 0: on the rising edge |
 
 INTERP must change with D, a quarter period or more after the rising edge of CLK and
 before the falling one (the logic's page, section Ports).
+
+CLK must be high for 49 to 51 % of its period at the pin. With INTERP high, bank B takes
+each word on the falling edge and bank A the same word on the next rising edge, so the two
+matrices' copies of a code lie the clock's low phase apart, and the image row rests on
+that delay (section Image bench).
 
 ## Layout
 
@@ -344,6 +349,100 @@ feedthrough_lsb agrees within 0.015 LSB at ss and 0.023 LSB at sf, inside the 0.
 that case DR15 asks. settle_ns reads 0.022 ns long at ss and 0.133 ns long at sf, where the
 interpolated mode's figure is 0.166 ns long. That is more than the 0.1 ns the method met at
 tt, on the side that reads slow, with 3.5 ns left to the row's limit.
+
+## Image bench
+
+With INTERP high the block is a 2-fold interpolating DAC. Bank B takes each word on the
+falling edge of CLK and bank A the same word on the next rising edge, so matrix B's copy of
+the output leads matrix A's by the clock's low phase plus the difference of the two paths'
+delays. We call that delay tau. The sum of two copies tau apart carries each component at f
+with the factor |cos(pi f tau)|, so the image at 35 MHz of a 5 MHz tone drops against the
+tone by 20 log10(|cos(pi 5 MHz tau)| / |cos(pi 35 MHz tau)|), 14.03 dB at tau = 12.5 ns
+("The DAC's image: sinc theory"). With INTERP low both banks take the word on the rising
+edge, the block is one zero-order hold, and the image sits at -16.9 dBc by the sinc theory.
+The specification's image row asks for 10 dB between the two.
+
+### Duty cycle and the tau budget
+
+The block accepts a CLK that is high for 49 to 51 % of its period at the pin. tau grows
+with the low phase up to the image's null at 14.29 ns, so 51 % is the end of the range that
+shortens tau, and the image bench runs there.
+
+| Term | tau (ns) | Image gain by theory (dB) |
+|---|---|---|
+| low phase at 51 % high | 12.25 | 12.91 |
+| less 0.3 ns of skew between the banks, budgeted | 11.95 | 11.75 |
+| the row | | 10.00 |
+
+The logic's bank clocks differ by at most 38.3 ps at the slow corner ("ampdac_logic: the
+DAC's input register, decoder and banks", section Clock arrival at the banks). The rest of
+the 0.3 ns budget is for the registers, the port buffers and the straps, and the bench
+measures tau through all of them. The 1.75 dB left between 11.75 dB and the row is for the
+two matrices' mismatch and for glitches. A gain difference e between the matrices leaves
+at most e/2 of the zero-order-hold image beside the interpolated one, -69.0 dBc for e =
+0.5 %, against about -29.9 dBc, so that much mismatch moves the gain by under 0.1 dB.
+Glitches are in the bench.
+
+### The bench
+
+The testbench ampdac_image_tb (xschem, netlisted to a plain deck, written by
+larvix.blockbench) drives a full-scale 5 MHz tone, 8 codes a period (128, 218, 255, 218,
+128, 37, 0, 37), at 40 MHz, with CLK high 51 % of its period at its source. OUT is held at
+vdd by the source that senses its current, RF sits at 0.55 V, and CLK, D and INTERP come
+from ideal sources through sg13g2_buf_1 cells of the kit, as in the settle bench. Every
+register starts at 0 by `.ic`. Both modes share one deck and its warm-up.
+
+| Time (at the sources) | What happens |
+|---|---|
+| 5 ns | first rising edge of CLK, which takes the first code |
+| 5 to 77.5 ns | three clocks of warm-up |
+| 77.5 to 277.5 ns | INTERP = 0: one period of the tone, the zero-order-hold window |
+| 287.5 ns | INTERP rises, 7.5 ns after a rising edge, as D changes |
+| 297.75 ns | the first falling edge with INTERP high: bank B takes its first word |
+| 302.5 to 502.5 ns | INTERP = 1: one period of the tone, the interpolated window |
+| 505 ns | end |
+
+larvix.image reads the output current, CLK and INTERP from the run's image_trace.txt. It
+finds the windows from CLK at the block's pin, 2.5 ns before a rising edge, about 0.19 ns
+later than at the source. Each window is resampled at 200,000 uniform points (1 ps apart),
+and a DFT gives the tone at bin 1 and the image at bin 7. image_dbc_zoh and
+image_dbc_interp are the image against the tone in each window, and image_gain_db their
+difference. tau_ns is the mean delay from bank B's half step after each falling edge to
+bank A's after the next rising edge, each at the midpoint of its half step, over the 8 code
+steps of the interpolated window. theory_gain_db is the sinc theory at that tau, and the
+script also prints tau_spread_ns (the spread of the 8 delays), theory_zoh_dbc and
+clk_duty_pct, the clock's high phase at the pin. A window that is not a whole number of
+the tone's periods fails, as does a missing, short or garbled trace, a clock period more
+than 1 % off 25 ns, or an INTERP that changes inside a window. tests/test_spectrum.py
+holds the DFT of an ideal zero-order-hold staircase, built in numpy, within 0.05 dB of the
+sinc theory and an ideal interpolated one within 0.05 dB of the theory at its tau.
+
+### Results
+
+The figures come from local `signoff sim` runs of the bench as committed with it, on
+signoff's capacitance-only extraction of the block, three corners side by side and then
+two, on the machine's eight cores (nproc 8). The image row has no supply of its own, so
+each corner runs at its own. The table and the picture were made by `python -m
+larvix.imageplot` on those run folders. skew is tau less the low phase of CLK at the pin.
+
+| Run | image_dbc_zoh | image_dbc_interp | image_gain_db | tau_ns | theory_gain_db | CLK high at the pin (%) | skew (ps) | Run time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | -16.90 | -29.93 | 13.03 | 12.272 | 13.00 | 51.00 | +22.7 | 585 |
+| ss, 1.08 V, 125 C | -16.91 | -29.84 | 12.93 | 12.248 | 12.90 | 50.99 | -3.2 | 593 |
+| ff, 1.32 V, -40 C | -16.90 | -29.82 | 12.92 | 12.248 | 12.91 | 51.00 | -2.6 | 599 |
+| sf, 1.08 V, 27 C | -16.91 | -29.94 | 13.03 | 12.273 | 13.01 | 51.02 | +28.8 | 534 |
+| fs, 1.08 V, 27 C | -16.91 | -29.85 | 12.93 | 12.250 | 12.91 | 50.99 | -2.0 | 524 |
+
+![Spectrum of the image bench at tt in both modes, with the sinc theory marked](block_image.png)
+
+The row is met at every corner with 2.9 dB to spare, and each gain lies within 0.03 dB of
+the theory at its measured tau. The zero-order-hold image is within 0.01 dB of the sinc
+theory's -16.90 dBc. The measured skew, at most 29 ps, is a tenth of the budget, and the 8
+delays of a run spread by at most 0.039 ns. Neither mismatch nor glitches show beside the
+theory, so the 1.75 dB kept for them is unused at nominal. The picture shows the images
+at 45 and 75 MHz on their theory as well. The components at 10 to 30 MHz, -56 dBc and
+below in both modes, are mostly the rounding of the 8 codes, whose own DFT puts 10, 15 and
+20 MHz at -54 dBc before the hold's sinc.
 
 ## Budget
 

@@ -3,9 +3,9 @@
 The amplitude DAC holds each code for one period of its 40 MHz code clock, so a 5 MHz tone
 leaves an image at 35 MHz. The block reduces that image with 2-fold interpolation, in which
 two matrices take the same code a delay tau apart. larvix.spectrum holds the theory of
-both cases. The image bench will print it beside its measurement, but the block and its
-bench are not built yet, so every figure on this page is a formula evaluated by the module
-and none comes from a simulation.
+both cases, and every figure on this page is a formula evaluated by that module. The image
+bench measures the block against it after extraction ("ampdac: the amplitude DAC block",
+section Image bench), and its post script prints this theory at the tau it measures.
 
 ## Zero-order hold
 
@@ -40,17 +40,25 @@ These figures and the -16.9 dBc above were printed by
 
 ## Duty cycle
 
-The banks take opposite edges of the clock, so tau is the shorter phase of the clock,
-moved by any internal skew. Without skew, tau = min(duty, 1 - duty) / f_clk, and a 45/55
-clock gives tau = 11.25 ns and 9.56 dB. With 0.3 ns of skew that shortens tau further,
-tau = 10.95 ns and the gain falls to 8.78 dB, below the row. The block's datasheet must
-therefore state the permitted duty cycle, and the image bench must run at the duty limit
-that shortens tau (case SR2 of the review table, doc/design_review.rst).
+Bank A takes each word on the rising edge of CLK. With INTERP high bank B takes it on the
+falling edge before, because the input register has held it since the last rising edge.
+Matrix B's copy therefore leads matrix A's by the clock's low phase, moved by any skew
+between the two paths: tau = (1 - duty) / f_clk for a clock that is high for the fraction
+duty of its period. The gain rises with tau up to the image's null at 1 / (2 x 35 MHz) =
+14.29 ns, so a clock that is high for longer than half its period is the worse end of a
+range. A 55 % clock gives tau = 11.25 ns and 9.56 dB, and 0.3 ns of skew shortens tau to
+10.95 ns and 8.78 dB, below the row. The block therefore accepts 49 to 51 %, and the image
+bench runs at 51 % (case SR2 of the review table, doc/design_review.rst).
 
-| case | tau (ns) | image gain (dB) |
+| Case | tau (ns) | image gain (dB) |
 |---|---|---|
-| 45/55 or 55/45 clock | 11.25 | 9.56 |
-| 45/55 clock and 0.3 ns of skew | 10.95 | 8.78 |
+| clock high 49 % | 12.75 | 15.32 |
+| clock high 51 % | 12.25 | 12.91 |
+| clock high 51 %, 0.3 ns of skew | 11.95 | 11.75 |
+| clock high 55 % | 11.25 | 9.56 |
+| clock high 55 %, 0.3 ns of skew | 10.95 | 8.78 |
 
-These were printed by `python -m larvix.spectrum --duty 0.45 --duty 0.55 --tau-ns 10.95`
-at commit d4d93a0. tests/test_spectrum.py holds the module to the figures on this page.
+These were printed by `python -m larvix.spectrum --duty 0.49 --duty 0.51 --duty 0.55
+--tau-ns 11.95 --tau-ns 10.95`. Until this bench was built the page took tau as the
+clock's shorter phase, which made 45 % and 55 % alike; a 45 % clock in fact gives 13.75 ns
+and 24.4 dB. tests/test_spectrum.py holds the module to the figures on this page.
