@@ -90,7 +90,11 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        core-minutes in a run of 2606 s, which held the two cores for 86.9 core-minutes.
        With the block's settle bench, at c805b1b: 3217 s and 92.4 core-minutes (static
        40.8, settle 26.1, the fault's static 7.7, Monte Carlo 12.8, logic 4.9), over the
-       plan by the settle bench's share (case DR11).
+       plan by the settle bench's share (case DR11). With the image bench too, in .ci/run
+       on a clean clone of 4db03a3 on eight cores: 1686 s and 132.7 core-minutes (image
+       41.3, static 41.3, settle 26.1), projected 28.0 minutes on eight cores and 70.4 on
+       two. That is over 120 core-minutes and 60 minutes on two cores, so larvix.budget
+       would fail on a machine of two cores (the block's page, section Budget).
    * - DR5
      - The image gain rests on the delay tau between the banks' copies of a code.
        Transparent latches behind the decoder lose up to 1.2 ns at ss, and the gain falls
@@ -103,12 +107,12 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        11.9 and 9.7 dB. ampdac_logic has edge-triggered banks behind two XOR cells of one
        size; its bench checks each bank's edge in both modes, and ``signoff run
        signoff/ampdac_logic.toml`` passes. ``python -m larvix.bank_clocks`` in ``make test``
-       gives the bank clocks' difference at three corners and both modes (at most 18.8 ps
-       at the slow corner, on the logic's page) and fails past 0.3 ns. Row image in signoff
+       gives the bank clocks' difference at three corners and both modes (at most 38.3 ps,
+       in the zoh mode at the slow corner, on the logic's page) and fails past 0.3 ns. Row image in signoff
        run: the image bench on the extracted block measures tau from the two banks' half
-       steps on OUT and prints the theory at that tau. In local ``signoff sim`` runs at
-       five corners the gain was 12.92 to 13.03 dB with tau 12.248 to 12.273 ns, each
-       within 0.03 dB of its theory ("ampdac: the amplitude DAC block", section Image
+       steps on OUT and prints the theory at that tau. In the CI run of 4db03a3 at five
+       corners the gain was 12.92 to 13.03 dB with tau 12.248 to 12.273 ns, each within
+       0.03 dB of its theory ("ampdac: the amplitude DAC block", section Image
        bench).
    * - DR6
      - In INTERP = 1 bank B moves 12.5 ns after bank A, so a step timed to its final value
@@ -194,7 +198,10 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        larvix.budget prints it in CI's table with the DAC's sign-off time. In .ci/run on a
        clean clone of c805b1b held to two cores: 3217 s, settle 5 runs 26.1 and static 45
        runs 40.8 of 92.4 core-minutes, over the 80 planned by the settle bench's share; the
-       levers that gave nothing and the next one are on the block's page.
+       levers that gave nothing and the next one are on the block's page. The image bench
+       runs both modes in one deck of 505 ns after three clocks of warm-up, one period of
+       the tone a mode, by the same method: 5 runs of 41.3 core-minutes in the CI run of
+       4db03a3 on eight cores, which puts the sum at 132.7, over the 120 of two cores.
    * - DR12
      - At ngspice's default tolerances a settled current jumped by 4 LSB at a clock edge,
        and the settle figure read the solver's error as 12.5 ns.
@@ -206,7 +213,9 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        1e-5 with a step limit of 1 ns, and 1.149 against 1.084 ns in the interpolated mode.
        Four looser settings, 24 to 30 % cheaper, read 1.28 to 1.41 ns and missed the spike
        at the falling clock edge that both the reference and gear see ("ampdac: the
-       amplitude DAC block", section Method and tolerance).
+       amplitude DAC block", section Method and tolerance). The image bench uses the same
+       method: at tt its image_gain_db read 13.025 dB against 12.940 for the tight
+       reference, within 0.1 dB (same page, section Image bench).
    * - DR13
      - A swap of two thermometer lines made in schematic and layout alike passes LVS and
        moves the ramp by under 0.01 LSB, and the turn-on order that cancels the gradient is
@@ -360,8 +369,8 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        image page had taken tau as the shorter phase, which made 45 % and 55 % alike; a
        45 % clock in fact gives 24.4 dB. The image bench runs at 51 %.
      - Row image in signoff run, on the image bench with CLK high 51 % at its source (50.99
-       to 51.02 % at the pin), met at five corners in local ``signoff sim`` runs of the
-       bench ("ampdac: the amplitude DAC block", section Image bench).
+       to 51.02 % at the pin), met at five corners in the CI run of 4db03a3 ("ampdac: the
+       amplitude DAC block", section Image bench).
        tests/test_spectrum.py holds 9.56 and 8.78 dB and that 51 % gives less gain than
        49 %.
    * - FT1

@@ -123,16 +123,15 @@ projects the wall time on 2 and 8 cores by taking each phase's runs in their ord
 on the first free core. It fails when the projection for the machine's own cores passes 60
 minutes.
 
-On a clean clone of commit 12fc88d, 2026-12-21, on the machine's eight cores (nproc 8) with
-an empty HOME, .ci/run took 1457 s and left the tree clean: 666 tests, the layout checks
-with the block's connectivity, the logic's sign-off (SIGNOFF PASS in 39 s), then the DAC's
-sign-off run (1036 s), SIGNOFF OPEN with the image and ramp rows open on signoff/pending,
-the settling and feedthrough rows met at every corner and all three faults caught, the IR
-check and the prediction test passed. The budget table gave 108.8 core-minutes: static 45
-runs 51.1, settle 5 runs 31.7, the halve_msb_segment fault's 5 static runs 5.1, the
-prediction's Monte Carlo 13.1, unit 0.1, the logic's flow 2.6 (CPU) and its sign-off 5.2.
-The serial part was 6.2 minutes and the longest run a settle run of 6.8 minutes, and the
-projection gave 24.2 minutes on eight cores and 59.7 on two. Runs are slower eight side by
-side than two, so the two-core figure is on the slow side. Held to two cores, .ci/run took
-3217 s at c805b1b and 3517 s at eafd9ef ("ampdac: the amplitude DAC block", section Budget,
-names the levers left).
+On a clean clone of commit 4db03a3, 2026-12-21, on the machine's eight cores (nproc 8) with
+an empty HOME, .ci/run took 1686 s and left the tree clean: 724 tests, the layout checks
+with the block's connectivity, the logic's sign-off (SIGNOFF PASS), then the DAC's
+sign-off run (1296 s), SIGNOFF OPEN with the ramp row open on signoff/pending, the
+settling, feedthrough and image rows met at every corner and all three faults caught, the
+IR check and the prediction test passed. The budget table gave 132.7 core-minutes: image 5
+runs 41.3, static 45 runs 41.3, settle 5 runs 26.1, the halve_msb_segment fault's 5 static
+runs 4.0, the prediction's Monte Carlo 12.3, unit 0.1, the logic's flow 2.4 (CPU) and its
+sign-off 5.1. The serial part was 5.8 minutes and the longest run an image run of 8.4
+minutes, and the projection gave 28.0 minutes on eight cores and 70.4 on two. On a machine
+of two cores CI would overrun its 60 minutes and larvix.budget would fail ("ampdac: the
+amplitude DAC block", section Budget, names the levers left).

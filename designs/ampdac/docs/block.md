@@ -417,21 +417,40 @@ than 1 % off 25 ns, or an INTERP that changes inside a window. tests/test_spectr
 holds the DFT of an ideal zero-order-hold staircase, built in numpy, within 0.05 dB of the
 sinc theory and an ideal interpolated one within 0.05 dB of the theory at its tau.
 
+### The method against the tight reference
+
+The bench runs with the settle bench's method, gear at the default tolerance with a step
+limit of 5 ns. We ran it once against the tight reference at tt, trapezoidal integration at
+reltol 1e-5 with a step limit of 1 ns: ngspice on the deck and netlist of a local
+`signoff sim` run at tt, which gave the figures of the table below, on one core with other
+runs beside it.
+
+| Integration | Run time (s) | Points | image_dbc_zoh | image_dbc_interp | image_gain_db | tau_ns | theory_gain_db |
+|---|---|---|---|---|---|---|---|
+| trapezoidal, reltol 1e-5, step limit 1 ns (reference) | 1929 | 7799 | -16.906 | -29.846 | 12.940 | 12.253 | 12.927 |
+| gear, default tolerance, step limit 5 ns (chosen) | 585 | 1898 | -16.905 | -29.930 | 13.025 | 12.272 | 13.005 |
+
+The two gains agree within 0.085 dB, inside the 0.1 dB we asked of the method, and the
+zero-order-hold images within 0.001 dB. The chosen method reads the gain high by that much,
+with 2.9 dB to the row. tau differs by 19 ps, and each run's gain lies within 0.02 dB of
+the theory at its own tau.
+
 ### Results
 
-The figures come from local `signoff sim` runs of the bench as committed with it, on
-signoff's capacitance-only extraction of the block, three corners side by side and then
-two, on the machine's eight cores (nproc 8). The image row has no supply of its own, so
-each corner runs at its own. The table and the picture were made by `python -m
-larvix.imageplot` on those run folders. skew is tau less the low phase of CLK at the pin.
+The table comes from the CI run of commit 4db03a3 on a clean clone (`signoff run
+signoff/ampdac.toml` in `make test`, nproc 8), on signoff's capacitance-only extraction of
+the block, and the picture from the same run's tt trace. Both were made by `python -m
+larvix.imageplot` on that run's folders. Local `signoff sim` runs of the same deck, block
+and post script gave every figure to the same digits. The image row has no supply of its
+own, so each corner runs at its own. skew is tau less the low phase of CLK at the pin.
 
 | Run | image_dbc_zoh | image_dbc_interp | image_gain_db | tau_ns | theory_gain_db | CLK high at the pin (%) | skew (ps) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | -16.90 | -29.93 | 13.03 | 12.272 | 13.00 | 51.00 | +22.7 | 585 |
-| ss, 1.08 V, 125 C | -16.91 | -29.84 | 12.93 | 12.248 | 12.90 | 50.99 | -3.2 | 593 |
-| ff, 1.32 V, -40 C | -16.90 | -29.82 | 12.92 | 12.248 | 12.91 | 51.00 | -2.6 | 599 |
-| sf, 1.08 V, 27 C | -16.91 | -29.94 | 13.03 | 12.273 | 13.01 | 51.02 | +28.8 | 534 |
-| fs, 1.08 V, 27 C | -16.91 | -29.85 | 12.93 | 12.250 | 12.91 | 50.99 | -2.0 | 524 |
+| tt, 1.20 V, 27 C | -16.90 | -29.93 | 13.03 | 12.272 | 13.00 | 51.00 | +22.7 | 494 |
+| ss, 1.08 V, 125 C | -16.91 | -29.84 | 12.93 | 12.248 | 12.90 | 50.99 | -3.2 | 500 |
+| ff, 1.32 V, -40 C | -16.90 | -29.82 | 12.92 | 12.248 | 12.91 | 51.00 | -2.6 | 507 |
+| sf, 1.08 V, 27 C | -16.91 | -29.94 | 13.03 | 12.273 | 13.01 | 51.02 | +28.8 | 490 |
+| fs, 1.08 V, 27 C | -16.91 | -29.85 | 12.93 | 12.250 | 12.91 | 50.99 | -2.0 | 487 |
 
 ![Spectrum of the image bench at tt in both modes, with the sinc theory marked](block_image.png)
 
@@ -445,6 +464,22 @@ below in both modes, are mostly the rounding of the 8 codes, whose own DFT puts 
 20 MHz at -54 dBc before the hold's sinc.
 
 ## Budget
+
+The image bench is the most expensive bench per run. In the CI run of commit 4db03a3 (clean
+clone, empty HOME, nproc 8) .ci/run took 1686 s, 28.1 minutes of CI's 60, and
+larvix.budget printed, in core-minutes: image 5 runs 41.3, static 45 runs 41.3, settle 5
+runs 26.1, the halve_msb_segment fault's 5 static runs 4.0, the prediction's Monte Carlo
+12.3, unit 0.1, the logic's flow 2.4 (CPU) and its sign-off 5.1, 132.7 in all. An image run
+took 487 to 507 s with eight runs side by side, the longest single run of CI. The DAC's
+sign-off took 1296 s. The projection gave 28.0 minutes on eight cores and 70.4 on two, from
+a serial part of 5.8 minutes. On eight cores that is within the 45 minutes we plan for. On
+two cores it is over CI's 60 minutes by about 10, and the sum is over the 80 core-minutes
+planned by the image bench's share and over the 120 that two cores give in an hour, so
+larvix.budget would fail on a machine of two cores. The
+image bench is run as planned: one deck for both modes with one warm-up, one period of the
+tone a mode, gear at the default tolerance, and the trace of the current, CLK and INTERP
+alone. A machine of two cores would need the levers named below, or the image and settle
+benches at fewer corners, which the specification's rows do not allow.
 
 In the CI run of commit 859fc8e (clean clone, empty HOME, nproc 8) .ci/run took 1446 s,
 24.1 minutes of CI's 60. larvix.budget printed, in core-minutes: static 45 runs 52.4,

@@ -59,6 +59,6 @@ bench runs at 51 % (case SR2 of the review table, doc/design_review.rst).
 | clock high 55 %, 0.3 ns of skew | 10.95 | 8.78 |
 
 These were printed by `python -m larvix.spectrum --duty 0.49 --duty 0.51 --duty 0.55
---tau-ns 11.95 --tau-ns 10.95`. Until this bench was built the page took tau as the
+--tau-ns 11.95 --tau-ns 10.95` at commit 4db03a3. Until this bench was built the page took tau as the
 clock's shorter phase, which made 45 % and 55 % alike; a 45 % clock in fact gives 13.75 ns
 and 24.4 dB. tests/test_spectrum.py holds the module to the figures on this page.
