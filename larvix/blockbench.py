@@ -78,9 +78,10 @@ def tone_codes():
 
 def image_schedule():
     """Codes sampled at the rising edges 1, 2, ..., the time INTERP rises, the two windows
-    (start, stop) in ns as the source's edges place them, and the stop time. The zero-order-hold window follows the warm-up;
-    INTERP rises after the window's last rising edge, bank B takes its first word on that
-    clock's fall, and the interpolated window starts before the next rise."""
+    (start, stop) in ns as the source's edges place them, and the stop time. The
+    zero-order-hold window follows the warm-up; INTERP rises after the window's last rising
+    edge, bank B takes its first word on that clock's fall, and the interpolated window
+    starts before the next rise."""
     tone = tone_codes()
     periods = 2 * len(tone) + WARMUP_CLOCKS + 1
     codes = [tone[k % len(tone)] for k in range(periods)]

@@ -23,6 +23,8 @@ def collect(folder):
         if run.is_dir():
             trace = settling.read_trace(run / image.TRACE)
             windows, figures = image.measure(*trace)
+            if "tau_note" in figures:
+                raise image.ImageError(f"{run.name}: tau is not measured: {figures['tau_note']}")
             runs[run.name] = (windows, figures, trace)
     if not runs:
         raise image.ImageError(f"{folder} holds no run of the image bench")
@@ -46,9 +48,8 @@ def theory(tau_s):
         f = order * image.F_TONE
         if min(abs(f - k * clock) for k in range(ORDERS)) != image.F_TONE or order == 1:
             continue
-        zoh[f] = 20 * math.log10(abs(np.sinc(f / clock)) / abs(np.sinc(image.F_TONE / clock)))
-        interp[f] = zoh[f] + 20 * math.log10(abs(math.cos(math.pi * f * tau_s))
-                                             / abs(math.cos(math.pi * image.F_TONE * tau_s)))
+        zoh[f] = spectrum.hold_dbc(f, image.F_TONE, clock)
+        interp[f] = zoh[f] - spectrum.interp_gain_db(tau_s, image.F_TONE, f)
     return zoh, interp
 
 

@@ -22,12 +22,19 @@ def _check(name, x):
 
 def zoh_image_dbc(f_tone=5e6, f_clk=40e6):
     """Image level of a zero-order hold, dBc."""
-    _check("f_tone", f_tone)
-    _check("f_clk", f_clk)
+    return hold_dbc(f_clk - f_tone, f_tone, f_clk)
+
+
+def hold_dbc(f, f_tone=5e6, f_clk=40e6):
+    """Level at f of a sampled tone through a zero-order hold, against the tone, dBc."""
+    for name, x in (("f", f), ("f_tone", f_tone), ("f_clk", f_clk)):
+        _check(name, x)
     if f_tone >= f_clk / 2:
         raise ValueError("the tone must lie below half the clock")
     sinc = lambda x: math.sin(math.pi * x) / (math.pi * x)  # noqa: E731
-    return 20 * math.log10(abs(sinc((f_clk - f_tone) / f_clk)) / abs(sinc(f_tone / f_clk)))
+    if abs(sinc(f / f_clk)) < 1e-12:
+        raise ValueError(f"the hold has a null at {f:g} Hz")
+    return 20 * math.log10(abs(sinc(f / f_clk)) / abs(sinc(f_tone / f_clk)))
 
 
 def interp_gain_db(tau_s, f_tone=5e6, f_image=35e6):

@@ -59,3 +59,10 @@ def test_a_run_without_its_trace_fails(tmp_path):
     (tmp_path / "tt").mkdir()
     with pytest.raises(Exception, match="missing"):
         imageplot.collect(tmp_path)
+
+
+def test_a_run_without_tau_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    write(tmp_path / "tt", trace(swapped=True))
+    with pytest.raises(image.ImageError, match="tt: tau is not measured"):
+        imageplot.collect(tmp_path)

@@ -175,3 +175,13 @@ def test_half_a_period_fails():
     time, wave = staircase([0.0, 0.0])
     with pytest.raises(spectrum.SpectrumError, match="whole number"):
         spectrum.image_dbc(time, wave, 100e-9, 200e-9)
+
+
+def test_hold_level_at_the_images_and_its_null():
+    assert spectrum.hold_dbc(35e6) == pytest.approx(spectrum.zoh_image_dbc(), abs=1e-12)
+    assert spectrum.hold_dbc(5e6) == pytest.approx(0.0, abs=1e-12)
+    # 45 MHz: |sin(9 pi / 8)| / (9 pi / 8) against sin(pi / 8) / (pi / 8), 1/9 or -19.1 dBc
+    assert spectrum.hold_dbc(45e6) == pytest.approx(20 * math.log10(1 / 9), abs=1e-9)
+    assert spectrum.hold_dbc(45e6) < spectrum.hold_dbc(35e6)
+    with pytest.raises(ValueError, match="null"):
+        spectrum.hold_dbc(40e6)
