@@ -7,8 +7,8 @@ block has found. Cases DR1 to DR10 and LU.b come from the design review of the L
 DR16 from its third round, with the severity given there. Cases SR1 and SR2
 come from the second review of the plan, MX1 and MX2 from the drawing of the matrix,
 CX1, ST1 and PC1 from the core and its static bench, SZ1 from the Pelgrom fit and
-the sizing, FT1 from the block's settle bench, and MT1 from a mutation draw over the
-project's own checks. The figures in the failing cases of DR1 to
+the sizing, FT1 from the block's settle bench, and MT1 and MT2 from two mutation draws
+over the project's own checks. The figures in the failing cases of DR1 to
 DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
@@ -410,3 +410,22 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        zero and downwards), tests/test_dummy_ring.py (four sides, four corners, the spread's
        range). Each of the first four places' tests failed on its mutant in a scratch copy;
        a doubled spread fails the dummy ring tests, a halved one passes them.
+   * - MT2
+     - A second draw, of 80 single-point mutations over 16 modules of larvix, each run
+       against its module's tests, was caught at 61 of 80 (the figures are the draw's own,
+       as the issue that filed it gives them; the draw was not run again here). Eight
+       survivors were gaps: the smallest step taken from code 2 on, gm/ID as gm times ID,
+       the unit bench's length tolerance doubled, two ngspice workers on one allowed core,
+       a tone at half the clock accepted, the tau of larvix.spectrum's command in units of
+       2 ns, the printed s_W of the gate fit doubled and a budget row's core-minutes as
+       seconds times 60.
+     - medium
+     - A test of each place. One product change: the unit bench tells the two devices
+       apart by a length within half a grid step (2.5 nm) of the size; before, a length
+       one 5 nm step off was refused only because 0.605 - 0.6 rounds above 0.005.
+     - tests/test_linearity.py (a falling first step), tests/test_unitbench.py (gm/ID of
+       the fixture; 595 nm and 605 nm against 600 nm), tests/test_spice.py (one allowed
+       core), tests/test_spectrum.py (a tone at 20 MHz on a 40 MHz clock; tau 12.5 ns),
+       tests/test_pelgrom.py (the printed terms of both fits), tests/test_budget.py (a run
+       of 120 s prints 2.0). Each test failed on its mutant in a scratch copy and passes
+       on the code as it stands.

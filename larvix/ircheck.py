@@ -1,5 +1,4 @@
-"""IR check of the static rows: the INL that the shared VSS resistance predicts, beside the
-extracted static run at the same corner."""
+"""IR check: the INL that the shared VSS resistance predicts, beside the static run."""
 import argparse
 import sys
 from pathlib import Path

@@ -49,7 +49,7 @@ def classify(devices, cs_l_um, sw_l_um):
         raise BenchError("CS and switch lengths are equal: the devices cannot be told apart")
 
     def near(dev, l_um):
-        return abs(dev["l"] * 1e6 - l_um) < 0.005
+        return abs(dev["l"] * 1e6 - l_um) < 0.0025
 
     cs = [d for d in devices if near(d, cs_l_um)]
     sw = [d for d in devices if near(d, sw_l_um)]

@@ -64,6 +64,12 @@ def test_table_sums_runs_of_a_bench(tmp_path):
     assert rows[("faults/halve", "static")] == (1, 256, 90.0)
 
 
+def test_a_row_prints_its_own_core_minutes(tmp_path, capsys):
+    run(tmp_path, "static", "tt", DC, 120)
+    assert budget.main([str(tmp_path), "--cores", "8"]) == 0
+    assert "| spec | static | 1 | 256 | 120 s | 2.0 |" in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("cores", [2, 8])
 def test_just_past_the_hard_limit_fails(tmp_path, capsys, cores):
     run(tmp_path, "static", "tt", DC, cores * 60 * 60 + 6)

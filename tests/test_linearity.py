@@ -80,6 +80,12 @@ def test_falling_step_is_negative():
     assert fig["worst_dnl_code"] == 60
 
 
+def test_falling_first_step_is_negative():
+    # code 1 is 1.2 LSB low, so the first step falls and the second is long
+    fig = lin.figures(ramp({1: -0.2, 2: 2.2}))
+    assert fig["min_step_lsb"] == pytest.approx(-0.2)
+
+
 def test_inl_bow_by_hand():
     # I_k = k + a k (255 - k): ends at 0 and 255, so LSB = 1 and INL_k = a k (255 - k)
     a = 1e-4

@@ -102,6 +102,17 @@ def test_a_vt_just_past_15_percent_of_the_kit_fails(ratio, agree):
     assert f"ratio {ratio:.3f}" in lines[-1]
 
 
+def test_printed_fit_terms_are_the_fits_own():
+    result = {"gate": pelgrom.Fit(3.9e-3, 0.5e-3, 0.2e-3, [1.0] * 12),
+              "current": pelgrom.Fit(3.1e-3, 0.7e-3, 0.3e-3, [1.0] * 12), "sizes": montecarlo.grid(),
+              "gm_over_id": [7.0] * 12, "sigma_vgs_v": [1e-3] * 12, "sigma_current": [1e-2] * 12}
+    lines, _ = pelgrom.report(result, "nmos", 3.9e-3)
+    gate = next(line for line in lines if "gate fit" in line)
+    current = next(line for line in lines if "current fit" in line)
+    assert "A_VT 3.900 mV um, s_W 0.500 mV um, s_L 0.200 mV um" in gate
+    assert "A 3.100 mV um, s_W 0.700 mV um, s_L 0.300 mV um" in current
+
+
 def device_data(path, drop=None):
     """A devices file of synthetic draws with the kit's A_VT, in larvix.montecarlo's form."""
     rng = np.random.default_rng(5)

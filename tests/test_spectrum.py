@@ -185,3 +185,9 @@ def test_hold_level_at_the_images_and_its_null():
     assert spectrum.hold_dbc(45e6) < spectrum.hold_dbc(35e6)
     with pytest.raises(ValueError, match="null"):
         spectrum.hold_dbc(40e6)
+
+
+def test_a_tone_at_half_the_clock_fails():
+    with pytest.raises(ValueError, match="below half the clock"):
+        spectrum.hold_dbc(35e6, f_tone=20e6, f_clk=40e6)
+    assert spectrum.hold_dbc(35e6, f_tone=19.9e6, f_clk=40e6) < 0

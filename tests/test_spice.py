@@ -99,3 +99,10 @@ def test_spiceinit_without_models_fails(tmp_path):
         spice.spiceinit(pdk_root=str(tmp_path))
     with pytest.raises(kit.KitError, match="does not exist"):
         spice.spiceinit(pdk_root=str(tmp_path / "nokit"))
+
+
+def test_one_allowed_core_gives_one_worker(monkeypatch):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {3})
+    assert spice.workers() == 1
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    assert spice.workers() == 3

@@ -92,3 +92,17 @@ def test_main_prints_named_figures(tmp_path, capsys):
     assert names == ["cs_margin_v", "sw_margin_v", "cs_vov_v", "cs_gm_over_id",
                      "unit_hand_ua", "unit_sim_ua", "hand_ratio"]
     assert all(float(line.split(" = ")[1]) == float(line.split(" = ")[1]) for line in out)
+
+
+def test_gm_over_id_of_the_fixture():
+    devs = ub.parse_show(open(FIXTURE).read())
+    cs, _ = ub.classify(devs, 0.6, 0.13)
+    assert ub.figures(devs, 0.6, 0.13)["cs_gm_over_id"] == pytest.approx(cs["gm"] / cs["ids"])
+
+
+def test_a_length_one_grid_step_off_fails_and_the_drawn_one_passes():
+    # the layout grid is 5 nm
+    assert ub.figures(ub.parse_show(table(la="6e-07")), 0.6, 0.13)["unit_sim_ua"] > 0
+    for off in ("6.05e-07", "5.95e-07"):
+        with pytest.raises(ub.BenchError, match="do not match"):
+            ub.figures(ub.parse_show(table(la=off)), 0.6, 0.13)
