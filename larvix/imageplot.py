@@ -45,9 +45,9 @@ def theory(tau_s):
     clock = 1 / image.CLOCK_S
     zoh, interp = {}, {}
     for order in range(1, ORDERS + 1):
-        f = order * image.F_TONE
-        if min(abs(f - k * clock) for k in range(ORDERS)) != image.F_TONE or order == 1:
+        if order == 1 or order % image.CODES_PER_PERIOD not in (1, image.CODES_PER_PERIOD - 1):
             continue
+        f = order * image.F_TONE
         zoh[f] = spectrum.hold_dbc(f, image.F_TONE, clock)
         interp[f] = zoh[f] - spectrum.interp_gain_db(tau_s, image.F_TONE, f)
     return zoh, interp
