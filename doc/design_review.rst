@@ -7,8 +7,8 @@ block has found. Cases DR1 to DR10 and LU.b come from the design review of the L
 DR16 from its third round, with the severity given there. Cases SR1 and SR2
 come from the second review of the plan, MX1 and MX2 from the drawing of the matrix,
 CX1, ST1 and PC1 from the core and its static bench, SZ1 from the Pelgrom fit and
-the sizing, FT1 from the block's settle bench, and MT1 and MT2 from two mutation draws
-over the project's own checks. The figures in the failing cases of DR1 to
+the sizing, FT1 from the block's settle bench, MT1 and MT2 from two mutation draws
+over the project's own checks, and SG1 and SG2 from the segmentation study. The figures in the failing cases of DR1 to
 DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
@@ -429,3 +429,28 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        tests/test_pelgrom.py (the printed terms of both fits), tests/test_budget.py (a run
        of 120 s prints 2.0). Each test failed on its mutant in a scratch copy and passes
        on the code as it stands.
+   * - SG1
+     - The study's routing term gives every control line one channel track along the
+       ring's width and height. A line of a split with many thermometer bits reaches a
+       single cell and must pass over other cells to get there, and a binary bit or a
+       segment of a split with few thermometer bits spans several diagonals that must be
+       joined. Neither is counted, so the totals of the splits other than 4+4 are low.
+       The 3+5 split, which ranks first by 1.8 %, is one of them: its segments span two
+       cyclic diagonals each.
+     - medium
+     - None in the formula, which was fixed before the sweep was run. The page states
+       what the formula leaves out. Counting it would raise the total of every split but
+       4+4, whose routing is the drawn one.
+     - ``make segment``: "The segmentation study: how many thermometer bits", sections
+       Cost of a split and Results; tests/test_segmentation.py (the drawn unit's cost by
+       hand, the page's table against a fresh run of the study).
+   * - SG2
+     - The study sizes each split's unit for its DNL yield alone. The units of the splits
+       with 5 to 8 thermometer bits are held at the smallest size, and with the sizing's
+       VSS term their INL at 3 sigma is 1.03 LSB, past the inl row's 1.0 LSB.
+     - medium
+     - None: such a split needs a larger unit than its DNL yield asks for, which only
+       raises its total, so it ranks no better than the study gives. The page prints every
+       split's INL beside its yield.
+     - ``make segment``: the INL column of the study's table and the sentence under it;
+       tests/test_segmentation.py (the page's table against a fresh run of the study).

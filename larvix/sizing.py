@@ -124,10 +124,14 @@ def candidate(scale):
     return (round(ASPECT_UM[0] * scale, 3), round(ASPECT_UM[1] * scale, 3))
 
 
+def frame(w_um, l_um):
+    """Hand estimate of a unit's frame (x, y) in um: it grows with L in x and with W in y."""
+    return FRAME_UM[0] + (l_um - ASPECT_UM[1]), FRAME_UM[1] + (w_um - ASPECT_UM[0])
+
+
 def core_area(w_um, l_um):
-    """Hand estimate: the frame grows with L in x and with W in y."""
-    frame = (FRAME_UM[0] + (l_um - ASPECT_UM[1])) * (FRAME_UM[1] + (w_um - ASPECT_UM[0]))
-    return FRAMES * frame * CORE_OVERHEAD
+    x, y = frame(w_um, l_um)
+    return FRAMES * x * y * CORE_OVERHEAD
 
 
 def limits():

@@ -1,0 +1,569 @@
+"""Segmentation study of the amplitude DAC: DNL yield and area of every split of the 8 bits."""
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from larvix import pelgrom, placement, sizing
+from larvix.layout.array import PITCH
+
+ROOT = Path(__file__).resolve().parents[1]
+STUDY = ROOT / "designs" / "ampdac" / "segmentation"
+REPORTS = STUDY / "reports"
+PAGE = ROOT / "designs" / "ampdac" / "docs" / "segmentation.md"
+PICTURE = PAGE.with_suffix(".png")
+MARKER = "<!-- the part below is written by make segment -->"
+
+BITS = 8
+CODES = 2 ** BITS
+SPLITS = tuple(range(BITS + 1))
+CHOSEN = 4
+TARGET_YIELD = 0.999
+SAMPLES = 200_000
+CHUNK = 20_000
+SEED = 18
+SMALLEST_SCALE = sizing.SCALES[0]
+RING_CELLS = placement.N + 2
+# ampdac_logic: the input register and two banks of 19
+LOGIC_REGISTERS = 8 + 2 * 19
+REGISTER_CELL = re.compile(r"sg13g2_(df|sdf|dl)\w*")
+CARRY_TOLERANCE = 0.01
+SCALE_GRID = np.round(np.arange(0.80, 6.001, 0.05), 2)
+
+
+class SegmentationError(Exception):
+    pass
+
+
+# --- inputs: the fit and the Yosys reports -----------------------------------------------
+
+@dataclass
+class Law:
+    params: tuple          # A, s_W, s_L of the current fit, V um
+    gm_over_id: float      # drawn unit at tt, 1.08 V
+    drawn: tuple           # W, L of the drawn current source, um
+    ir_inl_lsb: float      # the sizing's INL of the VSS drop, the same for every split
+
+    def sigma(self, scale):
+        """sigma(I)/I of a unit of W = 1.0 x scale, L = 0.6 x scale."""
+        w, l = sizing.ASPECT_UM[0] * scale, sizing.ASPECT_UM[1] * scale
+        return float(self.gm_over_id * pelgrom.law(self.params, w, l))
+
+    def scale_for(self, sigma_u):
+        """The scale whose unit has this sigma; every term of the law falls as 1/scale."""
+        return self.sigma(1.0) / sigma_u
+
+    @property
+    def drawn_scale(self):
+        return self.drawn[0] / sizing.ASPECT_UM[0]
+
+
+def read_law(path=sizing.SIZING_JSON):
+    """The fitted law, gm/ID and drawn unit of sizing.json."""
+    try:
+        data = json.loads(Path(path).read_text())
+        fit = data["fit_mv_um"]
+        params = tuple(1e-3 * float(fit[key]) for key in ("a", "s_w", "s_l"))
+        gm_over_id = float(data["gm_over_id"])
+        drawn = (float(data["cs"]["w_um"]), float(data["cs"]["l_um"]))
+        ir_inl_lsb = float(data["ir_inl_lsb"])
+    except FileNotFoundError:
+        raise SegmentationError(f"missing sizing file {path}: run `make size`") from None
+    except (OSError, KeyError, TypeError, ValueError) as err:
+        raise SegmentationError(f"unreadable sizing file {path}: {err!r}") from None
+    values = (*params, gm_over_id, *drawn, ir_inl_lsb)
+    if not all(math.isfinite(v) and v >= 0 for v in values) or params[0] <= 0 or gm_over_id <= 0 \
+            or min(drawn) <= 0:
+        raise SegmentationError(f"sizing file {path}: a fit term, gm/ID or size is not a positive number")
+    ratio = drawn[0] / drawn[1]
+    if abs(ratio / (sizing.ASPECT_UM[0] / sizing.ASPECT_UM[1]) - 1) > 0.01:
+        raise SegmentationError(f"sizing file {path}: the drawn unit {drawn[0]}/{drawn[1]} um is not of "
+                                f"the aspect {sizing.ASPECT_UM[0]}/{sizing.ASPECT_UM[1]}")
+    return Law(params, gm_over_id, drawn, ir_inl_lsb)
+
+
+@dataclass
+class Stat:
+    module: str
+    area: float            # um2
+    sequential: float      # um2
+    port_bits: int
+    cells: dict            # name -> count
+
+
+CELL_LINE = re.compile(r"^\s*(\d+)\s+(\S+)\s+(sg13g2_\w+)\s*$")
+TOTAL_LINE = re.compile(r"^\s*(\d+)\s+(\S+)\s+cells\s*$")
+AREA_LINE = re.compile(r"^\s*Chip area for module '\\?([\w$]+)': ([0-9.eE+-]+)\s*$")
+SEQUENTIAL_LINE = re.compile(r"^\s*of which used for sequential elements: ([0-9.eE+-]+)")
+PORT_BITS_LINE = re.compile(r"^\s*(\d+)\s+-\s+port bits\s*$")
+
+
+def read_stat(path):
+    """Chip area, sequential area, port bits and cells of one Yosys stat report."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SegmentationError(f"missing Yosys report {path}: run `make segment`") from None
+    except (OSError, UnicodeDecodeError) as err:
+        raise SegmentationError(f"unreadable Yosys report {path}: {err}") from None
+    found = {"area": [], "sequential": [], "port_bits": [], "total": []}
+    cells = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("#"):
+            continue
+        try:
+            if match := CELL_LINE.match(line):
+                cells[match[3]] = cells.get(match[3], 0) + int(match[1])
+            elif match := TOTAL_LINE.match(line):
+                found["total"].append(int(match[1]))
+            elif match := AREA_LINE.match(line):
+                found["area"].append((match[1], float(match[2])))
+            elif match := SEQUENTIAL_LINE.match(line):
+                found["sequential"].append(float(match[1]))
+            elif match := PORT_BITS_LINE.match(line):
+                found["port_bits"].append(int(match[1]))
+        except ValueError:
+            raise SegmentationError(f"Yosys report {path.name} line {number}: not a number: {line!r}") from None
+    for key, what in (("area", "chip area"), ("sequential", "sequential area"), ("port_bits", "port bits"),
+                      ("total", "cell count")):
+        if len(found[key]) != 1:
+            raise SegmentationError(f"Yosys report {path.name}: {len(found[key])} lines of its {what}, "
+                                    "expected exactly one")
+    (module, area), sequential = found["area"][0], found["sequential"][0]
+    if sum(cells.values()) != found["total"][0]:
+        raise SegmentationError(f"Yosys report {path.name}: its cells add up to {sum(cells.values())}, "
+                                f"not the {found['total'][0]} it states")
+    if not (math.isfinite(area) and 0 <= sequential <= area):
+        raise SegmentationError(f"Yosys report {path.name}: chip area {area}, sequential {sequential}")
+    return Stat(module, area, sequential, found["port_bits"][0], cells)
+
+
+def decoder_outputs(m):
+    return 2 ** m - 1
+
+
+def decoder_report(m, reports=REPORTS):
+    return Path(reports) / f"thermometer_decoder_{m}.txt"
+
+
+def decoder_area(m, reports=REPORTS):
+    """Cell area of the m-bit decoder; at m = 0 there is no decoder and no report."""
+    if m == 0:
+        return 0.0
+    stat = read_stat(decoder_report(m, reports))
+    if stat.module != "thermometer_decoder":
+        raise SegmentationError(f"{decoder_report(m, reports).name} is the report of {stat.module}")
+    if stat.port_bits != m + decoder_outputs(m):
+        raise SegmentationError(f"{decoder_report(m, reports).name}: {stat.port_bits} port bits, not the "
+                                f"{m} inputs and {decoder_outputs(m)} outputs of an {m}-bit decoder")
+    if stat.sequential:
+        raise SegmentationError(f"{decoder_report(m, reports).name}: the decoder holds registers")
+    return stat.area
+
+
+def register_area(reports=REPORTS):
+    """Area of the register that ampdac_logic's synthesis maps its banks to."""
+    path = Path(reports) / "ampdac_logic.txt"
+    stat = read_stat(path)
+    registers = sum(n for name, n in stat.cells.items() if REGISTER_CELL.fullmatch(name))
+    if stat.module != "ampdac_logic" or registers != LOGIC_REGISTERS:
+        raise SegmentationError(f"{path.name}: {registers} registers of {stat.module}, expected "
+                                f"{LOGIC_REGISTERS} of ampdac_logic")
+    return stat.sequential / registers
+
+
+# --- Monte Carlo of the core ---------------------------------------------------------------
+
+def unit_cells():
+    """Map cell (r, c) of matrix A of each unit of the fully thermometric order; entry 0
+    is the spare, entries 1..255 the units."""
+    owner = placement.build_map()
+    names = ["spare"] + [f"B{j}" for j in range(4)] + [f"T{t}" for t in range(1, 16)]
+    cells = [cell for name in names for cell in owner.cells(name)]
+    if len(cells) != CODES or len(set(cells)) != CODES:
+        raise SegmentationError("the matrix map does not give each unit one cell")
+    return cells
+
+
+def core_units(draws):
+    """Deviation of each unit of the core (both matrices, one LSB of two units) from its
+    cells' draws of shape (samples, 2, 16, 16); matrix B is A turned about the centre."""
+    cells = unit_cells()
+    rows = np.array([r for r, _ in cells])
+    columns = np.array([c for _, c in cells])
+    a = draws[:, 0, rows, columns]
+    b = draws[:, 1, placement.N - 1 - rows, placement.N - 1 - columns]
+    units = (a + b) / 2
+    units[:, 0] = 0.0
+    return units
+
+
+def code_deviation(units, m):
+    """Sum of the unit deviations that each code turns on, (samples, 256), for m
+    thermometer bits."""
+    size = 2 ** (BITS - m)
+    running = np.zeros((len(units), 2 ** m))
+    if m:
+        running[:, 1:] = np.cumsum(units[:, size:].reshape(len(units), -1, size).sum(axis=2), axis=1)
+    bits = np.stack([units[:, 2 ** j:2 ** (j + 1)].sum(axis=1) for j in range(BITS - m)], axis=1) \
+        if m < BITS else np.zeros((len(units), 0))
+    low = np.arange(size)
+    binary = np.zeros((len(units), size))
+    for j in range(BITS - m):
+        binary += bits[:, j, None] * ((low >> j) & 1)
+    return (running[:, :, None] + binary[:, None, :]).reshape(len(units), CODES)
+
+
+def steps(deviation):
+    """a_k of every step (deviation of the step from one LSB before the endpoint scaling)
+    and b, the endpoint's deviation over 255."""
+    return np.diff(deviation, axis=1), deviation[:, -1] / (CODES - 1)
+
+
+def critical_sigma(deviation, limit=sizing.DNL_LIMIT_LSB):
+    """The largest sigma_u at which each array keeps |DNL| <= limit at every step:
+    sigma_u (a_k - b) / (1 + sigma_u b) is linear in sigma_u on both sides of the bound."""
+    a, b = steps(deviation)
+    worst = np.abs(a - b[:, None]).max(axis=1) - limit * b
+    with np.errstate(divide="ignore"):
+        return np.where(worst > 0, limit / worst, np.inf)
+
+
+def dnl(deviation, sigma_u):
+    a, b = steps(deviation)
+    return sigma_u * (a - b[:, None]) / (1 + sigma_u * b[:, None])
+
+
+def yield_at(critical, sigma_u):
+    """Share of arrays that pass at this sigma_u."""
+    critical = np.asarray(critical, dtype=float)
+    if critical.size == 0 or np.isnan(critical).any():
+        raise SegmentationError("no arrays, or an array without a figure")
+    return float(np.count_nonzero(critical >= sigma_u) / critical.size)
+
+
+def meets(share, target=TARGET_YIELD):
+    return share >= target
+
+
+def sigma_for_yield(critical, target=TARGET_YIELD):
+    """The largest sigma_u at which the share of passing arrays is at least target."""
+    ordered = np.sort(np.asarray(critical, dtype=float))
+    if ordered.size == 0 or np.isnan(ordered).any():
+        raise SegmentationError("no arrays, or an array without a figure")
+    fails = int(math.floor((1 - target) * ordered.size + 1e-9))
+    if fails >= ordered.size:
+        raise SegmentationError(f"target {target} is below what {ordered.size} arrays can resolve")
+    return float(ordered[fails])
+
+
+def carry_sigma(m, sigma_u):
+    """Closed form: sigma of the DNL at a carry of split m, in LSB of the core."""
+    size = 2 ** (BITS - m)
+    return sigma_u * math.sqrt((2 * size - 1) / 2)
+
+
+def carry_codes(m):
+    size = 2 ** (BITS - m)
+    return [size * t for t in range(1, 2 ** m)]
+
+
+def monte_carlo(law, samples=SAMPLES, seed=SEED, chunk=CHUNK):
+    """Critical sigma of every array for every split, and the DNL at the chosen split's
+    carries at the drawn unit's sigma."""
+    if samples <= 0 or chunk <= 0:
+        raise SegmentationError("the Monte Carlo needs at least one array")
+    generator = np.random.default_rng(seed)
+    critical = {m: [] for m in SPLITS}
+    carries, drawn = [], law.sigma(law.drawn_scale)
+    codes = np.array(carry_codes(CHOSEN))
+    left = samples
+    while left:
+        count = min(chunk, left)
+        units = core_units(generator.standard_normal((count, 2, placement.N, placement.N)))
+        for m in SPLITS:
+            deviation = code_deviation(units, m)
+            critical[m].append(critical_sigma(deviation))
+            if m == CHOSEN:
+                carries.append(dnl(deviation, drawn)[:, codes - 1])
+        left -= count
+    return {m: np.concatenate(parts) for m, parts in critical.items()}, np.concatenate(carries)
+
+
+def check_carries(carries, sigma_u, tolerance=CARRY_TOLERANCE):
+    """Monte Carlo spread at each carry of the chosen split over its closed form; a ratio
+    past the tolerance fails."""
+    ratios = np.asarray(carries).std(axis=0, ddof=1) / carry_sigma(CHOSEN, sigma_u)
+    if ratios.size != len(carry_codes(CHOSEN)) or not np.all(np.isfinite(ratios)):
+        raise SegmentationError("the carries' spread is missing or not finite")
+    worst = float(ratios[np.argmax(np.abs(ratios - 1))])
+    return worst, abs(worst - 1) <= tolerance
+
+
+# --- cost and ranking ----------------------------------------------------------------------
+
+@dataclass
+class Split:
+    m: int
+    scale: float
+    sigma_u: float
+    yield_sized: float
+    yield_drawn: float
+    decoder_um2: float
+    register_um2: float
+
+    @property
+    def lines(self):
+        return decoder_outputs(self.m) + BITS - self.m
+
+    @property
+    def registers(self):
+        return 2 * self.lines
+
+    @property
+    def size_um(self):
+        return sizing.ASPECT_UM[0] * self.scale, sizing.ASPECT_UM[1] * self.scale
+
+    @property
+    def frames_um2(self):
+        x, y = sizing.frame(*self.size_um)
+        return sizing.FRAMES * x * y
+
+    @property
+    def routing_um2(self):
+        x, y = sizing.frame(*self.size_um)
+        return 2 * self.lines * PITCH * RING_CELLS * (x + y)
+
+    @property
+    def registers_um2(self):
+        return self.registers * self.register_um2
+
+    @property
+    def total_um2(self):
+        return self.frames_um2 + self.routing_um2 + self.decoder_um2 + self.registers_um2
+
+
+def inl(split, law):
+    """The sizing's INL at 3 sigma of a split's unit, with the VSS term."""
+    return sizing.INL_SIGMAS * sizing.INL_SPREAD * split.sigma_u + law.ir_inl_lsb
+
+
+def total_area(m, scale, decoder_um2, register_um2):
+    return Split(m, scale, 0.0, 0.0, 0.0, decoder_um2, register_um2).total_um2
+
+
+def rank(splits):
+    """1 for the smallest total; splits of equal totals take the lower m first."""
+    ordered = sorted(splits, key=lambda s: (s.total_um2, s.m))
+    return {s.m: k for k, s in enumerate(ordered, 1)}
+
+
+def study(law, critical, decoders, register_um2):
+    """Each split sized for the target yield, with its cost."""
+    drawn = law.sigma(law.drawn_scale)
+    splits = []
+    for m in SPLITS:
+        scale = max(SMALLEST_SCALE, law.scale_for(sigma_for_yield(critical[m])))
+        sigma_u = law.sigma(scale)
+        splits.append(Split(m, scale, sigma_u, yield_at(critical[m], sigma_u), yield_at(critical[m], drawn),
+                            decoders[m], register_um2))
+    return splits
+
+
+def verdict(splits):
+    """The chosen split's total over the best's, and whether it is within 10 %."""
+    best = min(s.total_um2 for s in splits)
+    chosen = next(s for s in splits if s.m == CHOSEN)
+    return chosen.total_um2 / best, chosen.total_um2 <= 1.10 * best
+
+
+# --- the page --------------------------------------------------------------------------------
+
+def percent(share):
+    return f"{100 * share:.3f} %"
+
+
+def table(splits, law):
+    ranks = rank(splits)
+    lines = ["| m | units a segment | lines | unit W / L (um) | WL (um2) | sigma_u | yield, sized unit "
+             "| yield, drawn unit | INL (LSB) | frames (um2) | routing (um2) | decoder (um2) "
+             "| registers | registers (um2) | total (um2) | rank |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for s in splits:
+        w, l = s.size_um
+        lines.append(f"| {s.m} | {2 ** (BITS - s.m)} | {s.lines} | {w:.3f} / {l:.3f} | {w * l:.3f} "
+                     f"| {100 * s.sigma_u:.2f} % | {percent(s.yield_sized)} | {percent(s.yield_drawn)} "
+                     f"| {inl(s, law):.2f} | {s.frames_um2:.0f} | {s.routing_um2:.0f} | {s.decoder_um2:.1f} "
+                     f"| {s.registers} | {s.registers_um2:.0f} | {s.total_um2:.0f} | {ranks[s.m]} |")
+    return lines
+
+
+def draw(splits, law, critical, decoders, register_um2, path, samples):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    floor = 1 / samples
+    fig, ax = plt.subplots(figsize=(7.6, 5.0))
+    colours = plt.get_cmap("viridis")
+    for s in splits:
+        totals = [total_area(s.m, scale, decoders[s.m], register_um2) for scale in SCALE_GRID]
+        losses = [max(1 - yield_at(critical[s.m], law.sigma(scale)), floor) for scale in SCALE_GRID]
+        colour = colours(s.m / BITS)
+        ax.plot(totals, losses, color=colour, lw=1.2, label=f"m = {s.m}")
+        ax.plot([s.total_um2], [max(1 - s.yield_sized, floor)], "o", color=colour, ms=5)
+    # dots within 1 % of each other share a label; labels alternate above and below
+    groups = []
+    for s in sorted(splits, key=lambda s: s.total_um2):
+        if groups and s.total_um2 < 1.01 * groups[-1][0].total_um2 and s.yield_sized == groups[-1][0].yield_sized:
+            groups[-1].append(s)
+        else:
+            groups.append([s])
+    for k, group in enumerate(groups):
+        ax.annotate(",".join(str(s.m) for s in group), (group[0].total_um2, max(1 - group[0].yield_sized, floor)),
+                    xytext=(0, 6 if k % 2 == 0 else -12), textcoords="offset points", ha="center", fontsize=7)
+    ax.axhline(1 - TARGET_YIELD, color="k", lw=0.8, ls="--")
+    ax.annotate(f"target, {percent(TARGET_YIELD)} yield", (0.78, 1 - TARGET_YIELD), xytext=(0, 3),
+                xycoords=("axes fraction", "data"), textcoords="offset points", fontsize=7)
+    ax.set(xscale="log", yscale="log", xlabel="total area (um2)", ylabel="share of arrays with |DNL| > 0.5 LSB",
+           ylim=(0.5 * floor, 1.2))
+    ax.set_title(f"DNL loss against area, unit scale {SCALE_GRID[0]:g} to {SCALE_GRID[-1]:g}; dots at the "
+                 f"sized unit, labelled with m\n{samples} arrays, seed {SEED}; losses below 1/{samples} drawn at 1/{samples}; "
+                 "generated by python -m larvix.segmentation", fontsize=8)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, ncol=3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def describe_tree():
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+
+
+def yosys_version():
+    try:
+        return subprocess.run(["yosys", "-V"], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise SegmentationError(f"yosys -V failed: {err}") from None
+
+
+def results(splits, law, ratio_and_ok, carry, register_um2, run):
+    ratio, within = ratio_and_ok
+    worst, agree = carry
+    drawn = law.sigma(law.drawn_scale)
+    best = min(splits, key=lambda s: (s.total_um2, s.m))
+    lines = ["",
+             "## Results",
+             "",
+             f"This part was written by `make segment` on {run['date']}, from the tree at {run['tree']}, "
+             f"on {run['cores']} cores in {run['seconds']:.0f} s for the Monte Carlo, the table and the picture. "
+             f"The Monte Carlo drew {run['samples']} arrays of two matrices with seed {SEED}. The decoders "
+             f"and ampdac_logic were synthesised by {run['yosys']}, and their reports are kept in "
+             "designs/ampdac/segmentation/reports.",
+             "",
+             f"The law gives the drawn unit (W {law.drawn[0]:g} / L {law.drawn[1]:g} um) sigma_u = "
+             f"{100 * drawn:.3f} %. A register is {register_um2:.2f} um2.",
+             ""]
+    lines += table(splits, law)
+    limit = sizing.spec_max("inl")
+    over = [s.m for s in splits if inl(s, law) > limit]
+    lines += ["",
+              f"The INL column is the sizing's figure at 3 sigma, {sizing.INL_SIGMAS:g} x {sizing.INL_SPREAD:.2f} x "
+              f"sigma_u for the mismatch and {law.ir_inl_lsb:.3f} LSB for the VSS drop at ff, against the "
+              f"row's {limit:g} LSB. "
+              + (f"The unit of m = {', '.join(map(str, over))} misses it. Such a split needs a larger unit than "
+                 "its DNL yield asks for, which only raises its total." if over else
+                 "Every split's unit meets it."),
+              ""]
+    chosen = next(s for s in splits if s.m == CHOSEN)
+    if within:
+        lines.append(f"The 4+4 split ranks {rank(splits)[CHOSEN]} of 9, at {ratio:.3f} times the best "
+                     f"total (m = {best.m}), within 10 %.")
+    else:
+        lines.append(f"The 4+4 split ranks {rank(splits)[CHOSEN]} of 9, at {ratio:.3f} times the best "
+                     f"total (m = {best.m}), more than 10 % above it, so the study's row stays open.")
+    if best.m != CHOSEN:
+        wiring = lambda s: s.routing_um2 + s.decoder_um2 + s.registers_um2  # noqa: E731
+        lines[-1] += (f" Against m = {best.m}, the 4+4 split saves {best.frames_um2 - chosen.frames_um2:.0f} um2 "
+                      f"of frames and spends {wiring(chosen) - wiring(best):.0f} um2 more on routing, "
+                      "decoder and registers.")
+    lines += ["",
+              f"Closed form against the Monte Carlo: at sigma_u = {100 * drawn:.3f} % the spread at the "
+              f"15 carries of the 4+4 split is {worst:.4f} times sigma_u x sqrt(31/2) at the worst carry, "
+              + ("within" if agree else "outside") + f" the {100 * CARRY_TOLERANCE:g} % tolerance.",
+              "",
+              "![DNL loss against area](segmentation.png)",
+              ""]
+    return lines
+
+
+def wrap(lines, width=90):
+    """Prose lines wrapped as the page's own; table, heading and picture lines as they are."""
+    out = []
+    for line in lines:
+        out += [line] if line[:1] in ("|", "#", "!", "") else textwrap.wrap(line, width, break_on_hyphens=False)
+    return out
+
+
+def write_page(lines, page=PAGE):
+    text = Path(page).read_text()
+    if text.count(MARKER) != 1:
+        raise SegmentationError(f"{page} must hold the line {MARKER!r} exactly once")
+    head = text[:text.index(MARKER) + len(MARKER)]
+    Path(page).write_text(head + "\n" + "\n".join(wrap(lines)))
+
+
+def run(reports=REPORTS, sizing_path=sizing.SIZING_JSON, samples=SAMPLES):
+    """The study's splits and checks, from the committed reports and sizing file."""
+    law = read_law(sizing_path)
+    decoders = {m: decoder_area(m, reports) for m in SPLITS}
+    register_um2 = register_area(reports)
+    critical, carries = monte_carlo(law, samples)
+    splits = study(law, critical, decoders, register_um2)
+    return law, decoders, register_um2, critical, splits, check_carries(carries, law.sigma(law.drawn_scale))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m larvix.segmentation", description=__doc__)
+    ap.add_argument("--reports", default=str(REPORTS), help="folder of the Yosys stat reports")
+    ap.add_argument("--sizing", default=str(sizing.SIZING_JSON), help="sizing.json with the fitted law")
+    ap.add_argument("--page", help="write the results into this page below its marker line")
+    ap.add_argument("--png", help="draw the picture to this PNG")
+    args = ap.parse_args(argv)
+    started = time.monotonic()
+    try:
+        law, decoders, register_um2, critical, splits, carry = run(args.reports, args.sizing)
+        ratio = verdict(splits)
+        if args.png:
+            draw(splits, law, critical, decoders, register_um2, args.png, SAMPLES)
+        info = {"date": time.strftime("%Y-%m-%d"), "tree": describe_tree(), "cores": os.cpu_count(),
+                "seconds": time.monotonic() - started, "samples": SAMPLES, "yosys": yosys_version()}
+        lines = results(splits, law, ratio, carry, register_um2, info)
+        if args.page:
+            write_page(lines, args.page)
+    except SegmentationError as err:
+        print(f"segmentation: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines[lines.index("## Results") + 2:]))
+    if not carry[1]:
+        print("segmentation: FAIL: the Monte Carlo's carries differ from the closed form")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

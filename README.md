@@ -52,6 +52,10 @@ pyproject.toml). Nothing else needs installing.
     make matrix-parasitics  VSS and OUT resistance and control-to-RF coupling of the
                             extracted matrix, with and without its shields
     make place       designs/ampdac/docs/placement_map.png: the matrix map
+    make segment     the segmentation study: each m-bit thermometer decoder and ampdac_logic through
+                     the flow's synthesis step (reports in designs/ampdac/segmentation/reports), the
+                     Monte Carlo of DNL yield and the cost of every split, into
+                     designs/ampdac/docs/segmentation.md and segmentation.png
     make pictures    designs/ampdac/docs/*.png of the unit, the tile, the matrix, the core, the logic
                      and the block
     make check-prediction   the fitted law's unit sigma and DNL spread beside Monte Carlo of
@@ -96,16 +100,20 @@ netlist of kit cells, drc, lvs and extraction in `signoff run`, the connectivity
 its decoder lines with the planted swap of two lines as a test, and its settle bench at
 five corners, where the settling row and the project's clock feedthrough row are met with
 the logic's port buffers placed under their pins, and its image bench at five corners, where
-the image row is met with CLK at the end of its duty-cycle range that shortens tau. Also
-built: the kit reader, the matrix map, the image theory, the IR check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
+the image row is met with CLK at the end of its duty-cycle range that shortens tau. The
+segmentation study sweeps the split of the 8 bits from fully binary to fully
+thermometric and ranks the splits by area at equal DNL yield. 4+4 ranks second, 1.8 %
+above the best, in the run that the study's page gives. Also built: the kit reader, the matrix map, the image theory, the IR
+check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
 the prediction test", "ampdac_unit: the DAC's unit cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
 two-matrix core and its static linearity", "ampdac_logic: the DAC's input register,
-decoder and banks", "ampdac: the amplitude DAC block" and "The DAC's image: sinc theory", all under
+decoder and banks", "ampdac: the amplitude DAC block", "The DAC's image: sinc theory" and "The segmentation
+study: how many thermometer bits", all under
 designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
 that a review of the plan or the work found, its severity, its fix and what covers it.
 
 Not built: everything on signoff/pending, each with its reason (the block's ramp bench and
-the envelope model, the segmentation study, the views, the charge pump).
+the envelope model, the views, the placement study, the charge pump).
 
 ## CI
 

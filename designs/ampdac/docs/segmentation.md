@@ -92,3 +92,41 @@ unit's sigma_u, the spread of the DNL over the arrays at each of the 15 carries 
 4+4 split must be within 1 % of sigma_u x sqrt(31/2).
 
 <!-- the part below is written by make segment -->
+
+## Results
+
+This part was written by `make segment` on 2026-12-21, from the tree at 87b39c4-dirty, on
+8 cores in 14 s for the Monte Carlo, the table and the picture. The Monte Carlo drew
+200000 arrays of two matrices with seed 18. The decoders and ampdac_logic were synthesised
+by Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0), and their reports
+are kept in designs/ampdac/segmentation/reports.
+
+The law gives the drawn unit (W 1.15 / L 0.69 um) sigma_u = 3.063 %. A register is 48.99
+um2.
+
+| m | units a segment | lines | unit W / L (um) | WL (um2) | sigma_u | yield, sized unit | yield, drawn unit | INL (LSB) | frames (um2) | routing (um2) | decoder (um2) | registers | registers (um2) | total (um2) | rank |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 256 | 8 | 2.612 / 1.567 | 4.093 | 1.35 % | 99.900 % | 81.500 % | 0.52 | 12752 | 1534 | 0.0 | 16 | 784 | 15070 | 5 |
+| 1 | 128 | 8 | 2.612 / 1.567 | 4.093 | 1.35 % | 99.900 % | 81.500 % | 0.52 | 12752 | 1534 | 7.3 | 16 | 784 | 15077 | 6 |
+| 2 | 64 | 9 | 2.006 / 1.203 | 2.413 | 1.76 % | 99.900 % | 89.374 % | 0.58 | 10131 | 1537 | 25.4 | 18 | 882 | 12576 | 3 |
+| 3 | 32 | 12 | 1.514 / 0.908 | 1.375 | 2.33 % | 99.900 % | 97.814 % | 0.68 | 8216 | 1846 | 70.8 | 24 | 1176 | 11308 | 1 |
+| 4 | 16 | 19 | 1.107 / 0.664 | 0.735 | 3.18 % | 99.900 % | 99.942 % | 0.83 | 6773 | 2656 | 221.4 | 38 | 1862 | 11511 | 2 |
+| 5 | 8 | 34 | 0.802 / 0.481 | 0.386 | 4.39 % | 99.900 % | 100.000 % | 1.03 | 5777 | 4394 | 399.2 | 68 | 3331 | 13902 | 4 |
+| 6 | 4 | 65 | 0.800 / 0.480 | 0.384 | 4.40 % | 100.000 % | 100.000 % | 1.03 | 5770 | 8396 | 972.5 | 130 | 6369 | 21507 | 7 |
+| 7 | 2 | 128 | 0.800 / 0.480 | 0.384 | 4.40 % | 100.000 % | 100.000 % | 1.03 | 5770 | 16534 | 2355.0 | 256 | 12541 | 37199 | 8 |
+| 8 | 1 | 255 | 0.800 / 0.480 | 0.384 | 4.40 % | 100.000 % | 100.000 % | 1.03 | 5770 | 32938 | 6507.6 | 510 | 24984 | 70200 | 9 |
+
+The INL column is the sizing's figure at 3 sigma, 3 x 5.65 x sigma_u for the mismatch and
+0.287 LSB for the VSS drop at ff, against the row's 1 LSB. The unit of m = 5, 6, 7, 8
+misses it. Such a split needs a larger unit than its DNL yield asks for, which only raises
+its total.
+
+The 4+4 split ranks 2 of 9, at 1.018 times the best total (m = 3), within 10 %. Against m
+= 3, the 4+4 split saves 1443 um2 of frames and spends 1646 um2 more on routing, decoder
+and registers.
+
+Closed form against the Monte Carlo: at sigma_u = 3.063 % the spread at the 15 carries of
+the 4+4 split is 1.0022 times sigma_u x sqrt(31/2) at the worst carry, within the 1 %
+tolerance.
+
+![DNL loss against area](segmentation.png)
