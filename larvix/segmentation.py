@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import special
 
 from larvix import pelgrom, placement, sizing
 from larvix.layout.array import PITCH
@@ -37,6 +38,9 @@ RING_CELLS = placement.N + 2
 LOGIC_REGISTERS = 8 + 2 * 19
 REGISTER_CELL = re.compile(r"sg13g2_(df|sdf|dl)\w*")
 CARRY_TOLERANCE = 0.01
+# a loss of 1 % is 2000 of the 200000 arrays, about 2 % of counting noise
+THERMOMETRIC_LOSS = 0.01
+THERMOMETRIC_TOLERANCE = 0.10
 SCALE_GRID = np.round(np.arange(0.80, 6.001, 0.05), 2)
 
 
@@ -310,6 +314,27 @@ def check_carries(carries, sigma_u, tolerance=CARRY_TOLERANCE):
     return worst, abs(worst - 1) <= tolerance
 
 
+def thermometric_loss(sigma_u, limit=sizing.DNL_LIMIT_LSB):
+    """Closed form of the fully thermometric split: each step is one unit of each matrix,
+    independent of the others, so the loss is 1 - (1 - p)^255 with p = P(|step| > limit)."""
+    p = math.erfc(limit / (sigma_u / math.sqrt(2)) / math.sqrt(2))
+    return 1 - (1 - p) ** (CODES - 1)
+
+
+def sigma_for_thermometric_loss(loss, limit=sizing.DNL_LIMIT_LSB):
+    p = 1 - (1 - loss) ** (1 / (CODES - 1))
+    step = limit / (math.sqrt(2) * float(special.erfcinv(p)))
+    return step * math.sqrt(2)
+
+
+def check_thermometric(critical, loss=THERMOMETRIC_LOSS, tolerance=THERMOMETRIC_TOLERANCE):
+    """Monte Carlo loss of the fully thermometric split over its closed form, at the sigma_u
+    where the closed form loses the given share."""
+    sigma_u = sigma_for_thermometric_loss(loss)
+    ratio = (1 - yield_at(critical, sigma_u)) / thermometric_loss(sigma_u)
+    return sigma_u, ratio, abs(ratio - 1) <= tolerance
+
+
 # --- cost and ranking ----------------------------------------------------------------------
 
 @dataclass
@@ -461,9 +486,10 @@ def yosys_version():
         raise SegmentationError(f"yosys -V failed: {err}") from None
 
 
-def results(splits, law, ratio_and_ok, carry, register_um2, run):
+def results(splits, law, ratio_and_ok, carry, thermometric, register_um2, run):
     ratio, within = ratio_and_ok
     worst, agree = carry
+    sigma_t, ratio_t, agree_t = thermometric
     drawn = law.sigma(law.drawn_scale)
     best = min(splits, key=lambda s: (s.total_um2, s.m))
     lines = ["",
@@ -506,6 +532,12 @@ def results(splits, law, ratio_and_ok, carry, register_um2, run):
               f"15 carries of the 4+4 split is {worst:.4f} times sigma_u x sqrt(31/2) at the worst carry, "
               + ("within" if agree else "outside") + f" the {100 * CARRY_TOLERANCE:g} % tolerance.",
               "",
+              f"The yield itself is checked on the fully thermometric split, whose steps are independent: "
+              f"at sigma_u = {100 * sigma_t:.2f} % the closed form loses {100 * THERMOMETRIC_LOSS:g} % of "
+              f"the arrays and the Monte Carlo {100 * THERMOMETRIC_LOSS * ratio_t:.3f} %, {ratio_t:.3f} times "
+              "as many, " + ("within" if agree_t else "outside")
+              + f" the {100 * THERMOMETRIC_TOLERANCE:g} % tolerance.",
+              "",
               "![DNL loss against area](segmentation.png)",
               ""]
     return lines
@@ -534,7 +566,8 @@ def run(reports=REPORTS, sizing_path=sizing.SIZING_JSON, samples=SAMPLES):
     register_um2 = register_area(reports)
     critical, carries = monte_carlo(law, samples)
     splits = study(law, critical, decoders, register_um2)
-    return law, decoders, register_um2, critical, splits, check_carries(carries, law.sigma(law.drawn_scale))
+    carry = check_carries(carries, law.sigma(law.drawn_scale))
+    return law, decoders, register_um2, critical, splits, carry, check_thermometric(critical[BITS])
 
 
 def main(argv=None):
@@ -546,21 +579,21 @@ def main(argv=None):
     args = ap.parse_args(argv)
     started = time.monotonic()
     try:
-        law, decoders, register_um2, critical, splits, carry = run(args.reports, args.sizing)
+        law, decoders, register_um2, critical, splits, carry, thermometric = run(args.reports, args.sizing)
         ratio = verdict(splits)
         if args.png:
             draw(splits, law, critical, decoders, register_um2, args.png, SAMPLES)
         info = {"date": time.strftime("%Y-%m-%d"), "tree": describe_tree(), "cores": os.cpu_count(),
                 "seconds": time.monotonic() - started, "samples": SAMPLES, "yosys": yosys_version()}
-        lines = results(splits, law, ratio, carry, register_um2, info)
+        lines = results(splits, law, ratio, carry, thermometric, register_um2, info)
         if args.page:
             write_page(lines, args.page)
     except SegmentationError as err:
         print(f"segmentation: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines[lines.index("## Results") + 2:]))
-    if not carry[1]:
-        print("segmentation: FAIL: the Monte Carlo's carries differ from the closed form")
+    if not (carry[1] and thermometric[2]):
+        print("segmentation: FAIL: the Monte Carlo differs from the closed form")
         return 1
     return 0
 

@@ -248,6 +248,23 @@ def test_carries_just_inside_and_just_past_the_tolerance(spread, agree):
     assert ok == agree
 
 
+def test_thermometric_closed_form_by_hand():
+    # sigma_u 0.2: a step of 0.1414 LSB, 0.5 LSB is 3.536 of it, P(|z| > 3.536) = 4.07e-4
+    assert segmentation.thermometric_loss(0.2) == pytest.approx(1 - (1 - 4.07e-4) ** 255, rel=1e-3)
+    sigma_u = segmentation.sigma_for_thermometric_loss(0.01)
+    assert segmentation.thermometric_loss(sigma_u) == pytest.approx(0.01, rel=1e-9)
+
+
+@pytest.mark.parametrize("fails, agree", [(1090, True), (1110, False), (910, True), (890, False)])
+def test_thermometric_loss_just_inside_and_just_past_the_tolerance(fails, agree):
+    sigma_u = segmentation.sigma_for_thermometric_loss(0.01)
+    critical = np.full(100000, 2 * sigma_u)
+    critical[:fails] = sigma_u / 2
+    _, ratio, ok = segmentation.check_thermometric(critical)
+    assert ratio == pytest.approx(fails / 1000)
+    assert ok == agree
+
+
 # --- cost and rank ---------------------------------------------------------------------------
 
 def split(m, total_offset=0.0, scale=1.15):
@@ -286,15 +303,17 @@ def test_the_chosen_split_within_ten_percent_and_just_past():
 
 # --- the study and its page ------------------------------------------------------------------
 
-def test_the_monte_carlo_agrees_with_the_closed_form(study):
-    worst, agree = study[-1]
+def test_the_monte_carlo_agrees_with_the_closed_forms(study):
+    worst, agree = study[-2]
     assert agree, worst
+    sigma_u, ratio, agree = study[-1]
+    assert agree, ratio
 
 
 def test_the_page_s_table_is_what_the_study_gives(study):
-    law, _, register_um2, _, splits, carry = study
+    law, _, register_um2, _, splits, carry, thermometric = study
     page = segmentation.PAGE.read_text()
-    generated = segmentation.results(splits, law, segmentation.verdict(splits), carry, register_um2,
+    generated = segmentation.results(splits, law, segmentation.verdict(splits), carry, thermometric, register_um2,
                                      {"date": "", "tree": "", "cores": 0, "seconds": 0.0, "samples": 0, "yosys": ""})
     body = page[page.index(segmentation.MARKER):].splitlines()
     run_line = next(k for k, line in enumerate(generated) if line.startswith("This part was written"))

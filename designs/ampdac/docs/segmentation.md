@@ -89,14 +89,18 @@ unit for 99.9 % is read off these figures without a search.
 
 The closed form of the worst carry checks the Monte Carlo at one split: at the drawn
 unit's sigma_u, the spread of the DNL over the arrays at each of the 15 carries of the
-4+4 split must be within 1 % of sigma_u x sqrt(31/2).
+4+4 split must be within 1 % of sigma_u x sqrt(31/2). A second closed form checks the
+yield itself on the fully thermometric split, whose 255 steps are independent of each
+other: its loss is 1 - (1 - p)^255, with p the chance that one step, of spread
+sigma_u / sqrt(2), passes 0.5 LSB. Where that loss is 1 %, the Monte Carlo's must be
+within 10 % of it.
 
 <!-- the part below is written by make segment -->
 
 ## Results
 
-This part was written by `make segment` on 2026-12-21, from the tree at 87b39c4-dirty, on
-8 cores in 14 s for the Monte Carlo, the table and the picture. The Monte Carlo drew
+This part was written by `make segment` on 2026-12-21, from the tree at b164d1d-dirty, on
+8 cores in 16 s for the Monte Carlo, the table and the picture. The Monte Carlo drew
 200000 arrays of two matrices with seed 18. The decoders and ampdac_logic were synthesised
 by Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0), and their reports
 are kept in designs/ampdac/segmentation/reports.
@@ -128,5 +132,9 @@ and registers.
 Closed form against the Monte Carlo: at sigma_u = 3.063 % the spread at the 15 carries of
 the 4+4 split is 1.0022 times sigma_u x sqrt(31/2) at the worst carry, within the 1 %
 tolerance.
+
+The yield itself is checked on the fully thermometric split, whose steps are independent:
+at sigma_u = 17.20 % the closed form loses 1 % of the arrays and the Monte Carlo 0.974 %,
+0.974 times as many, within the 10 % tolerance.
 
 ![DNL loss against area](segmentation.png)
