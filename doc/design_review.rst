@@ -442,12 +442,12 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        what the formula leaves out. Counting it would raise the total of every split but
        4+4, whose routing is the drawn one.
      - ``make segment``: "The segmentation study: how many thermometer bits", sections
-       Cost of a split and Results; tests/test_segmentation.py (the drawn unit's cost by
-       hand, the page's table against a fresh run of the study).
+       Cost of a split and Results; tests/test_segmentation.py (the drawn unit's cost
+       against a hand count, the page's table against a fresh run of the study).
    * - SG2
-     - The study sizes each split's unit for its DNL yield alone. The units of the splits
-       with 5 to 8 thermometer bits are held at the smallest size, and with the sizing's
-       VSS term their INL at 3 sigma is 1.03 LSB, past the inl row's 1.0 LSB.
+     - The study sizes each split's unit for its DNL yield alone. The units of the
+       splits with 5 to 8 thermometer bits are at or next to the smallest size, and with
+       the sizing's VSS term their INL at 3 sigma is 1.03 LSB, past the inl row's 1.0 LSB.
      - medium
      - None: such a split needs a larger unit than its DNL yield asks for, which only
        raises its total, so it ranks no better than the study gives. The page prints every

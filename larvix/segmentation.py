@@ -21,7 +21,6 @@ ROOT = Path(__file__).resolve().parents[1]
 STUDY = ROOT / "designs" / "ampdac" / "segmentation"
 REPORTS = STUDY / "reports"
 PAGE = ROOT / "designs" / "ampdac" / "docs" / "segmentation.md"
-PICTURE = PAGE.with_suffix(".png")
 MARKER = "<!-- the part below is written by make segment -->"
 
 BITS = 8

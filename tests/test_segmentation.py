@@ -212,7 +212,7 @@ def test_an_array_without_mismatch_never_fails():
 # --- yield -----------------------------------------------------------------------------------
 
 def test_a_yield_just_under_the_target_misses_and_just_over_meets():
-    critical = np.linspace(1.0, 2.0, 10000)
+    critical = np.random.default_rng(2).permutation(np.linspace(1.0, 2.0, 10000))
     sigma = segmentation.sigma_for_yield(critical, 0.999)
     assert segmentation.yield_at(critical, sigma) == pytest.approx(0.999)
     assert segmentation.meets(segmentation.yield_at(critical, sigma))
@@ -248,7 +248,7 @@ def test_carries_just_inside_and_just_past_the_tolerance(spread, agree):
     assert ok == agree
 
 
-def test_thermometric_closed_form_by_hand():
+def test_thermometric_closed_form_against_a_hand_figure():
     # sigma_u 0.2: a step of 0.1414 LSB, 0.5 LSB is 3.536 of it, P(|z| > 3.536) = 4.07e-4
     assert segmentation.thermometric_loss(0.2) == pytest.approx(1 - (1 - 4.07e-4) ** 255, rel=1e-3)
     sigma_u = segmentation.sigma_for_thermometric_loss(0.01)
@@ -265,13 +265,23 @@ def test_thermometric_loss_just_inside_and_just_past_the_tolerance(fails, agree)
     assert ok == agree
 
 
+@pytest.mark.parametrize("high, low", [(2, 9), (9, 2)])
+def test_the_worst_carry_is_the_farthest_from_one_on_either_side(high, low):
+    unit = np.random.default_rng(4).standard_normal((4000, 15))
+    unit = (unit - unit.mean(axis=0)) / unit.std(axis=0, ddof=1)
+    carries = unit * segmentation.carry_sigma(4, 0.03)
+    carries[:, high] *= 1.004
+    carries[:, low] *= 0.993
+    assert segmentation.check_carries(carries, 0.03) == (pytest.approx(0.993), True)
+
+
 # --- cost and rank ---------------------------------------------------------------------------
 
 def split(m, total_offset=0.0, scale=1.15):
     return segmentation.Split(m, scale, 0.03, 0.999, 0.999, total_offset, 48.9888)
 
 
-def test_the_drawn_unit_s_cost_by_hand():
+def test_the_drawn_unit_s_cost_against_a_hand_count():
     s = split(4, 221.3568)
     assert s.lines == 19 and s.registers == 38
     assert s.frames_um2 == pytest.approx(648 * 3.39 * 3.15)
@@ -319,3 +329,8 @@ def test_the_page_s_table_is_what_the_study_gives(study):
     run_line = next(k for k, line in enumerate(generated) if line.startswith("This part was written"))
     for line in segmentation.wrap(generated[run_line + 1:]):
         assert line in body, line
+
+
+def test_the_command_fails_without_its_reports(tmp_path, capsys):
+    assert segmentation.main(["--reports", str(tmp_path)]) == 1
+    assert "missing Yosys report" in capsys.readouterr().err
