@@ -52,11 +52,12 @@ def test_the_eight_bit_decoder_has_255_outputs():
     assert segmentation.decoder_area(8) == pytest.approx(6507.648)
 
 
-def test_the_report_of_another_width_fails(tmp_path):
+@pytest.mark.parametrize("report, m, bits", [(4, 5, 19), (5, 4, 36)])
+def test_the_report_of_another_width_fails(tmp_path, report, m, bits):
     folder = copy_reports(tmp_path)
-    shutil.copy(folder / "thermometer_decoder_4.txt", folder / "thermometer_decoder_5.txt")
-    with pytest.raises(segmentation.SegmentationError, match="19 port bits"):
-        segmentation.decoder_area(5, folder)
+    shutil.copy(REPORTS / f"thermometer_decoder_{report}.txt", folder / f"thermometer_decoder_{m}.txt")
+    with pytest.raises(segmentation.SegmentationError, match=f"{bits} port bits"):
+        segmentation.decoder_area(m, folder)
 
 
 def test_a_missing_decoder_report_fails(tmp_path):
