@@ -99,11 +99,11 @@ within 10 % of it.
 
 ## Results
 
-This part was written by `make segment` on 2026-12-21, from the tree at b164d1d-dirty, on
-8 cores in 16 s for the Monte Carlo, the table and the picture. The Monte Carlo drew
-200000 arrays of two matrices with seed 18. The decoders and ampdac_logic were synthesised
-by Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0), and their reports
-are kept in designs/ampdac/segmentation/reports.
+This part was written by `make segment` on 2026-12-21, from the tree at f73bca7, on 8
+cores in 18 s for the Monte Carlo, the table and the picture. The Monte Carlo drew 200000
+arrays of two matrices with seed 18. The decoders and ampdac_logic were synthesised by
+Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0), and their reports are
+kept in designs/ampdac/segmentation/reports.
 
 The law gives the drawn unit (W 1.15 / L 0.69 um) sigma_u = 3.063 %. A register is 48.99
 um2.
