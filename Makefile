@@ -116,7 +116,8 @@ $(LOGIC_RESULTS)/6_final.gds: $(LOGIC_SOURCES)
 	@awk '/^Log +Elapsed/ { table = "" } { table = table $$0 "\n" } END { printf "%s", table }' $(LOGIC_DIR)/flow.log
 
 # --- segmentation study: each m-bit decoder and ampdac_logic through the flow's synthesis
-# step alone, then the Monte Carlo and the cost of every split into the study's page.
+# step alone, the unit's operating points over its sizes, then the Monte Carlo and the cost
+# of every split into the study's page.
 # The reports are committed; make segment always writes them again.
 SEGMENT_DIR     := build/segment
 SEGMENT_SOURCE  := $(D)/segmentation
@@ -128,7 +129,8 @@ SYNTH_ONLY      = cd $(SEGMENT_DIR)/$(1) && $(MAKE) -j1 --no-print-directory -f 
                   || { tail -40 flow.log; exit 1; }
 STAT_HEADER     = echo "\# written by make segment: synth_stat.txt of the flow's synthesis step, $(1)"
 segment: $(SEGMENT_STATS) | $(VENV)/.stamp
-	$(PYTHON) -m larvix.segmentation --page $(D)/docs/segmentation.md --png $(D)/docs/segmentation.png
+	$(PYTHON) -m larvix.segmentation --measure $(SEGMENT_DIR)/operating \
+	    --page $(D)/docs/segmentation.md --png $(D)/docs/segmentation.png
 $(SEGMENT_REPORTS)/thermometer_decoder_%.txt: FORCE
 	rm -rf $(SEGMENT_DIR)/$* && mkdir -p $(SEGMENT_DIR)/$* $(SEGMENT_REPORTS)
 	$(call SYNTH_ONLY,$*,$(SEGMENT_SOURCE)/config.mk,BITS=$*,thermometer_decoder_$*)

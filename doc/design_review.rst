@@ -435,8 +435,8 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        single cell and must pass over other cells to get there, and a binary bit or a
        segment of a split with few thermometer bits spans several diagonals that must be
        joined. Neither is counted, so the totals of the splits other than 4+4 are low.
-       The 3+5 split, which ranks first by 1.8 %, is one of them: its segments span two
-       cyclic diagonals each.
+       The 3+5 split, which ranks first with 4+4 at 1.052 times its total, is one of them:
+       its segments span two cyclic diagonals each.
      - medium
      - None in the formula, which was fixed before the sweep was run. The page states
        what the formula leaves out. Counting it would raise the total of every split but
@@ -446,8 +446,8 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        against a hand count, the page's table against a fresh run of the study).
    * - SG2
      - The study sizes each split's unit for its DNL yield alone. The units of the
-       splits with 5 to 8 thermometer bits are at or next to the smallest size, and with
-       the sizing's VSS term their INL at 3 sigma is 1.03 LSB, past the inl row's 1.0 LSB.
+       splits with 5 to 8 thermometer bits are held at the shortest length, and with the
+       sizing's VSS term their INL at 3 sigma is 1.003 LSB, past the inl row's 1.0 LSB.
      - medium
      - None: such a split needs a larger unit than its DNL yield asks for, which only
        raises its total, so it ranks no better than the study gives. The page prints every

@@ -14,13 +14,14 @@ from pathlib import Path
 import numpy as np
 from scipy import special
 
-from larvix import pelgrom, placement, sizing
+from larvix import pelgrom, placement, sizing, spice, unitcell
 from larvix.layout.array import PITCH
 
 ROOT = Path(__file__).resolve().parents[1]
 STUDY = ROOT / "designs" / "ampdac" / "segmentation"
 REPORTS = STUDY / "reports"
 PAGE = ROOT / "designs" / "ampdac" / "docs" / "segmentation.md"
+OPERATING = STUDY / "operating_points.json"
 MARKER = "<!-- the part below is written by make segment -->"
 
 BITS = 8
@@ -31,7 +32,6 @@ TARGET_YIELD = 0.999
 SAMPLES = 200_000
 CHUNK = 20_000
 SEED = 18
-SMALLEST_SCALE = sizing.SCALES[0]
 RING_CELLS = placement.N + 2
 # ampdac_logic: the input register and two banks of 19
 LOGIC_REGISTERS = 8 + 2 * 19
@@ -40,7 +40,11 @@ CARRY_TOLERANCE = 0.01
 # a loss of 1 % is 2000 of the 200000 arrays, about 2 % of counting noise
 THERMOMETRIC_LOSS = 0.01
 THERMOMETRIC_TOLERANCE = 0.10
-SCALE_GRID = np.round(np.arange(0.80, 6.001, 0.05), 2)
+# L of the unit from that of the smallest size the sizing characterised, where it is held
+LENGTH_GRID = np.round(np.arange(sizing.SCALES[0] * sizing.ASPECT_UM[1], 3.6001, 0.03), 3)
+WIDTH_GRID = 0.005
+WIDTH_PASSES = 4
+CURRENT_TOLERANCE = 0.005
 
 
 class SegmentationError(Exception):
@@ -52,46 +56,124 @@ class SegmentationError(Exception):
 @dataclass
 class Law:
     params: tuple          # A, s_W, s_L of the current fit, V um
-    gm_over_id: float      # drawn unit at tt, 1.08 V
     drawn: tuple           # W, L of the drawn current source, um
     ir_inl_lsb: float      # the sizing's INL of the VSS drop, the same for every split
+    lengths: np.ndarray    # L of the current source over the grid, um
+    widths: np.ndarray     # W that holds the drawn unit's current at each L, um
+    gm_over_id: np.ndarray  # of the current source, tt, 1.08 V
+    current: np.ndarray    # A
 
-    def sigma(self, scale):
-        """sigma(I)/I of a unit of W = 1.0 x scale, L = 0.6 x scale."""
-        w, l = sizing.ASPECT_UM[0] * scale, sizing.ASPECT_UM[1] * scale
-        return float(self.gm_over_id * pelgrom.law(self.params, w, l))
+    def at(self, values, l_um):
+        """A figure of the operating points between grid lengths; off the grid is an error."""
+        if not self.lengths[0] - 1e-9 <= l_um <= self.lengths[-1] + 1e-9:
+            raise SegmentationError(f"L {l_um:.3f} um is off the operating points' grid "
+                                    f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
+        return float(np.interp(l_um, self.lengths, values))
 
-    def scale_for(self, sigma_u):
-        """The scale whose unit has this sigma; every term of the law falls as 1/scale."""
-        return self.sigma(1.0) / sigma_u
+    def size(self, l_um):
+        return self.at(self.widths, l_um), l_um
+
+    def sigma(self, l_um):
+        """sigma(I)/I of the unit of this L: its own gm/ID times the law."""
+        return self.at(self.gm_over_id, l_um) * float(pelgrom.law(self.params, *self.size(l_um)))
+
+    def length_for(self, sigma_u):
+        """The shortest L of the grid's range whose unit has at most this sigma."""
+        low, high = float(self.lengths[0]), float(self.lengths[-1])
+        if self.sigma(low) <= sigma_u:
+            return low
+        if self.sigma(high) > sigma_u:
+            raise SegmentationError(f"no unit up to L {high:g} um reaches sigma_u {100 * sigma_u:.3f} %")
+        while high - low > 1e-7:
+            middle = (low + high) / 2
+            low, high = (low, middle) if self.sigma(middle) <= sigma_u else (middle, high)
+        return high
 
     @property
-    def drawn_scale(self):
-        return self.drawn[0] / sizing.ASPECT_UM[0]
+    def drawn_sigma(self):
+        return self.sigma(self.drawn[1])
 
 
-def read_law(path=sizing.SIZING_JSON):
-    """The fitted law, gm/ID and drawn unit of sizing.json."""
+def read_sizing(path=sizing.SIZING_JSON):
+    """The fitted law, drawn unit (W, L) and VSS term of sizing.json."""
     try:
         data = json.loads(Path(path).read_text())
         fit = data["fit_mv_um"]
         params = tuple(1e-3 * float(fit[key]) for key in ("a", "s_w", "s_l"))
-        gm_over_id = float(data["gm_over_id"])
         drawn = (float(data["cs"]["w_um"]), float(data["cs"]["l_um"]))
         ir_inl_lsb = float(data["ir_inl_lsb"])
     except FileNotFoundError:
         raise SegmentationError(f"missing sizing file {path}: run `make size`") from None
     except (OSError, KeyError, TypeError, ValueError) as err:
         raise SegmentationError(f"unreadable sizing file {path}: {err!r}") from None
-    values = (*params, gm_over_id, *drawn, ir_inl_lsb)
-    if not all(math.isfinite(v) and v >= 0 for v in values) or params[0] <= 0 or gm_over_id <= 0 \
-            or min(drawn) <= 0:
-        raise SegmentationError(f"sizing file {path}: a fit term, gm/ID or size is not a positive number")
-    ratio = drawn[0] / drawn[1]
-    if abs(ratio / (sizing.ASPECT_UM[0] / sizing.ASPECT_UM[1]) - 1) > 0.01:
-        raise SegmentationError(f"sizing file {path}: the drawn unit {drawn[0]}/{drawn[1]} um is not of "
-                                f"the aspect {sizing.ASPECT_UM[0]}/{sizing.ASPECT_UM[1]}")
-    return Law(params, gm_over_id, drawn, ir_inl_lsb)
+    values = (*params, *drawn, ir_inl_lsb)
+    if not all(math.isfinite(v) and v >= 0 for v in values) or params[0] <= 0 or min(drawn) <= 0:
+        raise SegmentationError(f"sizing file {path}: a fit term or size is not a positive number")
+    return params, drawn, ir_inl_lsb
+
+
+def read_law(path=sizing.SIZING_JSON, operating=OPERATING):
+    """The fitted law of sizing.json with the unit's operating points over the length grid."""
+    params, drawn, ir_inl_lsb = read_sizing(path)
+    table = read_operating(operating)
+    k = int(np.argmin(np.abs(table[:, 0] - drawn[1])))
+    if abs(table[k, 0] - drawn[1]) > 1e-6 or abs(table[k, 1] - drawn[0]) > 1e-6:
+        raise SegmentationError(f"operating points {operating} do not hold the drawn unit "
+                                f"{drawn[0]:g}/{drawn[1]:g} um")
+    return Law(params, drawn, ir_inl_lsb, *table.T)
+
+
+def width_step(w_um):
+    return round(w_um / WIDTH_GRID) * WIDTH_GRID
+
+
+def measure_operating(folder, drawn, path=OPERATING, jobs=None):
+    """Nominal operating points of the unit over the length grid at tt and 1.08 V, each L
+    with the W that holds the drawn unit's current, written to the study's generated file.
+    The switch is as wide as the source, as drawn."""
+    lengths = [float(l) for l in LENGTH_GRID]
+    widths = [width_step(drawn[0] * l / drawn[1]) for l in lengths]
+    target = None
+    for attempt in range(WIDTH_PASSES):
+        units = [(w, l, w) for w, l in zip(widths, lengths)]
+        points = unitcell.operating_points(units, Path(folder) / f"pass{attempt}", "mos_tt", unitcell.VDD_V,
+                                           unitcell.TEMP_C, jobs)
+        if target is None:
+            target = points[lengths.index(drawn[1])]["current_a"]
+        off = max(abs(p["current_a"] / target - 1) for p in points)
+        if off <= CURRENT_TOLERANCE:
+            break
+        widths = [width_step(w * target / p["current_a"]) for w, p in zip(widths, points)]
+    else:
+        raise SegmentationError(f"after {WIDTH_PASSES} passes a unit's current is {100 * off:.2f} % off "
+                                f"the drawn unit's {1e6 * target:.3f} uA")
+    doc = {"generator": "python -m larvix.segmentation --measure (make segment)",
+           "note": "generated file; do not edit",
+           "what": f"nominal operating point of ampdac_unit at mos_tt, {unitcell.VDD_V} V, "
+                   f"{unitcell.TEMP_C} C, RF at {unitcell.RF_BIAS_V} V; each L with the W that holds the "
+                   f"drawn unit's current within {100 * CURRENT_TOLERANCE:g} %",
+           "points": [{"l_um": l, "w_um": w, "gm_over_id": float(f"{p['gm_over_id']:.6g}"),
+                       "current_a": float(f"{p['current_a']:.6g}")}
+                      for w, l, p in zip(widths, lengths, points)]}
+    Path(path).write_text(json.dumps(doc, indent=1) + "\n")
+
+
+def read_operating(path=OPERATING):
+    """L, W, gm/ID and current of the committed operating points; they must cover the grid."""
+    try:
+        points = json.loads(Path(path).read_text())["points"]
+        table = np.array([[float(p[key]) for key in ("l_um", "w_um", "gm_over_id", "current_a")]
+                          for p in points])
+    except FileNotFoundError:
+        raise SegmentationError(f"missing operating points {path}: run `make segment`") from None
+    except (OSError, KeyError, TypeError, ValueError) as err:
+        raise SegmentationError(f"unreadable operating points {path}: {err!r}") from None
+    if table.shape != (len(LENGTH_GRID), 4) or not np.allclose(table[:, 0], LENGTH_GRID, atol=1e-9):
+        raise SegmentationError(f"operating points {path} do not cover L {LENGTH_GRID[0]:g} to "
+                                f"{LENGTH_GRID[-1]:g} um in steps of {LENGTH_GRID[1] - LENGTH_GRID[0]:g}")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] <= 0):
+        raise SegmentationError(f"operating points {path}: a width, gm/ID or current is not a positive number")
+    return table
 
 
 @dataclass
@@ -288,7 +370,7 @@ def monte_carlo(law, samples=SAMPLES, seed=SEED, chunk=CHUNK):
         raise SegmentationError("the Monte Carlo needs at least one array")
     generator = np.random.default_rng(seed)
     critical = {m: [] for m in SPLITS}
-    carries, drawn = [], law.sigma(law.drawn_scale)
+    carries, drawn = [], law.drawn_sigma
     codes = np.array(carry_codes(CHOSEN))
     left = samples
     while left:
@@ -339,7 +421,8 @@ def check_thermometric(critical, loss=THERMOMETRIC_LOSS, tolerance=THERMOMETRIC_
 @dataclass
 class Split:
     m: int
-    scale: float
+    w_um: float            # current source
+    l_um: float
     sigma_u: float
     yield_sized: float
     yield_drawn: float
@@ -355,17 +438,13 @@ class Split:
         return 2 * self.lines
 
     @property
-    def size_um(self):
-        return sizing.ASPECT_UM[0] * self.scale, sizing.ASPECT_UM[1] * self.scale
-
-    @property
     def frames_um2(self):
-        x, y = sizing.frame(*self.size_um)
+        x, y = sizing.frame(self.w_um, self.l_um)
         return sizing.FRAMES * x * y
 
     @property
     def routing_um2(self):
-        x, y = sizing.frame(*self.size_um)
+        x, y = sizing.frame(self.w_um, self.l_um)
         return 2 * self.lines * PITCH * RING_CELLS * (x + y)
 
     @property
@@ -382,8 +461,8 @@ def inl(split, law):
     return sizing.INL_SIGMAS * sizing.INL_SPREAD * split.sigma_u + law.ir_inl_lsb
 
 
-def total_area(m, scale, decoder_um2, register_um2):
-    return Split(m, scale, 0.0, 0.0, 0.0, decoder_um2, register_um2).total_um2
+def total_area(m, size, decoder_um2, register_um2):
+    return Split(m, *size, 0.0, 0.0, 0.0, decoder_um2, register_um2).total_um2
 
 
 def rank(splits):
@@ -394,12 +473,12 @@ def rank(splits):
 
 def study(law, critical, decoders, register_um2):
     """Each split sized for the target yield, with its cost."""
-    drawn = law.sigma(law.drawn_scale)
+    drawn = law.drawn_sigma
     splits = []
     for m in SPLITS:
-        scale = max(SMALLEST_SCALE, law.scale_for(sigma_for_yield(critical[m])))
-        sigma_u = law.sigma(scale)
-        splits.append(Split(m, scale, sigma_u, yield_at(critical[m], sigma_u), yield_at(critical[m], drawn),
+        l_um = law.length_for(sigma_for_yield(critical[m]))
+        sigma_u = law.sigma(l_um)
+        splits.append(Split(m, *law.size(l_um), sigma_u, yield_at(critical[m], sigma_u), yield_at(critical[m], drawn),
                             decoders[m], register_um2))
     return splits
 
@@ -419,15 +498,17 @@ def percent(share):
 
 def table(splits, law):
     ranks = rank(splits)
-    lines = ["| m | units a segment | lines | unit W / L (um) | WL (um2) | sigma_u | yield, sized unit "
+    lines = ["| m | units a segment | lines | unit W / L (um) | WL (um2) | gm/ID (1/V) | unit current (uA) "
+             "| sigma_u | yield, sized unit "
              "| yield, drawn unit | INL (LSB) | frames (um2) | routing (um2) | decoder (um2) "
              "| registers | registers (um2) | total (um2) | rank |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for s in splits:
-        w, l = s.size_um
+        w, l = s.w_um, s.l_um
         lines.append(f"| {s.m} | {2 ** (BITS - s.m)} | {s.lines} | {w:.3f} / {l:.3f} | {w * l:.3f} "
+                     f"| {law.at(law.gm_over_id, l):.2f} | {1e6 * law.at(law.current, l):.2f} "
                      f"| {100 * s.sigma_u:.2f} % | {percent(s.yield_sized)} | {percent(s.yield_drawn)} "
-                     f"| {inl(s, law):.2f} | {s.frames_um2:.0f} | {s.routing_um2:.0f} | {s.decoder_um2:.1f} "
+                     f"| {inl(s, law):.3f} | {s.frames_um2:.0f} | {s.routing_um2:.0f} | {s.decoder_um2:.1f} "
                      f"| {s.registers} | {s.registers_um2:.0f} | {s.total_um2:.0f} | {ranks[s.m]} |")
     return lines
 
@@ -440,8 +521,8 @@ def draw(splits, law, critical, decoders, register_um2, path, samples):
     fig, ax = plt.subplots(figsize=(7.6, 5.0))
     colours = plt.get_cmap("viridis")
     for s in splits:
-        totals = [total_area(s.m, scale, decoders[s.m], register_um2) for scale in SCALE_GRID]
-        losses = [max(1 - yield_at(critical[s.m], law.sigma(scale)), floor) for scale in SCALE_GRID]
+        totals = [total_area(s.m, law.size(l), decoders[s.m], register_um2) for l in LENGTH_GRID]
+        losses = [max(1 - yield_at(critical[s.m], law.sigma(l)), floor) for l in LENGTH_GRID]
         colour = colours(s.m / BITS)
         ax.plot(totals, losses, color=colour, lw=1.2, label=f"m = {s.m}")
         ax.plot([s.total_um2], [max(1 - s.yield_sized, floor)], "o", color=colour, ms=5)
@@ -460,7 +541,7 @@ def draw(splits, law, critical, decoders, register_um2, path, samples):
                 xycoords=("axes fraction", "data"), textcoords="offset points", fontsize=7)
     ax.set(xscale="log", yscale="log", xlabel="total area (um2)", ylabel="share of arrays with |DNL| > 0.5 LSB",
            ylim=(0.5 * floor, 1.2))
-    ax.set_title(f"DNL loss against area, unit scale {SCALE_GRID[0]:g} to {SCALE_GRID[-1]:g}; dots at the "
+    ax.set_title(f"DNL loss against area, unit L {LENGTH_GRID[0]:g} to {LENGTH_GRID[-1]:g} um; dots at the "
                  f"sized unit, labelled with m\n{samples} arrays, seed {SEED}; losses below 1/{samples} drawn at 1/{samples}; "
                  "generated by python -m larvix.segmentation", fontsize=8)
     ax.grid(True, which="both", lw=0.3)
@@ -489,7 +570,7 @@ def results(splits, law, ratio_and_ok, carry, thermometric, register_um2, run):
     ratio, within = ratio_and_ok
     worst, agree = carry
     sigma_t, ratio_t, agree_t = thermometric
-    drawn = law.sigma(law.drawn_scale)
+    drawn = law.drawn_sigma
     best = min(splits, key=lambda s: (s.total_um2, s.m))
     lines = ["",
              "## Results",
@@ -500,8 +581,13 @@ def results(splits, law, ratio_and_ok, carry, thermometric, register_um2, run):
              f"and ampdac_logic were synthesised by {run['yosys']}, and their reports are kept in "
              "designs/ampdac/segmentation/reports.",
              "",
-             f"The law gives the drawn unit (W {law.drawn[0]:g} / L {law.drawn[1]:g} um) sigma_u = "
-             f"{100 * drawn:.3f} %. A register is {register_um2:.2f} um2.",
+             f"The law gives the drawn unit (W {law.drawn[0]:g} / L {law.drawn[1]:g} um, gm/ID "
+             f"{law.at(law.gm_over_id, law.drawn[1]):.3f} /V) sigma_u = {100 * drawn:.3f} %. From L "
+             f"{LENGTH_GRID[0]:g} to {LENGTH_GRID[-1]:g} um, with W from {law.widths[0]:g} to "
+             f"{law.widths[-1]:g} um to hold its current within {100 * CURRENT_TOLERANCE:g} % "
+             f"({1e6 * law.current.min():.2f} to {1e6 * law.current.max():.2f} uA), the unit's gm/ID runs "
+             f"from {law.gm_over_id.max():.2f} to {law.gm_over_id.min():.2f} /V. A register is "
+             f"{register_um2:.2f} um2.",
              ""]
     lines += table(splits, law)
     limit = sizing.spec_max("inl")
@@ -565,7 +651,7 @@ def run(reports=REPORTS, sizing_path=sizing.SIZING_JSON, samples=SAMPLES):
     register_um2 = register_area(reports)
     critical, carries = monte_carlo(law, samples)
     splits = study(law, critical, decoders, register_um2)
-    carry = check_carries(carries, law.sigma(law.drawn_scale))
+    carry = check_carries(carries, law.drawn_sigma)
     return law, decoders, register_um2, critical, splits, carry, check_thermometric(critical[BITS])
 
 
@@ -575,9 +661,13 @@ def main(argv=None):
     ap.add_argument("--sizing", default=str(sizing.SIZING_JSON), help="sizing.json with the fitted law")
     ap.add_argument("--page", help="write the results into this page below its marker line")
     ap.add_argument("--png", help="draw the picture to this PNG")
+    ap.add_argument("--measure", metavar="FOLDER",
+                    help="first write the unit's operating points over the length grid, ngspice in FOLDER")
     args = ap.parse_args(argv)
     started = time.monotonic()
     try:
+        if args.measure:
+            measure_operating(args.measure, read_sizing(args.sizing)[1])
         law, decoders, register_um2, critical, splits, carry, thermometric = run(args.reports, args.sizing)
         ratio = verdict(splits)
         if args.png:
@@ -587,7 +677,7 @@ def main(argv=None):
         lines = results(splits, law, ratio, carry, thermometric, register_um2, info)
         if args.page:
             write_page(lines, args.page)
-    except SegmentationError as err:
+    except (SegmentationError, spice.SpiceError, unitcell.UnitError) as err:
         print(f"segmentation: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines[lines.index("## Results") + 2:]))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from larvix import linearity, placement, segmentation, sizing
+from larvix import linearity, placement, segmentation, sizing, unitcell
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORTS = segmentation.REPORTS
@@ -117,9 +117,83 @@ def test_a_committed_report_is_what_the_flow_s_synthesis_gives(tmp_path):
 
 def test_the_law_gives_the_drawn_unit_the_sizing_s_sigma(law):
     data = json.loads(sizing.SIZING_JSON.read_text())
-    assert law.sigma(law.drawn_scale) == pytest.approx(data["sigma_u"], rel=1e-5)
-    assert law.sigma(law.scale_for(0.02)) == pytest.approx(0.02, rel=1e-12)
-    assert law.sigma(2.3) == pytest.approx(law.sigma(1.15) / 2, rel=1e-12)
+    assert law.size(0.69) == (pytest.approx(1.15), 0.69)
+    assert law.drawn_sigma == pytest.approx(data["sigma_u"], rel=1e-5)
+    assert law.sigma(law.length_for(0.02)) == pytest.approx(0.02, rel=1e-5)
+
+
+def test_a_unit_is_held_at_the_shortest_length_and_fails_past_the_longest(law):
+    assert law.length_for(0.5) == pytest.approx(0.48)
+    with pytest.raises(segmentation.SegmentationError, match="no unit up to L 3.6 um"):
+        law.length_for(0.001)
+    for length in (0.45, 3.7):
+        with pytest.raises(segmentation.SegmentationError, match="off the operating points"):
+            law.sigma(length)
+
+
+def test_the_operating_points_hold_the_drawn_unit_s_current(law):
+    assert np.all(np.abs(law.current / law.at(law.current, 0.69) - 1) <= segmentation.CURRENT_TOLERANCE)
+    assert law.at(law.gm_over_id, 0.69) == pytest.approx(json.loads(sizing.SIZING_JSON.read_text())["gm_over_id"],
+                                                         rel=1e-5)
+
+
+def test_committed_operating_points_are_what_ngspice_gives(tmp_path, law):
+    picks = [0, 7, 37, len(law.lengths) - 1]
+    units = [(float(law.widths[k]), float(law.lengths[k]), float(law.widths[k])) for k in picks]
+    fresh = unitcell.operating_points(units, tmp_path, "mos_tt", unitcell.VDD_V, unitcell.TEMP_C, 1)
+    for k, point in zip(picks, fresh):
+        assert point["gm_over_id"] == pytest.approx(law.gm_over_id[k], rel=1e-5)
+        assert point["current_a"] == pytest.approx(law.current[k], rel=1e-5)
+
+
+def fake_operating(current_of):
+    def run(units, folder, *args):
+        return [{"current_a": current_of(w, l), "gm_over_id": 7.0} for w, l, _ in units]
+    return run
+
+
+def test_the_width_search_holds_the_current_of_the_drawn_unit(tmp_path, monkeypatch):
+    # a current that falls with L faster than W / L: the widths must grow past the aspect
+    monkeypatch.setattr(unitcell, "operating_points", fake_operating(lambda w, l: 2e-5 * w / l ** 1.5))
+    path = tmp_path / "points.json"
+    segmentation.measure_operating(tmp_path, (1.15, 0.69), path)
+    table = segmentation.read_operating(path)
+    current = 2e-5 * table[:, 1] / table[:, 0] ** 1.5
+    assert np.all(np.abs(current / (2e-5 * 1.15 / 0.69 ** 1.5) - 1) <= segmentation.CURRENT_TOLERANCE)
+    assert table[-1, 1] > 1.15 * 3.6 / 0.69
+
+
+def test_a_width_search_that_does_not_settle_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(unitcell, "operating_points", fake_operating(lambda w, l: 2e-5 / l))
+    with pytest.raises(segmentation.SegmentationError, match="after 4 passes"):
+        segmentation.measure_operating(tmp_path, (1.15, 0.69), tmp_path / "points.json")
+
+
+def test_missing_or_garbled_operating_points_fail(tmp_path):
+    with pytest.raises(segmentation.SegmentationError, match="missing operating points"):
+        segmentation.read_operating(tmp_path / "points.json")
+    data = json.loads(segmentation.OPERATING.read_text())
+    for change, message in ((lambda d: d["points"].pop(3), "do not cover"),
+                            (lambda d: d["points"][5].update(gm_over_id=-7.0), "not a positive number"),
+                            (lambda d: d["points"][5].pop("w_um"), "unreadable")):
+        broken = json.loads(json.dumps(data))
+        change(broken)
+        path = tmp_path / "points.json"
+        path.write_text(json.dumps(broken))
+        with pytest.raises(segmentation.SegmentationError, match=message):
+            segmentation.read_operating(path)
+    path.write_text(segmentation.OPERATING.read_text()[:300])
+    with pytest.raises(segmentation.SegmentationError, match="unreadable"):
+        segmentation.read_operating(path)
+
+
+def test_operating_points_without_the_drawn_unit_fail(tmp_path):
+    data = json.loads(segmentation.OPERATING.read_text())
+    next(p for p in data["points"] if p["l_um"] == 0.69).update(w_um=1.2)
+    path = tmp_path / "points.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(segmentation.SegmentationError, match="do not hold the drawn unit"):
+        segmentation.read_law(operating=path)
 
 
 def test_a_missing_sizing_file_fails(tmp_path):
@@ -131,7 +205,7 @@ def test_a_missing_sizing_file_fails(tmp_path):
     lambda d: d.pop("fit_mv_um"),
     lambda d: d["fit_mv_um"].update(a=-3.9),
     lambda d: d["fit_mv_um"].update(s_w="wide"),
-    lambda d: d.update(gm_over_id=float("nan")),
+    lambda d: d.update(ir_inl_lsb=float("nan")),
     lambda d: d["cs"].update(l_um=1.15),
 ])
 def test_a_garbled_sizing_file_fails(tmp_path, change):
@@ -278,8 +352,8 @@ def test_the_worst_carry_is_the_farthest_from_one_on_either_side(high, low):
 
 # --- cost and rank ---------------------------------------------------------------------------
 
-def split(m, total_offset=0.0, scale=1.15):
-    return segmentation.Split(m, scale, 0.03, 0.999, 0.999, total_offset, 48.9888)
+def split(m, total_offset=0.0, w_um=1.15, l_um=0.69):
+    return segmentation.Split(m, w_um, l_um, 0.03, 0.999, 0.999, total_offset, 48.9888)
 
 
 def test_the_drawn_unit_s_cost_against_a_hand_count():
@@ -296,7 +370,7 @@ def test_rank_of_two_splits_in_both_orders():
     assert dear.total_um2 > cheap.total_um2
     for order in ([cheap, dear], [dear, cheap]):
         assert segmentation.rank(order) == {3: 1, 4: 2}
-    cheap, dear = split(4, 0.0, 1.0), split(3, 0.0, 1.8)
+    cheap, dear = split(4, 0.0, 1.0, 0.6), split(3, 0.0, 1.8, 1.08)
     assert dear.total_um2 > cheap.total_um2
     for order in ([cheap, dear], [dear, cheap]):
         assert segmentation.rank(order) == {4: 1, 3: 2}

@@ -54,8 +54,8 @@ pyproject.toml). Nothing else needs installing.
     make place       designs/ampdac/docs/placement_map.png: the matrix map
     make segment     the segmentation study: each m-bit thermometer decoder and ampdac_logic through
                      the flow's synthesis step (reports in designs/ampdac/segmentation/reports), the
-                     Monte Carlo of DNL yield and the cost of every split, into
-                     designs/ampdac/docs/segmentation.md and segmentation.png
+                     unit's operating points over its sizes, the Monte Carlo of DNL yield and the
+                     cost of every split, into designs/ampdac/docs/segmentation.md and segmentation.png
     make pictures    designs/ampdac/docs/*.png of the unit, the tile, the matrix, the core, the logic
                      and the block
     make check-prediction   the fitted law's unit sigma and DNL spread beside Monte Carlo of
@@ -102,8 +102,8 @@ five corners, where the settling row and the project's clock feedthrough row are
 the logic's port buffers placed under their pins, and its image bench at five corners, where
 the image row is met with CLK at the end of its duty-cycle range that shortens tau. The
 segmentation study sweeps the split of the 8 bits from fully binary to fully
-thermometric and ranks the splits by area at equal DNL yield. 4+4 ranks second, 1.8 %
-above the best, in the run that the study's page gives. Also built: the kit reader, the matrix map, the image theory, the IR
+thermometric and ranks the splits by area at equal DNL yield and unit current. 4+4 ranks
+second, 5.2 % above the best (3+5), in the run that the study's page gives. Also built: the kit reader, the matrix map, the image theory, the IR
 check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
 the prediction test", "ampdac_unit: the DAC's unit cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
 two-matrix core and its static linearity", "ampdac_logic: the DAC's input register,

@@ -20,25 +20,38 @@ and can use a small unit, but it needs 2^m - 1 lines and as many registers in ea
 
 ## Cost of a split
 
-We fixed this formula before the sweep was first run. For m thermometer bits:
+We fixed this formula before the sweep was first run, and changed one term after it, as
+the next paragraphs tell. For m thermometer bits:
 
 | Term | Formula |
 |---|---|
 | control lines | N_L = 2^m - 1 + 8 - m |
-| unit | current source W = 1.0 s, L = 0.6 s um, the smallest scale s >= 0.8 at which the DNL yield reaches 99.9 % |
-| unit sigma | sigma_u = gm/ID x sqrt(A^2 / (W L) + (s_W / W)^2 + (s_L / L)^2), the fitted law and gm/ID of sizing.json |
+| unit | the shortest current source L >= 0.48 um at which the DNL yield reaches 99.9 %, with the W that holds the drawn unit's current at that L |
+| unit sigma | sigma_u = gm/ID x sqrt(A^2 / (W L) + (s_W / W)^2 + (s_L / L)^2), the law fitted in sizing.json and the unit's own gm/ID at that W and L |
 | frames | A_F = 648 x (3.30 + L - 0.6) x (3.00 + W - 1.0) um2 |
 | routing | A_R = 2 x N_L x 0.6 um x 18 x (f_x + f_y) |
 | decoder | A_D = the cell area that Yosys reports for the m-bit thermometer decoder, 0 at m = 0 |
 | registers | A_G = 2 x N_L x A_ff |
 | total | A = A_F + A_R + A_D + A_G |
 
-The unit keeps the drawn aspect ratio of 1.0/0.6, so its current, its gm/ID and its
-headroom stay those of the drawn unit and only its area changes. Every term of the law
-then falls as 1/s, so sigma_u is the drawn unit's sigma times 1.15 / s. Below s = 0.8, the
-smallest size that the sizing characterised, the unit is held at 0.8. There the frame is
-no longer set by the device, and the law's gm/ID would no longer hold at lengths near the
-kit's minimum.
+A split must not change the DAC's full scale, so every unit carries the drawn unit's
+current, 20.4 uA at tt and 1.08 V with RF at its 0.55 V bias. For each L on a grid from
+0.48 to 3.6 um in steps of 0.03 um, `make segment` finds the W that holds that current
+within 0.5 %, by nominal operating points of the unit in ngspice (the switch as wide as
+the source, as drawn), and keeps W, gm/ID and the current of each L in
+designs/ampdac/segmentation/operating_points.json. Between grid points the study
+interpolates. Below L = 0.48 um, the length of the smallest size that the sizing
+characterised (0.8/0.48 um), the unit is held there. There the frame is no longer set by
+the device.
+
+The first sweep, at commit b40ea4c, kept the drawn aspect ratio of 1.0/0.6 and the drawn
+unit's gm/ID for every size, on the assumption that at one aspect ratio the current and
+gm/ID stay put. They do not. The prediction test's large array (2.65/1.59 um) has a gm/ID
+of 6.13 /V against the drawn unit's 6.81 /V (the CI run of commit b164d1d), and operating
+points of the unit at that aspect from 0.8/0.48 to 6.0/3.6 um, run once while we changed
+the study and not kept, gave currents from 16.5 to 35.4 uA and gm/ID from 7.26 to 5.62 /V.
+That sweep ranked 4+4 second, at 1.018 times the best total (m = 3). The ranking held
+when we changed the unit term to the one above.
 
 The frames are the unit frames of both matrices with their dummy rings, 2 x 18 x 18 cells,
 in the frame formula of the sizing (f_x = 3.30 + L - 0.6 and f_y = 3.00 + W - 1.0 um). The
@@ -99,34 +112,35 @@ within 10 % of it.
 
 ## Results
 
-This part was written by `make segment` on 2026-12-21, from the tree at f73bca7, on 8
-cores in 18 s for the Monte Carlo, the table and the picture. The Monte Carlo drew 200000
-arrays of two matrices with seed 18. The decoders and ampdac_logic were synthesised by
-Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0), and their reports are
-kept in designs/ampdac/segmentation/reports.
+This part was written by `make segment` on 2026-12-21, from the tree at b40ea4c-dirty, on
+8 cores in 21 s for the Monte Carlo, the table and the picture. The Monte Carlo drew
+200000 arrays of two matrices with seed 18. The decoders and ampdac_logic were synthesised
+by Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0), and their reports
+are kept in designs/ampdac/segmentation/reports.
 
-The law gives the drawn unit (W 1.15 / L 0.69 um) sigma_u = 3.063 %. A register is 48.99
-um2.
+The law gives the drawn unit (W 1.15 / L 0.69 um, gm/ID 6.810 /V) sigma_u = 3.063 %. From
+L 0.48 to 3.6 um, with W from 0.98 to 3.675 um to hold its current within 0.5 % (20.39 to
+20.49 uA), the unit's gm/ID runs from 7.25 to 5.75 /V. A register is 48.99 um2.
 
-| m | units a segment | lines | unit W / L (um) | WL (um2) | sigma_u | yield, sized unit | yield, drawn unit | INL (LSB) | frames (um2) | routing (um2) | decoder (um2) | registers | registers (um2) | total (um2) | rank |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 256 | 8 | 2.612 / 1.567 | 4.093 | 1.35 % | 99.900 % | 81.500 % | 0.52 | 12752 | 1534 | 0.0 | 16 | 784 | 15070 | 5 |
-| 1 | 128 | 8 | 2.612 / 1.567 | 4.093 | 1.35 % | 99.900 % | 81.500 % | 0.52 | 12752 | 1534 | 7.3 | 16 | 784 | 15077 | 6 |
-| 2 | 64 | 9 | 2.006 / 1.203 | 2.413 | 1.76 % | 99.900 % | 89.374 % | 0.58 | 10131 | 1537 | 25.4 | 18 | 882 | 12576 | 3 |
-| 3 | 32 | 12 | 1.514 / 0.908 | 1.375 | 2.33 % | 99.900 % | 97.814 % | 0.68 | 8216 | 1846 | 70.8 | 24 | 1176 | 11308 | 1 |
-| 4 | 16 | 19 | 1.107 / 0.664 | 0.735 | 3.18 % | 99.900 % | 99.942 % | 0.83 | 6773 | 2656 | 221.4 | 38 | 1862 | 11511 | 2 |
-| 5 | 8 | 34 | 0.802 / 0.481 | 0.386 | 4.39 % | 99.900 % | 100.000 % | 1.03 | 5777 | 4394 | 399.2 | 68 | 3331 | 13902 | 4 |
-| 6 | 4 | 65 | 0.800 / 0.480 | 0.384 | 4.40 % | 100.000 % | 100.000 % | 1.03 | 5770 | 8396 | 972.5 | 130 | 6369 | 21507 | 7 |
-| 7 | 2 | 128 | 0.800 / 0.480 | 0.384 | 4.40 % | 100.000 % | 100.000 % | 1.03 | 5770 | 16534 | 2355.0 | 256 | 12541 | 37199 | 8 |
-| 8 | 1 | 255 | 0.800 / 0.480 | 0.384 | 4.40 % | 100.000 % | 100.000 % | 1.03 | 5770 | 32938 | 6507.6 | 510 | 24984 | 70200 | 9 |
+| m | units a segment | lines | unit W / L (um) | WL (um2) | gm/ID (1/V) | unit current (uA) | sigma_u | yield, sized unit | yield, drawn unit | INL (LSB) | frames (um2) | routing (um2) | decoder (um2) | registers | registers (um2) | total (um2) | rank |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 256 | 8 | 2.037 / 1.657 | 3.375 | 6.16 | 20.43 | 1.35 % | 99.900 % | 81.500 % | 0.515 | 11397 | 1450 | 0.0 | 16 | 784 | 13632 | 4 |
+| 1 | 128 | 8 | 2.037 / 1.657 | 3.375 | 6.16 | 20.43 | 1.35 % | 99.900 % | 81.500 % | 0.515 | 11397 | 1450 | 7.3 | 16 | 784 | 13639 | 5 |
+| 2 | 64 | 9 | 1.670 / 1.255 | 2.097 | 6.33 | 20.43 | 1.76 % | 99.900 % | 89.374 % | 0.584 | 9407 | 1482 | 25.4 | 18 | 882 | 11797 | 3 |
+| 3 | 32 | 12 | 1.370 / 0.930 | 1.274 | 6.54 | 20.45 | 2.33 % | 99.900 % | 97.814 % | 0.681 | 7926 | 1814 | 70.8 | 24 | 1176 | 10987 | 1 |
+| 4 | 16 | 19 | 1.126 / 0.661 | 0.744 | 6.85 | 20.46 | 3.18 % | 99.900 % | 99.942 % | 0.826 | 6808 | 2662 | 221.4 | 38 | 1862 | 11553 | 2 |
+| 5 | 8 | 34 | 0.980 / 0.480 | 0.470 | 7.25 | 20.46 | 4.23 % | 99.948 % | 100.000 % | 1.003 | 6141 | 4524 | 399.2 | 68 | 3331 | 14395 | 6 |
+| 6 | 4 | 65 | 0.980 / 0.480 | 0.470 | 7.25 | 20.46 | 4.23 % | 100.000 % | 100.000 % | 1.003 | 6141 | 8649 | 972.5 | 130 | 6369 | 22130 | 7 |
+| 7 | 2 | 128 | 0.980 / 0.480 | 0.470 | 7.25 | 20.46 | 4.23 % | 100.000 % | 100.000 % | 1.003 | 6141 | 17031 | 2355.0 | 256 | 12541 | 38068 | 8 |
+| 8 | 1 | 255 | 0.980 / 0.480 | 0.470 | 7.25 | 20.46 | 4.23 % | 100.000 % | 100.000 % | 1.003 | 6141 | 33929 | 6507.6 | 510 | 24984 | 71562 | 9 |
 
 The INL column is the sizing's figure at 3 sigma, 3 x 5.65 x sigma_u for the mismatch and
 0.287 LSB for the VSS drop at ff, against the row's 1 LSB. The unit of m = 5, 6, 7, 8
 misses it. Such a split needs a larger unit than its DNL yield asks for, which only raises
 its total.
 
-The 4+4 split ranks 2 of 9, at 1.018 times the best total (m = 3), within 10 %. Against m
-= 3, the 4+4 split saves 1443 um2 of frames and spends 1646 um2 more on routing, decoder
+The 4+4 split ranks 2 of 9, at 1.052 times the best total (m = 3), within 10 %. Against m
+= 3, the 4+4 split saves 1118 um2 of frames and spends 1684 um2 more on routing, decoder
 and registers.
 
 Closed form against the Monte Carlo: at sigma_u = 3.063 % the spread at the 15 carries of
