@@ -112,11 +112,11 @@ within 10 % of it.
 
 ## Results
 
-This part was written by `make segment` on 2026-12-21, from the tree at b40ea4c-dirty, on
-8 cores in 21 s for the Monte Carlo, the table and the picture. The Monte Carlo drew
-200000 arrays of two matrices with seed 18. The decoders and ampdac_logic were synthesised
-by Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0), and their reports
-are kept in designs/ampdac/segmentation/reports.
+This part was written by `make segment` on 2026-12-21, from the tree at 0231233, on 8
+cores in 25 s for the Monte Carlo, the table and the picture. The Monte Carlo drew 200000
+arrays of two matrices with seed 18. The decoders and ampdac_logic were synthesised by
+Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0), and their reports are
+kept in designs/ampdac/segmentation/reports.
 
 The law gives the drawn unit (W 1.15 / L 0.69 um, gm/ID 6.810 /V) sigma_u = 3.063 %. From
 L 0.48 to 3.6 um, with W from 0.98 to 3.675 um to hold its current within 0.5 % (20.39 to
