@@ -163,6 +163,19 @@ def test_the_width_search_holds_the_current_of_the_drawn_unit(tmp_path, monkeypa
     assert table[-1, 1] > 1.15 * 3.6 / 0.69
 
 
+@pytest.mark.parametrize("stuck, settles", [(1.004, True), (1.006, False), (0.996, True), (0.994, False)])
+def test_a_current_just_inside_and_just_past_the_tolerance(tmp_path, monkeypatch, stuck, settles):
+    # at L 2.01 um the current does not follow W and stays off the drawn unit's
+    def current(w, l):
+        return 2e-5 * 1.15 / 0.69 * stuck if l == 2.01 else 2e-5 * w / l
+    monkeypatch.setattr(unitcell, "operating_points", fake_operating(current))
+    if settles:
+        segmentation.measure_operating(tmp_path, (1.15, 0.69), tmp_path / "points.json")
+    else:
+        with pytest.raises(segmentation.SegmentationError, match="after 4 passes"):
+            segmentation.measure_operating(tmp_path, (1.15, 0.69), tmp_path / "points.json")
+
+
 def test_a_width_search_that_does_not_settle_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(unitcell, "operating_points", fake_operating(lambda w, l: 2e-5 / l))
     with pytest.raises(segmentation.SegmentationError, match="after 4 passes"):
@@ -175,6 +188,8 @@ def test_missing_or_garbled_operating_points_fail(tmp_path):
     data = json.loads(segmentation.OPERATING.read_text())
     for change, message in ((lambda d: d["points"].pop(3), "do not cover"),
                             (lambda d: d["points"][5].update(gm_over_id=-7.0), "not a positive number"),
+                            (lambda d: d["points"][5].update(w_um=-1.0), "not a positive number"),
+                            (lambda d: d["points"][5].update(current_a=0.0), "not a positive number"),
                             (lambda d: d["points"][5].pop("w_um"), "unreadable")):
         broken = json.loads(json.dumps(data))
         change(broken)
