@@ -176,10 +176,13 @@ def test_a_current_just_inside_and_just_past_the_tolerance(tmp_path, monkeypatch
             segmentation.measure_operating(tmp_path, (1.15, 0.69), tmp_path / "points.json")
 
 
-def test_a_width_search_that_does_not_settle_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(unitcell, "operating_points", fake_operating(lambda w, l: 2e-5 / l))
+def test_a_width_search_that_does_not_settle_fails_after_four_runs(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(unitcell, "operating_points",
+                        fake_operating(lambda w, l: runs.append(l) or 2e-5 / l))
     with pytest.raises(segmentation.SegmentationError, match="after 4 passes"):
         segmentation.measure_operating(tmp_path, (1.15, 0.69), tmp_path / "points.json")
+    assert len(runs) == 4 * len(segmentation.LENGTH_GRID)
 
 
 def test_missing_or_garbled_operating_points_fail(tmp_path):
