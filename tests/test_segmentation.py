@@ -11,7 +11,6 @@ import pytest
 
 from larvix import linearity, placement, segmentation, sizing, unitcell
 
-ROOT = Path(__file__).resolve().parents[1]
 REPORTS = segmentation.REPORTS
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
@@ -22,7 +21,7 @@ def law():
 
 
 @pytest.fixture(scope="module")
-def study(law):
+def study():
     return segmentation.run()
 
 
