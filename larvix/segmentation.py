@@ -2,7 +2,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -245,14 +244,15 @@ def decoder_area(m, reports=REPORTS):
     """Cell area of the m-bit decoder; at m = 0 there is no decoder and no report."""
     if m == 0:
         return 0.0
-    stat = read_stat(decoder_report(m, reports))
+    path = decoder_report(m, reports)
+    stat = read_stat(path)
     if stat.module != "thermometer_decoder":
-        raise SegmentationError(f"{decoder_report(m, reports).name} is the report of {stat.module}")
+        raise SegmentationError(f"{path.name} is the report of {stat.module}")
     if stat.port_bits != m + decoder_outputs(m):
-        raise SegmentationError(f"{decoder_report(m, reports).name}: {stat.port_bits} port bits, not the "
+        raise SegmentationError(f"{path.name}: {stat.port_bits} port bits, not the "
                                 f"{m} inputs and {decoder_outputs(m)} outputs of an {m}-bit decoder")
     if stat.sequential:
-        raise SegmentationError(f"{decoder_report(m, reports).name}: the decoder holds registers")
+        raise SegmentationError(f"{path.name}: the decoder holds registers")
     return stat.area
 
 
@@ -300,12 +300,10 @@ def code_deviation(units, m):
     running = np.zeros((len(units), 2 ** m))
     if m:
         running[:, 1:] = np.cumsum(units[:, size:].reshape(len(units), -1, size).sum(axis=2), axis=1)
-    bits = np.stack([units[:, 2 ** j:2 ** (j + 1)].sum(axis=1) for j in range(BITS - m)], axis=1) \
-        if m < BITS else np.zeros((len(units), 0))
     low = np.arange(size)
     binary = np.zeros((len(units), size))
     for j in range(BITS - m):
-        binary += bits[:, j, None] * ((low >> j) & 1)
+        binary += units[:, 2 ** j:2 ** (j + 1)].sum(axis=1)[:, None] * ((low >> j) & 1)
     return (running[:, :, None] + binary[:, None, :]).reshape(len(units), CODES)
 
 
@@ -397,15 +395,15 @@ def check_carries(carries, sigma_u, tolerance=CARRY_TOLERANCE):
 
 def thermometric_loss(sigma_u, limit=sizing.DNL_LIMIT_LSB):
     """Closed form of the fully thermometric split: each step is one unit of each matrix,
-    independent of the others, so the loss is 1 - (1 - p)^255 with p = P(|step| > limit)."""
-    p = math.erfc(limit / (sigma_u / math.sqrt(2)) / math.sqrt(2))
+    independent of the others, so the loss is 1 - (1 - p)^255 with p = P(|step| > limit).
+    A step's spread is sigma_u / sqrt(2), so p = erfc(limit / sigma_u)."""
+    p = math.erfc(limit / sigma_u)
     return 1 - (1 - p) ** (CODES - 1)
 
 
 def sigma_for_thermometric_loss(loss, limit=sizing.DNL_LIMIT_LSB):
     p = 1 - (1 - loss) ** (1 / (CODES - 1))
-    step = limit / (math.sqrt(2) * float(special.erfcinv(p)))
-    return step * math.sqrt(2)
+    return limit / float(special.erfcinv(p))
 
 
 def check_thermometric(critical, loss=THERMOMETRIC_LOSS, tolerance=THERMOMETRIC_TOLERANCE):
@@ -672,7 +670,7 @@ def main(argv=None):
         ratio = verdict(splits)
         if args.png:
             draw(splits, law, critical, decoders, register_um2, args.png, SAMPLES)
-        info = {"date": time.strftime("%Y-%m-%d"), "tree": describe_tree(), "cores": os.cpu_count(),
+        info = {"date": time.strftime("%Y-%m-%d"), "tree": describe_tree(), "cores": spice.workers(),
                 "seconds": time.monotonic() - started, "samples": SAMPLES, "yosys": yosys_version()}
         lines = results(splits, law, ratio, carry, thermometric, register_um2, info)
         if args.page:

@@ -419,8 +419,10 @@ def test_the_page_s_table_is_what_the_study_gives(study):
                                      {"date": "", "tree": "", "cores": 0, "seconds": 0.0, "samples": 0, "yosys": ""})
     body = page[page.index(segmentation.MARKER):].splitlines()
     run_line = next(k for k, line in enumerate(generated) if line.startswith("This part was written"))
-    for line in segmentation.wrap(generated[run_line + 1:]):
-        assert line in body, line
+    after = segmentation.wrap(generated[run_line + 1:])
+    while after and not after[-1]:
+        after.pop()
+    assert body[-len(after):] == after
 
 
 def test_the_command_fails_without_its_reports(tmp_path, capsys):
