@@ -112,8 +112,8 @@ within 10 % of it.
 
 ## Results
 
-This part was written by `make segment` on 2026-12-21, from the tree at 0231233, on 8
-cores in 25 s for the Monte Carlo, the table and the picture. The Monte Carlo drew 200000
+This part was written by `make segment` on 2026-12-21, from the tree at d573218, on 8
+cores in 23 s for the Monte Carlo, the table and the picture. The Monte Carlo drew 200000
 arrays of two matrices with seed 18. The decoders and ampdac_logic were synthesised by
 Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0), and their reports are
 kept in designs/ampdac/segmentation/reports.
