@@ -438,8 +438,8 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        The 3+5 split, which ranks first with 4+4 at 1.052 times its total, is one of them:
        its segments span two cyclic diagonals each.
      - medium
-     - None in the formula, which was fixed before the sweep was run. The page states
-       what the formula leaves out. Counting it would raise the total of every split but
+     - None in the routing term, which was fixed before the sweep was first run. The
+       page states what the term leaves out. Counting it would raise the total of every split but
        4+4, whose routing is the drawn one.
      - ``make segment``: "The segmentation study: how many thermometer bits", sections
        Cost of a split and Results; tests/test_segmentation.py (the drawn unit's cost
