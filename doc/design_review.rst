@@ -3,12 +3,13 @@ Design review table
 
 We keep one row for every failing case that a review of the Larvix plan or the work on a
 block has found. Cases DR1 to DR10 and LU.b come from the design review of the Larvix plan
-(its findings and its "Also seen" list), DR11 to DR13 from its second round, and DR15 and
-DR16 from its third round, with the severity given there. Cases SR1 and SR2
+(its findings and its "Also seen" list), DR11 to DR13 from its second round, and DR14 to
+DR17 from its third round, with the severity given there. Cases SR1 and SR2
 come from the second review of the plan, MX1 and MX2 from the drawing of the matrix,
 CX1, ST1 and PC1 from the core and its static bench, SZ1 from the Pelgrom fit and
 the sizing, FT1 from the block's settle bench, MT1 and MT2 from two mutation draws
-over the project's own checks, and SG1 and SG2 from the segmentation study. The figures in the failing cases of DR1 to
+over the project's own checks, SG1 and SG2 from the segmentation study, and GB1, OV1 and
+RB1 from the envelope model and its ramp bench. The figures in the failing cases of DR1 to
 DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
@@ -64,7 +65,13 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - The flow extracts the core, characterises it at tt, writes the model's table and
        compiles it before ``signoff run``. The ramp is compared at the end of each code
        period, in a named INTERP mode.
-     - Nothing yet. Open as views:veriloga and ampdac:spec:model_ramp.
+     - ``make envelope-table`` (larvix.envelope) writes the committed table from two
+       sweeps of the extracted core at tt. ``make test`` builds the model (``make
+       veriloga``) and characterises its run's core again before signoff run, whose rebuilt
+       check holds the committed table equal to it. The ramp row in signoff run compares
+       the last 1 ns before each bank edge, INTERP high ("ampdac: the envelope model").
+       tests/test_envelope.py builds the model with OpenVAF and reads one code's current in
+       ngspice; tests/test_ramp.py holds the ramp's figures.
    * - DR4
      - Transient benches and the code ramp on the extracted core overrun the time of CI.
        The first estimate of all benches is about 140 core-minutes.
@@ -230,6 +237,22 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        layout, fails it in a copy and is named line by line. LVS of the swapped copy passes
        (``signoff run --only lvs`` on the copy, once). One line on two segments, a line on
        the other matrix, a moved unit and a missing or garbled netlist fail too.
+   * - DR14
+     - The model's table comes from the core's extraction, which has resistance on VSS and
+       OUT, while the block's benches ran on signoff's capacitance-only extraction. There
+       the full-scale current at tt is 10.745 mA against 10.721 mA, 0.57 LSB apart, so the
+       ramp row fails by construction.
+     - high
+     - ``make block`` extracts the block with Magic, resistance on VSS and OUT, and names
+       its nets from signoff's own extraction device by device (larvix.layout.pex). It is
+       the block's ``extracted`` netlist, so the settle, image and ramp benches all run on
+       it. Compared once at tt and 1.08 V on the settle bench: settle_ns 1.838 ns against
+       1.589 on the capacitance-only netlist, feedthrough_lsb 0.249 against 0.017 (case
+       GB1), 371 s against 369 s of run time. The ramp's transient reads 10.7206 mA at code
+       255 against the core's static 10.7206 mA.
+     - The ramp, settle and image rows in signoff run on that netlist; tests/test_pex.py
+       (another device count, another size, a net that would take two names or whose name
+       another net has, a loose net's tie). "ampdac: the envelope model", section Netlist.
    * - DR15
      - The settle method was chosen against a tight reference at tt and 1.2 V, where the
        spike at the falling clock edge was 48 % past the band's edge. Near the band an
@@ -355,7 +378,10 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - high
      - The ramp bench runs the extracted block across all 15 segment boundaries, both
        sides of each, and compares the absolute current with the model.
-     - Nothing yet. The rule stands in the reason of ampdac:spec:model_ramp.
+     - The ramp row in signoff run: its transient runs the 32 codes 0, 15, 16, 31 ... 240,
+       255 in two decks of 16 and compares 66 windows; tests/test_ramp.py (the codes sit on
+       both sides of every boundary, a trace that ends before a code's window fails, the
+       worst code is found in both orders).
    * - SR2
      - The banks take opposite clock edges, so tau is one phase of the user's clock. A
        clock high 55 % of its period gives tau 11.25 ns and an image gain of 9.56 dB, and
@@ -454,3 +480,44 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        split's INL beside its yield.
      - ``make segment``: the INL column of the study's table and the sentence under it;
        tests/test_segmentation.py (the page's table against a fresh run of the study).
+   * - DR17
+     - A plain charge pump cannot hold 2 % of mismatch over its output range, and a `.dc`
+       sweep does not show whether the replica loop is stable.
+     - low
+     - The pump starts at the replica design, with a project row for the loop's stability.
+     - Nothing yet. Open as chargepump:* on signoff/pending.
+   * - GB1
+     - On the block's netlist with resistance on VSS the logic's ground rose by about 3 mV
+       against the core's after each falling clock edge, across the via stacks from the
+       Metal1 rails to the four TopMetal1 VSS straps, and every bank line rose with it.
+       Through the gate-drain capacitance of the 510 switches the step reached OUT:
+       feedthrough_lsb 0.18 to 0.29 LSB over the five corners, past the project's 0.25 LSB
+       at sf (``signoff sim`` of the settle bench). On the capacitance-only netlist, where
+       VSS is one node, it read 0.006 to 0.017.
+     - high
+     - The logic's TopMetal1 straps at half the pitch, 18.24 um: eight VSS straps and twice
+       the via stacks. feedthrough_lsb 0.094 to 0.143 LSB and settle_ns 1.44 to 2.31 ns
+       over the five corners; the logic keeps SIGNOFF PASS with its recorded figures.
+     - The feedthrough and settling rows in signoff run on the netlist with resistance on
+       VSS. "ampdac: the amplitude DAC block", section The logic's ground.
+   * - OV1
+     - OpenVAF as installed runs the statements of an ``@(cross)`` event at every
+       evaluation and keeps no variable across a rejected time step. The model's registers,
+       first written as variables loaded at the clock's crossings, took every later word at
+       once: bank A held 255 before the edge that loads it, and its value alternated from
+       one time point to the next.
+     - medium
+     - Each register bit is a master and a slave latch on internal nodes, opened by the
+       clock's level, so the simulator keeps the state as a node voltage.
+     - tests/test_envelope.py: the registers in both INTERP modes against the logic's
+       edges, a step's settling against tau ln(510), one code's current and the pin order.
+   * - RB1
+     - The ramp's static part first decoded D from the code voltage as the static bench
+       decodes its binary bits, floor(v / 2^k + 0.01) - 2 floor(v / 2^(k+1) + 0.01). For
+       D[7] that reads 127, 254 and 255 wrong, since 255 / 256 + 0.01 rounds to 1, and the
+       first run read model_error_lsb 192 at code 255. The static bench decodes only bits 0
+       to 3 that way, where the slack is harmless.
+     - high
+     - The slack is added to the code before the division: floor((v + 0.25) / 2^k).
+     - tests/test_blockbench.py: every code decodes to its bits, also with 1 uV of error
+       in the sweep either way; the old form fails on 127, 254 and 255.

@@ -1,9 +1,11 @@
-"""Writes the xschem testbenches of the block ampdac: the settle and image benches."""
+"""Writes the xschem testbenches of the block ampdac: the settle, image and ramp benches."""
 import argparse
 import math
 import re
 from pathlib import Path
 
+from larvix import placement
+from larvix.blockschematic import DAC_PORTS, box_sym
 from larvix.schematic import HEADER, counter, esc, label, text
 from larvix.unitcell import RF_BIAS_V
 
@@ -26,6 +28,10 @@ WARMUP_CLOCKS = 3
 # each mode's window ends this long before a rising edge, after the falling edge's settling
 WINDOW_BEFORE_EDGE_NS = 2.5
 INPUTS = ["CLK", "INTERP"] + [f"D[{k}]" for k in range(8)]
+# ramp bench: both sides of every segment boundary, in two parts of 16 codes
+BOUNDARY_CODES = [0] + [code for segment in range(1, 16) for code in (16 * segment - 1, 16 * segment)] + [255]
+PART_CODES = 16
+MODEL = "ampdac_envelope_model"
 REGISTER = "sg13g2_dfrbpq_1"
 # node of the kit register's second latch: Q follows it through two inverters
 STATE_NODE = "net5"
@@ -93,6 +99,15 @@ def image_schedule():
     return codes, interp_ns, zoh, interp, interp[1] + WINDOW_BEFORE_EDGE_NS
 
 
+def ramp_schedule():
+    """The first part's codes, sampled at the rising edges 1, 2, ..., and the stop time. INTERP
+    is high throughout: bank B takes code k on the fall after rising edge k and bank A on
+    the next rise, and the run stops after the fall that ends the last code's window."""
+    codes = BOUNDARY_CODES[:PART_CODES]
+    stop_ns = rising_edge_ns(PART_CODES + 1) + PERIOD_NS / 2 + 2.5
+    return codes, stop_ns
+
+
 def code_pwl(bit, codes):
     """PWL of one D bit: code k is set CHANGE_NS after rising edge k - 1 (the first from t = 0)."""
     points, level = [(0.0, codes[0] >> bit & 1)], codes[0] >> bit & 1
@@ -140,10 +155,48 @@ wrdata {trace} iout v(clk) v(interp)
 """
 
 
+RAMP_CONTROL = """* Ramp bench of ampdac: the block and its envelope model side by side, on the codes
+* {codes} with INTERP high, the model's OUT on its own source. The command of the bench
+* (larvix.ramp) runs this deck with part = 0 and with part = 1, which adds 128 to every code
+* through D[7]. OUT held at {{vdd}}, RF at {rf} V; CLK, D and INTERP from ideal sources through
+* kit buffers. Gear at the default tolerance, as in the settle bench. The step limit is {step:g} ns.
+.param part=0
+.model {model} ampdac_envelope
+.options method=gear klu
+{ic}
+.control
+save vout#branch vmodel#branch v(clk) v(interp)
+tran 1n {stop:g}n 0 {step:g}n
+let iout = -vout#branch
+let imodel = -vmodel#branch
+wrdata ramp_trace.txt iout imodel v(clk) v(interp)
+.endc
+"""
+
+
+RAMP_DC_CONTROL = """* Ramp bench of ampdac, its static part: one .dc sweep of the code 0..255 on the extracted
+* core, both banks on the same code, and on the envelope model, whose registers a .dc leaves
+* out. OUT of each held at {{vdd}} by its own source, RF at {rf} V.
+.model {model} ampdac_envelope
+.options klu
+.options rshunt=1e12
+.control
+save vout#branch vmodel#branch
+dc vcode 0 255 1
+let icore = -vout#branch
+let imodel = -vmodel#branch
+wrdata ramp_dc.txt icore imodel
+.endc
+"""
+
+
+def register_ic(register_names):
+    return "\n".join(f".ic v(xdut.xlogic.{name}.{STATE_NODE})=0" for name in register_names)
+
+
 def run_control(trace, stop_ns, register_names):
     """The run of a block bench: every register from 0, the transient and the trace for its post script."""
-    ic = "\n".join(f".ic v(xdut.xlogic.{name}.{STATE_NODE})=0" for name in register_names)
-    return RUN.format(ic=ic, stop=stop_ns, step=STEP_LIMIT_NS, trace=trace)
+    return RUN.format(ic=register_ic(register_names), stop=stop_ns, step=STEP_LIMIT_NS, trace=trace)
 
 
 def clock_pulse(duty):
@@ -172,13 +225,76 @@ def image_tb_sch(block_pins, buffer_pins, register_names):
     return bench_sch(block_pins, buffer_pins, note, codes, interp_ns, clock_pulse(IMAGE_DUTY), control)
 
 
+def code_bit_functions():
+    """B-source function of each D bit from the code voltage. The slack is added to the code,
+    not to its quotient: 255 / 256 + 0.01 already rounds to 1."""
+    return {f"d{k}": f"{{vdd}} * (floor((v(code) + 0.25) / {2 ** k}) - 2 * floor((v(code) + 0.25) / {2 ** (k + 1)}))"
+            for k in range(8)}
+
+
+def model_sym(note):
+    """The envelope model's symbol: the block's pins in the block's order, an OSDI device."""
+    directions = {port: "inout" if port in ("OUT", "VDD", "VSS") else "in" for port in DAC_PORTS}
+    kind = f'type=primitive\nformat="@name @pinlist @model"\ntemplate="name=N1 model={MODEL}"\n'
+    return box_sym(DAC_PORTS, directions, kind, note)
+
+
+def ramp_tb_sch(block_pins, buffer_pins, model_pins, register_names):
+    codes, stop_ns = ramp_schedule()
+    control = RAMP_CONTROL.format(codes=" ".join(map(str, codes)), rf=RF_BIAS_V, step=STEP_LIMIT_NS,
+                                  model=MODEL, ic=register_ic(register_names), stop=stop_ns)
+    note = (f"block and envelope model on the codes {' '.join(map(str, codes))}, plus 128 at part = 1; "
+            f"INTERP high; OUT at vdd, RF bias {RF_BIAS_V} V")
+    s = bench_sch(block_pins, buffer_pins, note, codes, None, clock_pulse(0.5), control)
+    c = counter()
+    s += f"C {{ampdac_envelope.sym}} 0 600 0 0 {{name=Nmodel model={MODEL}}}\n"
+    for pin, (x, y) in model_pins.items():
+        s += label(x, 600 + y, BLOCK_NETS[pin] if pin != "OUT" else "out_model", f"m{next(c)}")
+    s += f"C {{vsource.sym}} 300 700 0 0 {{name=Vmodel value=\"{esc('{vdd}')}\" savecurrent=false}}\n"
+    s += label(300, 670, "out_model", f"m{next(c)}") + label(300, 730, "0", f"m{next(c)}")
+    return s
+
+
+def ramp_dc_tb_sch(core_pins, model_pins):
+    note = f"code swept 0..255 on the core's two banks and on the model's D; OUT at vdd, RF bias {RF_BIAS_V} V"
+    c = counter()
+    s = HEADER + text(NOTE, -600, -600) + text(note, -600, -560)
+    s += "C {ampdac_core.sym} 0 0 0 0 {name=xcore}\n"
+    for pin, (x, y) in core_pins.items():
+        net = {"OUT": "out", "RF": "rf", "VSS": "0"}.get(pin) or (pin[2] + pin[4:-1]).lower()
+        s += label(x, y, net, next(c))
+    s += "C {ampdac_envelope.sym} 0 800 0 0 {name=Nmodel model=" + MODEL + "}\n"
+    model_nets = {"OUT": "out_model", "RF": "rf", "VDD": "vdd", "VSS": "0", "CLK": "0", "INTERP": "0"}
+    model_nets.update({f"D[{k}]": f"d{k}" for k in range(8)})
+    for pin, (x, y) in model_pins.items():
+        s += label(x, 800 + y, model_nets[pin], next(c))
+    sources = [("Vvdd", "vdd", "{vdd}"), ("Vout", "out", "{vdd}"), ("Vmodel", "out_model", "{vdd}"),
+               ("Vrf", "rf", f"{RF_BIAS_V}"), ("Vcode", "code", "0")]
+    for i, (name, net, value) in enumerate(sources):
+        x = 300 + 120 * i
+        s += f"C {{vsource.sym}} {x} -200 0 0 {{name={name} value=\"{esc(value)}\" savecurrent=false}}\n"
+        s += label(x, -230, net, next(c)) + label(x, -170, "0", next(c))
+    functions = dict(placement.decoder_functions())
+    functions.update(code_bit_functions())
+    for i, (net, function) in enumerate(functions.items()):
+        x, y = 300 + 160 * (i % 5), 100 * (i // 5)
+        s += f"C {{bsource.sym}} {x} {y} 0 0 {{name=B{net} VAR=V FUNC=\"{esc(function)}\" m=1}}\n"
+        s += label(x, y - 30, net, next(c)) + label(x, y + 30, "0", next(c))
+    control = RAMP_DC_CONTROL.format(rf=RF_BIAS_V, model=MODEL)
+    s += f"C {{code_shown.sym}} -600 1200 0 0 {{name=CONTROL only_toplevel=false value=\"{esc(control)}\"}}\n"
+    return s
+
+
+BLOCK_NETS = {"OUT": "out", "RF": "rf", "VDD": "vdd", "VSS": "0", "CLK": "clk", "INTERP": "interp",
+              **{f"D[{k}]": f"d{k}" for k in range(8)}}
+
+
 def bench_sch(block_pins, buffer_pins, note, codes, interp_ns, clock, control):
     c = counter()
     s = HEADER + text(NOTE, -900, -700)
     s += text(note, -900, -660)
     s += "C {ampdac.sym} 0 0 0 0 {name=xdut}\n"
-    nets = {"OUT": "out", "RF": "rf", "VDD": "vdd", "VSS": "0", "CLK": "clk", "INTERP": "interp"}
-    nets.update({f"D[{k}]": f"d{k}" for k in range(8)})
+    nets = BLOCK_NETS
     for pin, (x, y) in block_pins.items():
         s += label(x, y, nets[pin], next(c))
 
@@ -191,10 +307,14 @@ def bench_sch(block_pins, buffer_pins, note, codes, interp_ns, clock, control):
         for pin_name, (x, y) in buffer_pins.items():
             s += label(x0 + x, y0 + y, ends[pin_name], next(c))
 
+    # the ramp bench: INTERP high throughout, and D[7] set by its part
+    if interp_ns is None:
+        interp, top = "{vdd}", "{vdd * part}"
+    else:
+        interp, top = pwl([(0.0, 0), (interp_ns, 0), (interp_ns + EDGE_NS, 1)]), code_pwl(7, codes)
     sources = [("Vvdd", "vdd", "{vdd}"), ("Vout", "out", "{vdd}"), ("Vrf", "rf", f"{RF_BIAS_V}"),
-               ("Vclk", "clk_source", clock),
-               ("Vinterp", "interp_source", pwl([(0.0, 0), (interp_ns, 0), (interp_ns + EDGE_NS, 1)]))]
-    sources += [(f"Vd{k}", f"d{k}_source", code_pwl(k, codes)) for k in range(8)]
+               ("Vclk", "clk_source", clock), ("Vinterp", "interp_source", interp)]
+    sources += [(f"Vd{k}", f"d{k}_source", code_pwl(k, codes)) for k in range(7)] + [("Vd7", "d7_source", top)]
     for i, (name, net, value) in enumerate(sources):
         x, y = 300 + 140 * (i % 7), -500 + 120 * (i // 7)
         s += f"C {{vsource.sym}} {x} {y} 0 0 {{name={name} value=\"{esc(value)}\" savecurrent=false}}\n"
@@ -215,7 +335,12 @@ def main(argv=None):
     names = registers(args.logic)
     (out / "ampdac_settle_tb.sch").write_text(settle_tb_sch(block_pins, buffer_pins, names))
     (out / "ampdac_image_tb.sch").write_text(image_tb_sch(block_pins, buffer_pins, names))
-    print(f"wrote the settle and image benches of ampdac in {out}")
+    model_text, model_pins = model_sym(NOTE)
+    (out / "ampdac_envelope.sym").write_text(model_text)
+    core_pins = symbol_pins(out / "ampdac_core.sym")
+    (out / "ampdac_ramp_tb.sch").write_text(ramp_tb_sch(block_pins, buffer_pins, model_pins, names))
+    (out / "ampdac_ramp_dc_tb.sch").write_text(ramp_dc_tb_sch(core_pins, model_pins))
+    print(f"wrote the settle, image and ramp benches of ampdac and the envelope model's symbol in {out}")
 
 
 if __name__ == "__main__":

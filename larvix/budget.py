@@ -65,11 +65,14 @@ def points_of(deck):
 
 def runs(folder):
     """Every bench run under signoff's folder as a Run. A run's wall time is from its command
-    file, written as ngspice starts, to the last write of its log."""
+    file, written as ngspice starts, to the last write of its log. A bench whose command runs
+    its own decks (larvix.ramp) lays each out as a run in a folder of the command's run."""
     found = []
     for command in sorted(Path(folder).rglob("run.log.cmd")):
         run = command.parent
-        spec = run.parent.parent
+        spec, bench = run.parent.parent, run.parent.name
+        if spec.name != "spec" and (run.parent / "command.log.cmd").is_file() and spec.parent.name == "spec":
+            spec, bench = spec.parent, spec.name
         if spec.name != "spec":
             continue    # a tool's own log, such as a fault's build
         deck, log = run / "run.sp", run / "run.log"
@@ -79,7 +82,7 @@ def runs(folder):
         context = context if context != "." else "spec"
         start = command.stat().st_mtime
         end = max(log.stat().st_mtime, start)
-        found.append(Run(context, run.parent.name, points_of(deck), end - start, context, start, end))
+        found.append(Run(context, bench, points_of(deck), end - start, context, start, end))
     if not found:
         raise BudgetError(f"no simulation runs under {folder}: run the sign-off first")
     return found

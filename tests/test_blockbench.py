@@ -171,3 +171,44 @@ def test_committed_image_deck_runs_the_schedule_and_writes_the_trace():
     joined = text.replace("\n+ ", " ")
     for bit in range(8):
         assert f"Vd{bit} d{bit}_source 0 {blockbench.code_pwl(bit, codes)}\n" in joined
+
+
+def test_ramp_part_samples_its_boundary_codes_and_stops_after_the_last_window():
+    codes, stop_ns = blockbench.ramp_schedule()
+    assert codes == blockbench.BOUNDARY_CODES[:blockbench.PART_CODES]
+    assert sampled_codes(codes) == codes
+    # bank A takes the last code on rising edge 17, bank B the next word on that clock's fall
+    last_window_end = blockbench.rising_edge_ns(blockbench.PART_CODES + 1) + blockbench.PERIOD_NS / 2
+    assert last_window_end + 1.0 < stop_ns < last_window_end + blockbench.PERIOD_NS / 2
+
+
+def spice_value(function, code):
+    """A code-bit B-source function of the writer, evaluated at a code voltage."""
+    expression = function.replace("{vdd}", "1").replace("v(code)", repr(float(code)))
+    return eval(expression, {"floor": __import__("math").floor})
+
+
+@pytest.mark.parametrize("slack", [0.0, 1e-6, -1e-6])
+def test_code_bits_decode_every_code(slack):
+    functions = blockbench.code_bit_functions()
+    for code in range(256):
+        bits = [spice_value(functions[f"d{k}"], code + slack) for k in range(8)]
+        assert bits == [code >> k & 1 for k in range(8)], code
+
+
+def test_model_symbol_has_the_blocks_pins_in_the_blocks_order():
+    text, pins = blockbench.model_sym("note")
+    assert list(pins) == ["OUT", "RF", "VDD", "VSS", "CLK"] + [f"D[{k}]" for k in range(8)] + ["INTERP"]
+    assert "type=primitive" in text and "@model" in text
+
+
+def test_committed_ramp_decks_run_both_parts_and_write_their_traces():
+    deck = (ROOT / "designs/ampdac/netlist/ampdac_ramp_tb.spice").read_text()
+    assert "Vd7 d7_source 0 {vdd * part}" in deck and deck.count(".param part=0") == 1
+    assert "Nmodel out_model rf vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 interp ampdac_envelope_model" in deck
+    assert "Vinterp interp_source 0 {vdd}" in deck
+    assert "wrdata ramp_trace.txt iout imodel v(clk) v(interp)" in deck
+    assert "method=gear" in deck and f"0 {blockbench.STEP_LIMIT_NS:g}n" in deck
+    static = (ROOT / "designs/ampdac/netlist/ampdac_ramp_dc_tb.spice").read_text()
+    assert "dc vcode 0 255 1" in static and "wrdata ramp_dc.txt icore imodel" in static
+    assert "Nmodel out_model rf vdd 0 0 d0 d1 d2 d3 d4 d5 d6 d7 0 ampdac_envelope_model" in static

@@ -105,6 +105,23 @@ def test_other_command_logs_are_not_runs(tmp_path):
     assert budget.table(budget.runs(tmp_path)) == {("spec", "static"): (1, 256, 80.0)}
 
 
+def test_decks_of_a_benchs_own_command_count_as_its_runs(tmp_path):
+    run(tmp_path, "static", "tt", DC, 80)
+    for name, deck, seconds in (("part0", "* deck\ntran 1n 420n 0 5n\n", 600), ("part1", "* d\ntran 1n 420n\n", 620),
+                                ("static", DC, 48)):
+        run(tmp_path, "ramp", f"tt/{name}", deck, seconds)
+    (tmp_path / "spec" / "ramp" / "tt" / "command.log.cmd").write_text("python -m larvix.ramp\n")
+    rows = budget.table(budget.runs(tmp_path))
+    assert rows[("spec", "ramp")] == (3, 420 + 420 + 256, 1268.0)
+    assert rows[("spec", "static")] == (1, 256, 80.0)
+
+
+def test_a_nested_run_without_a_command_is_not_a_run(tmp_path):
+    run(tmp_path, "static", "tt", DC, 80)
+    run(tmp_path, "ramp", "tt/part0", DC, 600)
+    assert budget.table(budget.runs(tmp_path)) == {("spec", "static"): (1, 256, 80.0)}
+
+
 def spice_run(root, batch, name, deck, seconds, start=2000.0):
     folder = root / batch / name
     folder.mkdir(parents=True)

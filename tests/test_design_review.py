@@ -16,7 +16,8 @@ SEVERITY = {"DR1": "high", "DR2": "medium", "DR3": "high", "DR4": "high", "DR5":
             "DR11": "high", "DR12": "high", "DR13": "medium", "DR15": "high", "DR16": "medium",
             "LU.b": "high", "MX1": "high", "MX2": "high", "CX1": "high", "ST1": "high",
             "PC1": "high", "SZ1": "high", "SR1": "high", "SR2": "high", "FT1": "high",
-            "MT1": "medium", "MT2": "medium", "SG1": "medium", "SG2": "medium"}
+            "MT1": "medium", "MT2": "medium", "SG1": "medium", "SG2": "medium",
+            "DR14": "high", "DR17": "low", "GB1": "high", "OV1": "medium", "RB1": "high"}
 
 
 def rows(text):
@@ -70,14 +71,21 @@ def replace_once(text, old, new):
     return text.replace(old, new)
 
 
+def set_severity(text, case, value):
+    """The text with one case's severity cell changed."""
+    start = text.index(f"   * - {case}\n")
+    at = text.index("     - low\n", start)
+    return text[:at] + f"     -{' ' + value if value else ''}\n" + text[at + len("     - low\n"):]
+
+
 GARBLED = {
     "a row without its last cell": lambda t: replace_once(
         t, "     - Nothing yet. Open as stretch:pout_2g45 and stretch:ampm.\n", ""),
-    "an empty severity": lambda t: replace_once(t, "     - low\n", "     -\n"),
+    "an empty severity": lambda t: set_severity(t, "DR9", ""),
     "an empty covering cell": lambda t: replace_once(
         t, "     - Nothing yet. Open as stretch:pout_2g45 and stretch:ampm.\n", "     -\n"),
-    "an unknown severity": lambda t: replace_once(t, "     - low\n", "     - lowish\n"),
-    "a swapped severity": lambda t: replace_once(t, "     - low\n", "     - high\n"),
+    "an unknown severity": lambda t: set_severity(t, "DR9", "lowish"),
+    "a swapped severity": lambda t: set_severity(t, "DR9", "high"),
     "a missing case": lambda t: replace_once(t, "   * - DR7\n", "   * - DR7b\n"),
     "a case twice": lambda t: replace_once(t, "   * - DR7\n", "   * - DR6\n"),
     "a renamed column": lambda t: replace_once(t, "     - Covered by\n", "     - Tests\n"),

@@ -80,3 +80,54 @@ def test_missing_cell_fails(tmp_path):
     ly.write(str(tmp_path / "in.gds"))
     with pytest.raises(pex.ExtractionError, match="no cell"):
         pex.flatten(tmp_path / "in.gds", "ampdac_core", tmp_path / "flat.gds")
+
+
+OURS = """* ours
+.subckt cell A VSS
+X0 a_1_2 A VSS__t1 VSS__t2 sg13_lv_nmos w=1u l=0.6u
+X1 a_3_4 a_1_2 VSS__t1 VSS__t2 sg13_lv_nmos w=2u l=0.6u
+R0 VSS__t1 VSS 0.5
+C0 a_1_2 a_3_4 1.2f
+C1 a_5_6 A 0.1f
+.ends
+"""
+NAMED = """* signoff's
+.subckt cell A VSS
+X0 x1_mid A VSS VSS sg13_lv_nmos w=1u l=0.6u pre_layout=0
+X1 Y x1_mid VSS VSS sg13_lv_nmos w=2u l=0.6u pre_layout=0
+.ends
+"""
+
+
+def test_rename_takes_the_named_netlists_nets_device_by_device():
+    out = pex.rename(OURS, NAMED)
+    assert "X0 x1_mid A VSS__t1 VSS__t2 sg13_lv_nmos w=1u l=0.6u" in out
+    assert "X1 Y x1_mid VSS__t1 VSS__t2 sg13_lv_nmos w=2u l=0.6u" in out
+    assert "C0 x1_mid Y 1.2f" in out and "R0 VSS__t1 VSS 0.5" in out
+    assert "C1 a_5_6 A 0.1f" in out
+
+
+@pytest.mark.parametrize("named, message", [
+    (NAMED.replace("X1 Y x1_mid VSS VSS sg13_lv_nmos w=2u l=0.6u pre_layout=0\n", ""), "devices"),
+    (NAMED.replace("w=2u", "w=3u"), "device 1"),
+    (NAMED.replace("X1 Y x1_mid", "X1 x1_mid x1_mid"), "named both"),
+    (NAMED.replace("X1 Y x1_mid", "X1 Y other"), "named both"),
+    (NAMED.replace("X0 x1_mid A VSS VSS", "X0 x1_mid A net9 VSS"), "piece VSS__t1"),
+    (NAMED.replace("X1 Y x1_mid", "X1 a_5_6 x1_mid"), "touches no device"),
+])
+def test_rename_refuses_another_layout(named, message):
+    with pytest.raises(pex.ExtractionError, match=message):
+        pex.rename(OURS, named)
+
+
+def test_rename_may_swap_two_names():
+    named = NAMED.replace("x1_mid", "a_3_4").replace("X1 Y", "X1 a_1_2")
+    out = pex.rename(OURS, named)
+    assert "X0 a_3_4 A VSS__t1" in out and "X1 a_1_2 a_3_4 VSS__t1" in out
+
+
+def test_floating_nets_are_tied_as_in_signoffs_netlist(tmp_path):
+    raw = RAW.replace("C0 A B 1.2f **FLOATING", "C0 A B 1.2f **FLOATING\nC1 loose# A 0.3f")
+    out = pex.rewrite(write(tmp_path, raw), "cell", ["A", "B", "VSS"], "* title")
+    assert "Rfloat0 loose 0 1e15" in out.splitlines()
+    assert sum(line.startswith("Rfloat") for line in out.splitlines()) == 1

@@ -1,4 +1,4 @@
-"""Magic RC extraction of ampdac_core for its static bench, as signoff's own netlist (extracted)."""
+"""Magic extraction with resistance on VSS and OUT, for signoff as a cell's own netlist (extracted)."""
 import argparse
 import os
 import re
@@ -84,10 +84,70 @@ def rewrite(raw, cell, ports, title):
             raise ExtractionError(f"unexpected line in Magic's netlist: {line[:80]}")
     if found is None or resistors == 0:
         raise ExtractionError("Magic's netlist has no subcircuit or no resistor")
+    lines[-1:-1] = floating_ties(lines, found)
     return "\n".join(lines) + "\n"
 
 
-def extract(gds, cell, schematic, folder, out):
+def floating_ties(lines, ports):
+    """1e15 ohm to ground from each net that only capacitors touch, as signoff ties them in its
+    own netlist: a loose piece of metal otherwise leaves the matrix singular."""
+    tied, loose = set(ports) | {"0"}, {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xXrR":
+            tied.update(words[1:5] if words[0][0] in "xX" else words[1:3])
+        elif words and words[0][0] in "cC":
+            loose.update(dict.fromkeys(words[1:3]))
+    return [f"Rfloat{index} {net} 0 1e15" for index, net in enumerate(n for n in loose if n not in tied)]
+
+
+def devices(text):
+    """Each device line's terminals and the rest of its words, in the netlist's order."""
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            rest = [w for w in words[5:] if not w.startswith("pre_layout=")]
+            found.append((words[1:5], rest))
+    return found
+
+
+def rename(text, named):
+    """Our netlist with the net names of another extraction of the same layout (signoff's,
+    which names the schematic's nets). Both list the same devices in the same order, so each
+    device's terminals pair the names; pieces of the resistive nets keep their own names.
+    Fails on another device count, model or size, and on a net that would take two names."""
+    ours, theirs = devices(text), devices(named)
+    if len(ours) != len(theirs):
+        raise ExtractionError(f"{len(ours)} devices here against {len(theirs)} in the named netlist")
+    names, taken = {}, {}
+    for index, ((nets, rest), (other_nets, other_rest)) in enumerate(zip(ours, theirs)):
+        if rest != other_rest:
+            raise ExtractionError(f"device {index}: {' '.join(rest)[:60]} against {' '.join(other_rest)[:60]}")
+        for net, other in zip(nets, other_nets):
+            base = net.split("__")[0]
+            if base in R_NETS:
+                if other != base:
+                    raise ExtractionError(f"device {index}: piece {net} of {base} is {other} in the named netlist")
+                continue
+            if names.setdefault(net, other) != other or taken.setdefault(other, net) != net:
+                raise ExtractionError(f"device {index}: net {net} would be named both {names[net]} and {other}")
+    lines, kept = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xXrRcC":
+            count = 4 if words[0][0] in "xX" else 2
+            kept.update(w for w in words[1:1 + count] if w not in names)
+            words[1:1 + count] = [names.get(w, w) for w in words[1:1 + count]]
+            line = " ".join(words)
+        lines.append(line)
+    clash = sorted(kept & set(taken))
+    if clash:
+        raise ExtractionError(f"net {clash[0]}, which touches no device, is another net's name in the named netlist")
+    return "\n".join(lines) + "\n"
+
+
+def extract(gds, cell, schematic, folder, out, named=None):
     folder.mkdir(parents=True, exist_ok=True)
     flatten(gds, cell, folder / "flat.gds")
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
@@ -101,8 +161,11 @@ def extract(gds, cell, schematic, folder, out):
     raw = folder / f"{cell}.rc.spice"
     if done.returncode or "STATIC_RC DONE" not in (folder / "magic.log").read_text() or not raw.is_file():
         raise ExtractionError(f"Magic's extraction failed; see {folder}/magic.log")
-    title = f"* {cell}: Magic RC extraction, resistance of {' and '.join(R_NETS)} (larvix.layout.pex, make layout)"
-    Path(out).write_text(rewrite(raw, cell, schematic_ports(schematic, cell), title))
+    title = f"* {cell}: Magic RC extraction, resistance of {' and '.join(R_NETS)} (larvix.layout.pex)"
+    text = rewrite(raw, cell, schematic_ports(schematic, cell), title)
+    if named is not None:
+        text = rename(text, Path(named).read_text())
+    Path(out).write_text(text)
 
 
 def main(argv=None):
@@ -110,12 +173,13 @@ def main(argv=None):
     ap.add_argument("gds")
     ap.add_argument("--cell", default="ampdac_core")
     ap.add_argument("--schematic", required=True, help="the cell's schematic netlist, for the port order")
+    ap.add_argument("--names", help="another extraction of the cell whose net names this one takes")
     ap.add_argument("--out", required=True)
     args = ap.parse_args(argv)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     try:
-        extract(Path(args.gds), args.cell, args.schematic, out.parent / f"{args.cell}.magic", out)
+        extract(Path(args.gds), args.cell, args.schematic, out.parent / f"{args.cell}.magic", out, args.names)
     except (ExtractionError, OSError) as err:
         print(f"pex: {err}")
         return 1

@@ -46,7 +46,11 @@ pyproject.toml). Nothing else needs installing.
     make block-schematic    ampdac_logic's xschem schematic from the routed netlist (larvix.blockschematic),
                      the block's schematic and its settle and image benches (larvix.blockbench), netlisted by xschem
     make block       build/gds/ampdac.gds: the core and the routed logic, straps and supplies
-                     (larvix.layout.block), after make block-schematic
+                     (larvix.layout.block), after make block-schematic, and build/pex/ampdac.spice,
+                     the block's own extraction with resistance on VSS and OUT for its benches
+    make envelope-table     the envelope model's table (designs/ampdac/veriloga/ampdac_envelope_table.vams):
+                     each bank's current by code, from two .dc sweeps of the extracted core at tt
+    make veriloga    build/veriloga/ampdac_envelope.osdi: the envelope model built by OpenVAF
     make check-layout       the matrix's dummy ring and shield checks on its GDS, and the block's
                             connectivity check (decoder lines to the cells of the matrix map)
     make matrix-parasitics  VSS and OUT resistance and control-to-RF coupling of the
@@ -103,17 +107,22 @@ the logic's port buffers placed under their pins, and its image bench at five co
 the image row is met with CLK at the end of its duty-cycle range that shortens tau. The
 segmentation study sweeps the split of the 8 bits from fully binary to fully
 thermometric and ranks the splits by area at equal DNL yield and unit current. 4+4 ranks
-second, 5.2 % above the best (3+5), in the run that the study's page gives. Also built: the kit reader, the matrix map, the image theory, the IR
+second, 5.2 % above the best (3+5), in the run that the study's page gives. The envelope
+model `ampdac_envelope` (Verilog-A, built by OpenVAF) stands in for the block in a
+transmitter's simulation: its registers clock as the logic's, and each bank's current
+comes from a table characterised on the extracted core at tt. Its ramp bench holds it
+against the extracted block on both sides of all 15 segment boundaries and against the
+extracted core at every code (the model_ramp row). Also built: the kit reader, the matrix map, the image theory, the IR
 check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
 the prediction test", "ampdac_unit: the DAC's unit cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
 two-matrix core and its static linearity", "ampdac_logic: the DAC's input register,
-decoder and banks", "ampdac: the amplitude DAC block", "The DAC's image: sinc theory" and "The segmentation
-study: how many thermometer bits", all under
+decoder and banks", "ampdac: the amplitude DAC block", "The DAC's image: sinc theory", "The segmentation
+study: how many thermometer bits" and "ampdac: the envelope model", all under
 designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
 that a review of the plan or the work found, its severity, its fix and what covers it.
 
-Not built: everything on signoff/pending, each with its reason (the block's ramp bench and
-the envelope model, the views, the placement study, the charge pump).
+Not built: everything on signoff/pending, each with its reason (the symbol, LEF and
+datasheet views, the placement study, the charge pump).
 
 ## CI
 

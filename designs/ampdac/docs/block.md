@@ -50,8 +50,8 @@ another. The straps of the two banks mirror each other about the centre line, so
 line of bank A has the same length as its twin of bank B, from the logic's edge to the via
 1.15 um (T15) to 11.95 um (B0).
 
-The logic's four VSS straps (TopMetal1) run up to a TopMetal1 bar under the core's VSS
-plane, so the logic and the core share one ground, which also ties the substrate. The four
+The logic's eight VSS straps (TopMetal1) run up to a TopMetal1 bar under the core's VSS
+plane, so the logic and the core share one ground, which also ties the substrate. The eight
 VDD straps are joined by a TopMetal2 bar across the logic, with TopVia2 cuts on each
 strap, and the VDD pin is on that bar. The block measures 152.30 x 110.75 um (16,867
 um2, as `make block` prints it and signoff's lvs measures it), against 20,000 um2 for the
@@ -109,6 +109,13 @@ netlist, run with ngspice outside signoff on one core, took 36.5 minutes and gav
 interpolated mode. The capacitance-only netlist gave 12.982 and 1.149 ns. The resistance
 of VSS lowers the settled full-scale current from 10.745 to 10.721 mA and moves no
 figure by more than 0.11 ns.
+
+The block's benches now run on neither. `make block` extracts the block with Magic and
+resistance on VSS and OUT alone, as the core is extracted, and names its nets from
+signoff's own extraction ("ampdac: the envelope model", section Netlist). It costs what
+the capacitance-only netlist costs, and unlike that netlist it shows the logic's ground
+moving against the core's (section The logic's ground). The figures in the sections below
+name the netlist they were measured on.
 
 ## Settle bench
 
@@ -330,6 +337,39 @@ its recorded figures within 2 % (runs/signoff.csv), its bank clocks stay within 
 other ("ampdac_logic: the DAC's input register, decoder and banks", section Clock arrival
 at the banks), and the block keeps clean DRC, LVS and extraction and passes the
 connectivity check.
+
+### The logic's ground
+
+Until the block's benches ran on a netlist with resistance on VSS ("ampdac: the envelope
+model", section Netlist), VSS was one ideal node in them, and nothing could show the
+logic's ground moving against the core's. With resistance on VSS, the spike after the
+falling edge in the zero-order-hold mode grew from 0.017 to 0.249 LSB at tt and 1.08 V,
+and to 0.290 LSB at sf, past the project's 0.25 LSB (case GB1 of the review table). A run
+of the settle deck that saved every piece of VSS showed where it came from. Over the 2 ns
+after the falling edge at 17.66 ns, at code 0, the pieces of VSS under the core moved by at
+most 0.04 mV and those under the logic by 3.1 mV (median; up to 10.5 mV). The four
+TopMetal1 straps from the logic up to the core's VSS bar carried 4.8 mA at the peak and
+dropped 0.2 mV, so the rest sat in the via stacks from the Metal1 rails up to the straps:
+about 10 ohm each, if the 16 stacks share the current evenly. The port buffers that drive the bank lines sit on that
+ground, so all 38 lines rose by 2.2 to 2.9 mV at code 0, and the gate-drain capacitance of
+the 510 switches put the step on OUT.
+
+We halved the pitch of the logic's TopMetal1 straps to 18.24 um (designs/ampdac/flow/pdn.tcl),
+which doubles the via stacks to the ground. With resistance on VSS and OUT at 1.08 V, from
+local `signoff sim` runs of the settle bench:
+
+| Grid | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| four VSS straps: feedthrough_lsb | 0.249 | 0.179 | 0.213 | 0.290 | 0.194 |
+| eight VSS straps: feedthrough_lsb | 0.113 | 0.094 | 0.110 | 0.143 | 0.103 |
+| eight VSS straps: settle_ns | 1.864 | 2.313 | 1.440 | 1.767 | 1.997 |
+
+The tt run with four straps was ngspice on the deck and netlist of the CI run of 245e7e5
+with the block's netlist replaced, and the other four a `signoff sim` on the same layout;
+the rows with eight straps are one `signoff sim` on the changed layout. With resistance
+on OUT alone the spike at tt was 0.010 LSB, and with resistance on VSS alone 0.254 LSB.
+The logic keeps SIGNOFF PASS with its recorded figures within 2 % and its bank clocks
+within 33 ps of each other.
 
 ### The method near the band
 
