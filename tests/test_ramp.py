@@ -95,8 +95,10 @@ def test_worst_of_both_parts(dc_error, ramp_error, code):
     assert result["model_error_dc_lsb"] == pytest.approx(dc_error, abs=1e-6)
 
 
-def test_a_missing_code_fails():
-    short = {0: part_trace(ramp.part_codes(0), stop=380e-9), 1: part_trace(ramp.part_codes(1))}
+@pytest.mark.parametrize("stop", [380e-9, 410e-9])
+def test_a_missing_code_fails(stop):
+    # 410 ns holds every bank edge but the last fall, which ends the last code's window
+    short = {0: part_trace(ramp.part_codes(0), stop=stop), 1: part_trace(ramp.part_codes(1))}
     with pytest.raises(ramp.RampError, match="code is missing"):
         ramp.figures(dc(), short, TABLES)
 
@@ -134,6 +136,8 @@ def test_trace_round_trip(tmp_path):
     (lambda lines: lines[:10] + [lines[10].replace("e", "x", 1)] + lines[11:], "not 8 numbers"),
     (lambda lines: lines[:10] + [" ".join(["nan"] * 8)] + lines[11:], "not finite"),
     (lambda lines: [lines[1]] + [lines[0]] + lines[2:], "backwards"),
+    (lambda lines: lines[:10] + [" ".join(w if k != 4 else "9.9e-08" for k, w in enumerate(lines[10].split()))]
+     + lines[11:], "time columns"),
 ])
 def test_garbled_or_short_trace_fails(tmp_path, change, message):
     path = tmp_path / "ramp_trace.txt"
@@ -163,6 +167,10 @@ def test_dc_round_trip_and_broken_sweeps(tmp_path):
     with pytest.raises(ramp.RampError, match="rows"):
         ramp.read_dc(path)
     write_dc(path, core, model, codes=[c if c != 17 else 18 for c in range(256)])
+    with pytest.raises(ramp.RampError, match="once each"):
+        ramp.read_dc(path)
+    lines = [f"{c} {i:.9e} {c + (c == 40)} {m:.9e}" for c, i, m in zip(range(256), core, model)]
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ramp.RampError, match="once each"):
         ramp.read_dc(path)
 
