@@ -1,6 +1,5 @@
 """Command of the ramp bench: the envelope model against the extracted core and block."""
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -101,32 +100,17 @@ def simulate(folder, deck, init, trace):
 
 # --- traces ------------------------------------------------------------------------------
 
-def read_columns(path, columns, min_rows):
-    path = Path(path)
-    if not path.is_file():
-        raise RampError(f"missing {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        try:
-            if len(words) != columns:
-                raise ValueError
-            row = [float(w) for w in words]
-        except ValueError:
-            raise RampError(f"{path.name} line {number}: not {columns} numbers: {line!r}") from None
-        if not all(math.isfinite(v) for v in row):
-            raise RampError(f"{path.name} line {number}: not finite: {line!r}")
-        rows.append(row)
-    if len(rows) < min_rows:
-        raise RampError(f"{path.name} holds {len(rows)} rows, expected at least {min_rows}")
-    return np.array(rows)
+def read_rows(path, columns, min_rows):
+    try:
+        return settling.read_rows(path, columns, min_rows)
+    except settling.SettlingError as err:
+        raise RampError(str(err)) from None
 
 
 def read_dc(path):
     """Core and model current by code, from wrdata's `code icore code imodel`."""
-    data = read_columns(path, 4, CODES)
-    if len(data) != CODES or np.any(np.abs(data[:, 0] - np.arange(CODES)) > 1e-6) \
-            or np.any(data[:, 0] != data[:, 2]):
+    data = read_rows(path, 4, CODES)
+    if len(data) != CODES or np.any(np.abs(data[:, 0] - np.arange(CODES)) > 1e-6):
         raise RampError(f"{Path(path).name}: not the codes 0..{CODES - 1} once each")
     return data[:, 1], data[:, 3]
 
@@ -134,14 +118,8 @@ def read_dc(path):
 def read_trace(path):
     """Time, block current, model current, clk and interp of wrdata's
     `t iout t imodel t clk t interp`."""
-    data = read_columns(path, TRACE_COLUMNS, settling.MIN_POINTS)
-    time = data[:, 0]
-    for column in (2, 4, 6):
-        if np.max(np.abs(data[:, column] - time)) > 1e-9 * np.max(np.abs(time)):
-            raise RampError(f"{Path(path).name}: the time columns disagree")
-    if np.any(np.diff(time) < 0):
-        raise RampError(f"{Path(path).name}: time runs backwards")
-    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    data = read_rows(path, TRACE_COLUMNS, settling.MIN_POINTS)
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 
 
 # --- figures -----------------------------------------------------------------------------

@@ -18,8 +18,9 @@ class SettlingError(Exception):
     pass
 
 
-def read_trace(path):
-    """Time, iout, clk and interp of wrdata's rows `t iout t clk t interp`."""
+def read_rows(path, columns=COLUMNS, min_points=MIN_POINTS):
+    """The rows of a wrdata file, each `x y` per vector: every row of columns finite numbers,
+    at least min_points rows, every x column alike and x never falling."""
     path = Path(path)
     if not path.is_file():
         raise SettlingError(f"missing {path}: the bench's wrdata did not write its trace")
@@ -28,26 +29,32 @@ def read_trace(path):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         try:
-            if len(words) != COLUMNS:
+            if len(words) != columns:
                 raise ValueError
             row = [float(w) for w in words]
         except ValueError:
-            raise SettlingError(f"{path.name} line {number}: not {COLUMNS} numbers: {line!r}") from None
+            raise SettlingError(f"{path.name} line {number}: not {columns} numbers: {line!r}") from None
         if not np.all(np.isfinite(row)):
             raise SettlingError(f"{path.name} line {number}: not finite: {line!r}")
         rows.append(row)
 
-    if len(rows) < MIN_POINTS:
-        raise SettlingError(f"{path.name} holds {len(rows)} points, expected at least {MIN_POINTS}")
+    if len(rows) < min_points:
+        raise SettlingError(f"{path.name} holds {len(rows)} points, expected at least {min_points}")
     data = np.array(rows)
     time = data[:, 0]
-    for column in (2, 4):
+    for column in range(2, columns, 2):
         worst = np.argmax(np.abs(data[:, column] - time))
         if abs(data[worst, column] - time[worst]) > 1e-9 * np.max(np.abs(time)):
             raise SettlingError(f"{path.name} line {worst + 1}: the time columns disagree")
     if np.any(np.diff(time) < 0):
         raise SettlingError(f"{path.name} line {np.argmax(np.diff(time) < 0) + 2}: time runs backwards")
-    return time, data[:, 1], data[:, 3], data[:, 5]
+    return data
+
+
+def read_trace(path):
+    """Time, iout, clk and interp of wrdata's rows `t iout t clk t interp`."""
+    data = read_rows(path)
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
 def crossings(time, wave, level):

@@ -131,7 +131,7 @@ def test_trace_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: lines[:50], "rows"),
+    (lambda lines: lines[:50], "points"),
     (lambda lines: lines[:10] + ["1e-9 2e-3 1e-9"] + lines[11:], "not 8 numbers"),
     (lambda lines: lines[:10] + [lines[10].replace("e", "x", 1)] + lines[11:], "not 8 numbers"),
     (lambda lines: lines[:10] + [" ".join(["nan"] * 8)] + lines[11:], "not finite"),
@@ -164,14 +164,14 @@ def test_dc_round_trip_and_broken_sweeps(tmp_path):
     read_core, read_model = ramp.read_dc(path)
     assert read_core[128] == pytest.approx(core[128])
     write_dc(path, core[:255], model[:255])
-    with pytest.raises(ramp.RampError, match="rows"):
+    with pytest.raises(ramp.RampError, match="points"):
         ramp.read_dc(path)
     write_dc(path, core, model, codes=[c if c != 17 else 18 for c in range(256)])
     with pytest.raises(ramp.RampError, match="once each"):
         ramp.read_dc(path)
     lines = [f"{c} {i:.9e} {c + (c == 40)} {m:.9e}" for c, i, m in zip(range(256), core, model)]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ramp.RampError, match="once each"):
+    with pytest.raises(ramp.RampError, match="disagree"):
         ramp.read_dc(path)
 
 
