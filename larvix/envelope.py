@@ -17,6 +17,9 @@ CODES = linearity.CODES
 BANKS = ("a", "b")
 SWEEP = "bank_iout.txt"
 GENERATOR = "python -m larvix.envelope (make envelope-table)"
+# the table against the static bench of a sign-off run, at mid-scale
+CHECK_CODE = 128
+CHECK_TOLERANCE_LSB = 0.01
 ENTRY = re.compile(r"^\s*(\d+): bank_([ab])_ua = (\S+);$")
 
 
@@ -123,13 +126,36 @@ def characterise(netlist, folder, out, limits=sizing.LIMITS):
     return tables
 
 
+def check(static_run, table=TABLE, code=CHECK_CODE, tolerance=CHECK_TOLERANCE_LSB):
+    """The table's current at one code against the static bench's sweep at tt, in the bench's
+    LSB: (table, static, difference). Fails past the tolerance."""
+    tables = read_table(table)
+    try:
+        sweep = linearity.read_sweep(Path(static_run) / linearity.SWEEP)
+    except linearity.LinearityError as err:
+        raise EnvelopeError(str(err)) from None
+    lsb = linearity.figures(sweep)["lsb_ua"] * 1e-6
+    model = tables["a"][code] + tables["b"][code]
+    difference = (model - sweep[code]) / lsb
+    if abs(difference) > tolerance:
+        raise EnvelopeError(f"code {code}: the table gives {1e3 * model:.5f} mA and the static bench "
+                            f"{1e3 * sweep[code]:.5f} mA, {difference:+.4f} LSB apart, past {tolerance} LSB")
+    return model, sweep[code], difference
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Characterise the extracted core for the envelope model's table")
     ap.add_argument("--netlist", default=str(CORE_NETLIST))
     ap.add_argument("--runs", default="build/envelope")
     ap.add_argument("--out", default=str(TABLE))
+    ap.add_argument("--check", metavar="RUN", help="hold the committed table against this static run at tt")
     args = ap.parse_args(argv)
     try:
+        if args.check:
+            model, static, difference = check(args.check)
+            print(f"envelope check: code {CHECK_CODE}, table {1e3 * model:.5f} mA, static bench "
+                  f"{1e3 * static:.5f} mA, {difference:+.5f} LSB apart (at most {CHECK_TOLERANCE_LSB})")
+            return 0
         tables = characterise(args.netlist, args.runs, args.out)
     except (EnvelopeError, spice.SpiceError, ValueError) as err:
         print(f"envelope: {err}", file=sys.stderr)

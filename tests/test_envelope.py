@@ -194,3 +194,35 @@ def test_step_settles_as_tau_ln_of_its_steps_in_half_lsb(model, tmp_path):
              "let settle_ns = (enter - edge) * 1e9"]
     found = simulate(model, tmp_path, sources, "tran 0.01n 40n 0 0.05n", lines, ["settle_ns"])
     assert found["settle_ns"] == pytest.approx(TAU * math.log(target / band) * 1e9, rel=0.05)
+
+
+def static_run(tmp_path, offset_lsb=0.0):
+    """A static bench's run folder whose sweep is the linear table's, code 128 moved."""
+    tables = linear_tables()
+    lsb = 40e-6
+    currents = [tables["a"][c] + tables["b"][c] + (offset_lsb * lsb if c == 128 else 0) for c in range(256)]
+    (tmp_path / "static_iout.txt").write_text("".join(f"{c} {i:.12e}\n" for c, i in enumerate(currents)))
+    table = tmp_path / "table.vams"
+    table.write_text(envelope.table_text(tables, "core.spice", "mos_tt", 1.2, 27))
+    return table
+
+
+@pytest.mark.parametrize("offset", [0.0099, -0.0099])
+def test_check_passes_just_inside_its_tolerance(tmp_path, offset):
+    table = static_run(tmp_path, offset)
+    model, static, difference = envelope.check(tmp_path, table)
+    assert difference == pytest.approx(-offset, abs=2e-4)
+
+
+@pytest.mark.parametrize("offset", [0.0101, -0.0101])
+def test_check_fails_just_past_its_tolerance(tmp_path, offset):
+    table = static_run(tmp_path, offset)
+    with pytest.raises(envelope.EnvelopeError, match="LSB apart"):
+        envelope.check(tmp_path, table)
+
+
+def test_check_without_a_static_run_fails(tmp_path):
+    table = static_run(tmp_path)
+    (tmp_path / "static_iout.txt").unlink()
+    with pytest.raises(envelope.EnvelopeError, match="missing"):
+        envelope.check(tmp_path, table)

@@ -14,7 +14,8 @@ polar transmitter (4 thermometer + 4 binary bits, two 16x16 matrices with dummy 
     make test       # the tests: pytest of the engine, the layout checks, the Pelgrom fit
                     # against the kit, the prediction's Monte Carlo, the logic's sign-off and
                     # its bank clocks, the DAC's sign-off run, then the IR check, the
-                    # prediction test and the CI budget
+                    # envelope model's table against the static bench, the prediction test
+                    # and the CI budget
 
 Both make the project's virtual environment under build/venv first (`make setup`, from
 pyproject.toml). Nothing else needs installing.
@@ -51,6 +52,8 @@ pyproject.toml). Nothing else needs installing.
     make envelope-table     the envelope model's table (designs/ampdac/veriloga/ampdac_envelope_table.vams):
                      each bank's current by code, from two .dc sweeps of the extracted core at tt
     make veriloga    build/veriloga/ampdac_envelope.osdi: the envelope model built by OpenVAF
+    make envelope-check     after a sign-off run: the committed table at code 128 against the static
+                     bench's sweep at tt, within 0.01 LSB
     make check-layout       the matrix's dummy ring and shield checks on its GDS, and the block's
                             connectivity check (decoder lines to the cells of the matrix map)
     make matrix-parasitics  VSS and OUT resistance and control-to-RF coupling of the
