@@ -99,6 +99,12 @@ banks together at every code (model_error_dc_lsb in the run below), so the share
 plane couples the two matrices by far less than the model's resolution, and two sweeps
 serve.
 
+`make envelope-check`, which `make test` runs after the sign-off, holds the committed
+table against a second route, the static bench of the same sign-off run at tt: the sum of
+both tables at code 128 against the static sweep's current there, in that sweep's LSB,
+within 0.01 LSB (tests/test_envelope.py holds 0.0099 and 0.0101 LSB of difference either
+way, and a run without its sweep).
+
 ## How the model is built
 
 OpenVAF as installed runs the statements of an `@(cross)` event at every evaluation, not
