@@ -268,7 +268,10 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        feedthrough_lsb 0.0325 at ss and 0.0341 at sf against 0.0173 and 0.0113 for gear,
        within 0.015 and 0.023 LSB. settle_ns read 0.022 ns long at ss and 0.133 ns long at
        sf, the latter past the 0.1 ns met at tt, on the slow side ("ampdac: the amplitude
-       DAC block", section The method near the band).
+       DAC block", section The method near the band). On the netlist with resistance on VSS
+       and OUT, with 16 VSS straps (case GB1), the tight reference read 0.095 at ss and 0.124
+       at sf against 0.063 and 0.082 for gear, within 0.033 and 0.041 LSB; with 8 straps it
+       read 0.226 at sf against 0.143, 0.083 apart, where gear at reltol 1e-4 read 0.229.
    * - DR16
      - Core-minutes neither bound nor predict CI's wall time. The two-core runs fit about
        10.4 minutes of serial steps plus 0.467 minutes a core-minute, so 60 minutes falls
@@ -495,9 +498,10 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        at sf (``signoff sim`` of the settle bench). On the capacitance-only netlist, where
        VSS is one node, it read 0.006 to 0.017.
      - high
-     - The logic's TopMetal1 straps at half the pitch, 18.24 um: eight VSS straps and twice
-       the via stacks. feedthrough_lsb 0.094 to 0.143 LSB and settle_ns 1.44 to 2.31 ns
-       over the five corners; the logic keeps SIGNOFF PASS with its recorded figures.
+     - The logic's TopMetal1 straps at a quarter of the pitch, 9.12 um: 16 VSS straps and
+       four times the via stacks. feedthrough_lsb 0.051 to 0.082 LSB and settle_ns 1.41 to
+       2.22 ns over the five corners in ``signoff sim``; at half the pitch it read 0.094 to
+       0.143. The logic keeps SIGNOFF PASS with its recorded figures.
      - The feedthrough and settling rows in signoff run on the netlist with resistance on
        VSS. "ampdac: the amplitude DAC block", section The logic's ground.
    * - OV1

@@ -50,8 +50,8 @@ another. The straps of the two banks mirror each other about the centre line, so
 line of bank A has the same length as its twin of bank B, from the logic's edge to the via
 1.15 um (T15) to 11.95 um (B0).
 
-The logic's eight VSS straps (TopMetal1) run up to a TopMetal1 bar under the core's VSS
-plane, so the logic and the core share one ground, which also ties the substrate. The eight
+The logic's 16 VSS straps (TopMetal1) run up to a TopMetal1 bar under the core's VSS
+plane, so the logic and the core share one ground, which also ties the substrate. The 16
 VDD straps are joined by a TopMetal2 bar across the logic, with TopVia2 cuts on each
 strap, and the VDD pin is on that bar. The block measures 152.30 x 110.75 um (16,867
 um2, as `make block` prints it and signoff's lvs measures it), against 20,000 um2 for the
@@ -354,22 +354,23 @@ about 10 ohm each, if the 16 stacks share the current evenly. The port buffers t
 ground, so all 38 lines rose by 2.2 to 2.9 mV at code 0, and the gate-drain capacitance of
 the 510 switches put the step on OUT.
 
-We halved the pitch of the logic's TopMetal1 straps to 18.24 um (designs/ampdac/flow/pdn.tcl),
-which doubles the via stacks to the ground. With resistance on VSS and OUT at 1.08 V, from
-local `signoff sim` runs of the settle bench:
+We shortened the pitch of the logic's TopMetal1 straps twice (designs/ampdac/flow/pdn.tcl),
+to 18.24 um and then to 9.12 um with the VDD and VSS straps alternating 4.56 um apart, so the
+cells' rails reach a VSS strap within 4.6 um and the ground has four times the via stacks.
+With resistance on VSS and OUT at 1.08 V, from `signoff sim` runs of the settle bench:
 
 | Grid | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| four VSS straps: feedthrough_lsb | 0.249 | 0.179 | 0.213 | 0.290 | 0.194 |
-| eight VSS straps: feedthrough_lsb | 0.113 | 0.094 | 0.110 | 0.143 | 0.103 |
-| eight VSS straps: settle_ns | 1.864 | 2.313 | 1.440 | 1.767 | 1.997 |
+| 4 VSS straps, pitch 36.48 um: feedthrough_lsb | 0.249 | 0.179 | 0.213 | 0.290 | 0.194 |
+| 8 VSS straps, pitch 18.24 um: feedthrough_lsb | 0.113 | 0.094 | 0.110 | 0.143 | 0.103 |
+| 16 VSS straps, pitch 9.12 um: feedthrough_lsb | 0.064 | 0.063 | 0.066 | 0.082 | 0.051 |
+| 16 VSS straps, pitch 9.12 um: settle_ns | 1.843 | 2.224 | 1.411 | 1.801 | 1.975 |
 
 The tt run with four straps was ngspice on the deck and netlist of the CI run of 245e7e5
-with the block's netlist replaced, and the other four a `signoff sim` on the same layout;
-the rows with eight straps are one `signoff sim` on the changed layout. With resistance
-on OUT alone the spike at tt was 0.010 LSB, and with resistance on VSS alone 0.254 LSB.
-The logic keeps SIGNOFF PASS with its recorded figures within 2 % and its bank clocks
-within 33 ps of each other.
+with the block's netlist replaced, the other four a `signoff sim` on that layout, and each
+later row one `signoff sim` on its layout. With resistance on OUT alone the spike at tt was
+0.010 LSB, and with resistance on VSS alone 0.254 LSB. The logic keeps SIGNOFF PASS with
+its recorded figures within 2 %, and its bank clocks stay within 33 ps of each other.
 
 ### The method near the band
 
@@ -389,6 +390,27 @@ feedthrough_lsb agrees within 0.015 LSB at ss and 0.023 LSB at sf, inside the 0.
 that case DR15 asks. settle_ns reads 0.022 ns long at ss and 0.133 ns long at sf, where the
 interpolated mode's figure is 0.166 ns long. That is more than the 0.1 ns the method met at
 tt, on the side that reads slow, with 3.5 ns left to the row's limit.
+
+That check was made on signoff's capacitance-only netlist, where the spike came from the
+clock's coupling alone. On the netlist with resistance on VSS and OUT the spike is the
+logic's ground bounce (section The logic's ground), which is faster, and we ran the tight
+reference again at both corners, the same way, on the `signoff sim` runs of the grid with
+16 VSS straps:
+
+| Corner | Method | Run time | Points | settle_ns | settle_zoh_ns | settle_interp_ns | feedthrough_lsb |
+|---|---|---|---|---|---|---|---|
+| ss_1v08_125 | trapezoidal, reltol 1e-5, step limit 1 ns | 1628 s | 4870 | 2.168 | 2.168 | 2.030 | 0.0954 |
+| ss_1v08_125 | gear, default tolerance, step limit 5 ns (chosen) | 469 s | 1214 | 2.224 | 2.224 | 2.176 | 0.0626 |
+| sf_1v08_27 | trapezoidal, reltol 1e-5, step limit 1 ns | 1656 s | 4948 | 1.681 | 1.681 | 1.609 | 0.1236 |
+| sf_1v08_27 | gear, default tolerance, step limit 5 ns (chosen) | 471 s | 1201 | 1.801 | 1.777 | 1.801 | 0.0822 |
+
+feedthrough_lsb agrees within 0.033 LSB at ss and 0.041 LSB at sf, inside case DR15's 0.05
+LSB, but the chosen method reads the spike about a third low, and the tight reference's
+0.124 LSB at sf is the figure to hold against the row's 0.25. On the grid with 8 VSS
+straps the spike at sf was 0.226 LSB by the tight reference and 0.143 by the chosen method,
+0.083 apart, past what DR15 allows. There gear at reltol 1e-4 read 0.229 LSB (1061 s,
+2952 points), so a spike that comes near the row again needs that tolerance in the bench.
+settle_ns reads 0.056 ns long at ss and 0.120 ns long at sf, on the side that reads slow.
 
 ## Image bench
 

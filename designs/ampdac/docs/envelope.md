@@ -71,7 +71,7 @@ static transfer curve a one-line `.dc` sweep.
 
 | Left out | Size in the block, where measured |
 |---|---|
-| the spike on OUT at a falling clock edge that moves no bank (clock feedthrough and the logic's ground) | 0.094 to 0.143 LSB at 1.08 V over five corners |
+| the spike on OUT at a falling clock edge that moves no bank (clock feedthrough and the logic's ground) | 0.051 to 0.082 LSB at 1.08 V over five corners |
 | glitches between the segments and binary bits at a code step | not measured apart from the settling |
 | the delay from CLK to the current: the middle of a step comes 1.03 ns after the CLK edge at the pin in the block and 0.19 ns in the model | mean of the 18 steps of more than 100 uA in the ramp run below, part 1 |
 | mismatch: the tables hold one extracted core without mismatch | 40 samples of the static bench |

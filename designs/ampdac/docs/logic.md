@@ -56,11 +56,12 @@ the two paths unequal.
 
 The block is a strip of seven rows under the core: 147.84 x 33.60 um (4967 um2), no wider
 than the core, with a margin of about one row above and below for the pins. There is no power ring:
-Metal1 rails follow the rows and sixteen TopMetal1 straps (eight VDD, eight VSS, 2.2 um
-wide, a pair every 18.24 um) run the block's height and are its supply pins. The straps
-sit at half the pitch that the grid first had, for twice the via stacks from the rails:
-with four VSS straps the logic's ground rose 3 mV against the core's at a clock edge
-("ampdac: the amplitude DAC block", section The logic's ground). Bank A's 19 outputs are on the top edge
+Metal1 rails follow the rows and 32 TopMetal1 straps (16 VDD, 16 VSS, 2.2 um wide,
+alternating 4.56 um apart) run the block's height and are its supply pins. The grid first
+had a pair of straps every 36.48 um. With its four VSS straps the logic's ground rose 3 mV
+against the core's at a clock edge, so the straps now sit at a quarter of that pitch, with
+four times the via stacks from the rails ("ampdac: the amplitude DAC block", section The
+logic's ground). Bank A's 19 outputs are on the top edge
 at its left end, in the order of matrix A's control pins (A_B[0] to A_B[3], then A_T[1]
 to A_T[15], 0.96 um apart from x = 2.40 um); bank B's mirror them at the right end, so
 each bank's straps to its matrix have the same lengths. CLK enters at the middle of the
