@@ -222,7 +222,10 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        at the falling clock edge that both the reference and gear see ("ampdac: the
        amplitude DAC block", section Method and tolerance). The image bench uses the same
        method: at tt its image_gain_db read 13.025 dB against 12.940 for the tight
-       reference, within 0.1 dB (same page, section Image bench).
+       reference, within 0.1 dB (same page, section Image bench). The ramp bench uses it
+       too: on its second deck at tt, on the netlist with resistance on VSS and OUT, the
+       block's 33 windows lay within 0.0029 LSB of the tight reference's ("ampdac: the
+       envelope model", section The method).
    * - DR13
      - A swap of two thermometer lines made in schematic and layout alike passes LVS and
        moves the ramp by under 0.01 LSB, and the turn-on order that cancels the gradient is

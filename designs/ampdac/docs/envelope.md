@@ -177,6 +177,18 @@ at most 0.001 LSB at the end of each half period, both where the banks hold one 
 where they hold two, so the block's settled current is the sum of the two single-bank
 tables to that precision.
 
+### The method
+
+The transient part runs with the settle bench's method, gear at the default tolerance with
+a step limit of 5 ns, which case DR12 asks to hold within 0.05 LSB of a tight reference on
+the ramp's own figure. We ran the second deck once more with trapezoidal integration at
+reltol 1e-5 and a step limit of 1 ns (ngspice on the deck and netlist of a local `signoff
+sim` of the bench on the grid with 8 VSS straps, one core with other runs beside it). Its 33
+windows of the block lay within 0.0029 LSB of the chosen method's, the largest at the first
+step from codes 0 and 0 to 0 and 128, and the model's largest difference from the block was
+0.0026 LSB against 0.0007. The reference took 3136 s and 8001 points, the chosen method 717
+s and 1860 points.
+
 ## Netlist
 
 The block's benches used to run on signoff's own extraction of the block with capacitance
