@@ -249,10 +249,11 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - ``make block`` extracts the block with Magic, resistance on VSS and OUT, and names
        its nets from signoff's own extraction device by device (larvix.layout.pex). It is
        the block's ``extracted`` netlist, so the settle, image and ramp benches all run on
-       it. Compared once at tt and 1.08 V on the settle bench: settle_ns 1.838 ns against
-       1.589 on the capacitance-only netlist, feedthrough_lsb 0.249 against 0.017 (case
-       GB1), 371 s against 369 s of run time. The ramp's transient reads 10.7206 mA at code
-       255 against the core's static 10.7206 mA.
+       it. Compared once at tt and 1.08 V on the settle bench, on the layout of 245e7e5:
+       settle_ns 1.838 ns against 1.589 on the capacitance-only netlist, feedthrough_lsb
+       0.249 against 0.017 (case GB1), 371 s against 369 s of run time. In the CI run of
+       2820954 the ramp's transient read 10.7206 mA with both banks at 255, as the core's
+       static sweep did, and model_error_lsb was 0.0011 LSB.
      - The ramp, settle and image rows in signoff run on that netlist; tests/test_pex.py
        (another device count, another size, a net that would take two names or whose name
        another net has, a loose net's tie). "ampdac: the envelope model", section Netlist.

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "designs" / "ampdac" / "veriloga" / "ampdac_envelope.va"
 VDD = 1.2
 PERIOD_NS = 25.0
-TAU = 0.255e-9
+TAU = 0.296e-9
 
 
 def linear_tables(unit_a=20e-6, unit_b=20e-6, idle=2e-8):

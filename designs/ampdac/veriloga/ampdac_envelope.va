@@ -31,8 +31,8 @@ module ampdac_envelope(OUT, RF, VDD, VSS, CLK, D, INTERP);
     electrical [7:0] code_master, code_slave, a_master, a_slave, b_master, b_slave;
     electrical settled;
 
-    // 1.589 ns to 0.5 LSB of a full-scale step (settle bench, tt, 1.08 V) over ln(510)
-    parameter real tau = 0.255e-9 from (0:inf);
+    // 1.843 ns to 0.5 LSB of a full-scale step (settle bench, tt, 1.08 V) over ln(510)
+    parameter real tau = 0.296e-9 from (0:inf);
 
     // latches open in 1 ps; a closed one drifts by 0.1 % in 1 us
     parameter real hold = 1e-15 from (0:inf);

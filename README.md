@@ -143,18 +143,18 @@ projects the wall time on 2 and 8 cores by taking each phase's runs in their ord
 on the first free core. It fails when the projection for the machine's own cores passes 60
 minutes.
 
-On a clean clone of commit b164d1d, 2026-12-21, on the machine's eight cores (nproc 8) with
-an empty HOME, .ci/run took 1359 s and left the tree clean: 778 tests, the layout checks
-with the block's connectivity, the logic's sign-off (SIGNOFF PASS), then the DAC's
-sign-off run (1047 s), SIGNOFF OPEN with the ramp row open on signoff/pending, the
-settling, feedthrough and image rows met at every corner and all three faults caught, the
-IR check and the prediction test passed. The budget table gave 104.9 core-minutes: static
-45 runs 33.2, image 5 runs 32.3, settle 5 runs 21.2, the halve_msb_segment fault's 5
-static runs 4.1, the prediction's Monte Carlo 9.3, the logic's flow 1.2 (CPU) and its
-sign-off 3.4. The serial part was 4.7 minutes and the longest run an image run of 6.8
-minutes, and the projection gave 22.6 minutes on eight cores and 56.7 on two. The same
-benches cost more in other runs: 132.7 core-minutes at 4db03a3 (70.4 minutes projected on
-two cores), 156.5 at 4e94bd7 (82.7) and 127.0 at 8e49f49 (67.4), although the benches and
-their decks are unchanged since 4db03a3. So CI on a machine of two cores may overrun its 60 minutes, and larvix.budget
-would then fail ("ampdac: the amplitude DAC block", section Budget, names the levers
+On a clean clone of commit 2820954, 2026-12-21, on the machine's eight cores (nproc 8) with
+an empty HOME, .ci/run took 2179 s and left the tree clean: 863 tests, the layout checks
+with the block's connectivity, the logic's sign-off (SIGNOFF PASS), then the DAC's sign-off
+run (1738 s), SIGNOFF PASS with every binding row met, the ramp row among them (the two
+stretch rows of the 2.45 GHz bench are not measured yet), and all three faults caught, then the IR check, the envelope table's check and the
+prediction test passed. The budget table gave 208.5 core-minutes: image 5 runs 73.0,
+settle 5 runs 53.5, static 45 runs 38.5, ramp 3 runs 22.7, the halve_msb_segment fault's 5
+static runs 2.2, the prediction's Monte Carlo 11.1, the logic's flow 2.8 (CPU) and its
+sign-off 4.8. A local tight-reference run of the image bench shared the machine with that
+run. The serial part was 6.4 minutes and the longest run an image run of 16.4 minutes, and
+the projection gave 36.3 minutes on eight cores and 109.8 on two. Since the block's benches
+moved to its netlist with resistance on VSS and OUT and the ramp bench came in, CI on a
+machine of two cores would overrun its 60 minutes, and larvix.budget would then fail
+("ampdac: the amplitude DAC block", section Budget, names the levers
 left).

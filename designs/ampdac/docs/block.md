@@ -179,30 +179,33 @@ runs beside them.
 
 ## Results
 
-The table comes from the CI run of commit 859fc8e on a clean clone, on the machine's eight
-cores (`signoff run signoff/ampdac.toml` in `make test`), and the picture from the same
-run's traces (`python -m larvix.settleplot` on its run folders). Every run is at 1.08 V, as
-the row asks. In that run drc, lvs and extraction of ampdac passed, the connectivity check
-passed (38 lines, 2 x 255 cells as the map puts them), the settling row and the project's
-feedthrough row were met at every corner, and the stretch row block_area was met at 16,867
-um2.
+The table comes from the CI run of commit 2820954 on a clean clone, on the machine's eight
+cores (`signoff run signoff/ampdac.toml` in `make test`), on the block's netlist with
+resistance on VSS and OUT, and the picture from the same run's traces (`python -m
+larvix.settleplot` on its run folders). Every run is at 1.08 V, as the row asks. In that
+run drc, lvs and extraction of ampdac passed, the connectivity check passed (38 lines, 2 x
+255 cells as the map puts them), the settling row and the project's feedthrough row were
+met at every corner, and the stretch row block_area was met at 16,867 um2.
 
 | Run | settle_ns | zero-order hold | interpolation | feedthrough_lsb | Edges judged | LSB (uA) |
 |---|---|---|---|---|---|---|
-| tt, 1.08 V | 1.589 | 1.589 | 1.471 | 0.0167 | 15 | 40.874 |
-| ss, 1.08 V, 125 C | 1.868 | 1.868 | 1.863 | 0.0173 | 14 | 28.849 |
-| ff, 1.08 V, -40 C | 1.221 | 1.221 | 1.118 | 0.0060 | 15 | 61.280 |
-| sf, 1.08 V, 27 C | 1.485 | 1.441 | 1.485 | 0.0113 | 15 | 33.455 |
-| fs, 1.08 V, 27 C | 1.695 | 1.695 | 1.580 | 0.0096 | 15 | 48.963 |
+| tt, 1.08 V | 1.843 | 1.843 | 1.740 | 0.0642 | 13 | 40.781 |
+| ss, 1.08 V, 125 C | 2.224 | 2.224 | 2.176 | 0.0626 | 13 | 28.805 |
+| ff, 1.08 V, -40 C | 1.411 | 1.411 | 1.370 | 0.0660 | 13 | 61.075 |
+| sf, 1.08 V, 27 C | 1.801 | 1.777 | 1.801 | 0.0822 | 13 | 33.388 |
+| fs, 1.08 V, 27 C | 1.975 | 1.975 | 1.856 | 0.0514 | 13 | 48.838 |
 
 ![Output current of the settle bench at the five corners, in each run's LSB](block_settle.png)
 
-Both modes settle within 1.87 ns at every corner, against the row's 5 ns, each half step
+Both modes settle within 2.23 ns at every corner, against the row's 5 ns, each half step
 of the interpolated mode timed from its own bank's edge. The spike after the falling edge
-of the zero-order-hold mode is under 0.02 LSB, against the project's 0.25 LSB. Edges
-judged is under 15 where a step of 127 to 128 or back moved its target by no more than 0.5
-LSB. Before the change below, at commit c805b1b, the zero-order-hold mode read 13.188 ns at
-ss and 13.042 ns at sf.
+of the zero-order-hold mode is under 0.09 LSB, against the project's 0.25 LSB, and the
+tight reference reads it about a third higher (section The method near the band). Edges
+judged is 13 where the steps of 127 to 128 and back, and their half steps, moved their
+targets by no more than 0.5 LSB. On signoff's capacitance-only netlist, in the CI run of
+859fc8e, the same bench read settle_ns 1.22 to 1.87 ns and feedthrough_lsb 0.006 to 0.017
+LSB. Before the change of section The change below, at commit c805b1b, the zero-order-hold
+mode read 13.188 ns at ss and 13.042 ns at sf.
 
 ## Clock feedthrough
 
@@ -497,35 +500,64 @@ zero-order-hold images within 0.001 dB. The chosen method reads the gain high by
 with 2.9 dB to the row. tau differs by 19 ps, and each run's gain lies within 0.02 dB of
 the theory at its own tau.
 
+That check ran on signoff's capacitance-only netlist. We ran it once more at tt on the
+netlist with resistance on VSS and OUT, the grid with 16 VSS straps, with ngspice on the
+deck of a local `signoff sim` run and that netlist, one core each with other runs beside
+them:
+
+| Integration | Run time (s) | Points | image_dbc_zoh | image_dbc_interp | image_gain_db | tau_ns | theory_gain_db |
+|---|---|---|---|---|---|---|---|
+| trapezoidal, reltol 1e-5, step limit 1 ns (reference) | 3029 | 8238 | -16.906 | -29.853 | 12.947 | 12.252 | 12.922 |
+| gear, default tolerance, step limit 5 ns (chosen) | 803 | 2028 | -16.904 | -29.821 | 12.917 | 12.244 | 12.887 |
+
+The gains agree within 0.030 dB and tau within 8 ps.
+
 ### Results
 
-The table comes from the CI run of commit 4db03a3 on a clean clone (`signoff run
-signoff/ampdac.toml` in `make test`, nproc 8), on signoff's capacitance-only extraction of
-the block, and the picture from the same run's tt trace. Both were made by `python -m
-larvix.imageplot` on that run's folders. Local `signoff sim` runs of the same deck, block
-and post script gave every figure to the same digits. The image row has no supply of its
-own, so each corner runs at its own. skew is tau less the low phase of CLK at the pin.
+The table comes from the CI run of commit 2820954 on a clean clone (`signoff run
+signoff/ampdac.toml` in `make test`, nproc 8), on the block's netlist with resistance on
+VSS and OUT, and the picture from the same run's tt trace. Both were made by `python -m
+larvix.imageplot` on that run's folders. The image row has no supply of its own, so each
+corner runs at its own. skew is tau less the low phase of CLK at the pin.
 
 | Run | image_dbc_zoh | image_dbc_interp | image_gain_db | tau_ns | theory_gain_db | CLK high at the pin (%) | skew (ps) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | -16.90 | -29.93 | 13.03 | 12.272 | 13.00 | 51.00 | +22.7 | 494 |
-| ss, 1.08 V, 125 C | -16.91 | -29.84 | 12.93 | 12.248 | 12.90 | 50.99 | -3.2 | 500 |
-| ff, 1.32 V, -40 C | -16.90 | -29.82 | 12.92 | 12.248 | 12.91 | 51.00 | -2.6 | 507 |
-| sf, 1.08 V, 27 C | -16.91 | -29.94 | 13.03 | 12.273 | 13.01 | 51.02 | +28.8 | 490 |
-| fs, 1.08 V, 27 C | -16.91 | -29.85 | 12.93 | 12.250 | 12.91 | 50.99 | -2.0 | 487 |
+| tt, 1.20 V, 27 C | -16.90 | -29.82 | 12.92 | 12.244 | 12.89 | 51.00 | -6.7 | 984 |
+| ss, 1.08 V, 125 C | -16.91 | -29.88 | 12.97 | 12.255 | 12.93 | 50.99 | +1.0 | 981 |
+| ff, 1.32 V, -40 C | -16.90 | -29.88 | 12.98 | 12.262 | 12.96 | 50.99 | +9.6 | 967 |
+| sf, 1.08 V, 27 C | -16.91 | -29.90 | 13.00 | 12.263 | 12.97 | 51.01 | +16.6 | 729 |
+| fs, 1.08 V, 27 C | -16.91 | -29.80 | 12.89 | 12.236 | 12.85 | 50.98 | -18.8 | 718 |
 
 ![Spectrum of the image bench at tt in both modes, with the sinc theory marked](block_image.png)
 
-The row is met at every corner with 2.9 dB to spare, and each gain lies within 0.03 dB of
+The row is met at every corner with 2.8 dB to spare, and each gain lies within 0.05 dB of
 the theory at its measured tau. The zero-order-hold image is within 0.01 dB of the sinc
-theory's -16.90 dBc. The measured skew, at most 29 ps, is a tenth of the budget, and the 8
-delays of a run spread by at most 0.039 ns. Neither mismatch nor glitches show beside the
-theory, so the 1.75 dB kept for them is unused at nominal. The picture shows the images
-at 45 and 75 MHz on their theory as well. The components at 10 to 30 MHz, -56 dBc and
-below in both modes, are mostly the rounding of the 8 codes, whose own DFT puts 10, 15 and
-20 MHz at -54 dBc before the hold's sinc.
+theory's -16.90 dBc. The measured skew, at most 19 ps either way, is under a tenth of the
+budget, and the 8 delays of a run spread by at most 0.088 ns. Neither mismatch nor glitches
+show beside the theory, so the 1.75 dB kept for them is unused at nominal. The picture
+shows the images at 45 and 75 MHz on their theory as well. The components at 10 to 30
+MHz, -55 dBc and below in both modes, are mostly the rounding of the 8 codes, whose own
+DFT puts 10, 15 and 20 MHz at -54 dBc before the hold's sinc. On signoff's
+capacitance-only netlist, in the CI run of 4db03a3, the gains read 12.92 to 13.03 dB.
 
 ## Budget
+
+The ramp bench and the netlist with resistance on VSS and OUT raised the cost. In the CI
+run of commit 2820954 (clean clone, empty HOME, nproc 8) .ci/run took 2179 s, 36.3 minutes
+of CI's 60, and larvix.budget printed, in core-minutes: image 5 runs 73.0, settle 5 runs
+53.5, static 45 runs 38.5, ramp 3 runs 22.7, the halve_msb_segment fault's 5 static runs
+2.2, the prediction's Monte Carlo 11.1, unit 0.1, the logic's flow 2.8 (CPU) and its
+sign-off 4.8, 208.5 in all. An image run took 718 to 984 s and a settle run 616 to 673 s,
+with up to nine runs side by side, against 384 to 418 s and 255 to 277 s on the
+capacitance-only netlist in the CI run of 245e7e5. Alone, the settle deck at tt took 371 s on
+the new netlist and 369 s on the old one, so the rest is the load of the machine, on which
+a local tight-reference run of the image bench ran beside CI in that run. The ramp's two
+decks took 674 and 656 s side by side and its static part 30 s. signoff queues its runs in
+the order of the specification's rows, and model_ramp comes after image there, so the ramp
+starts last and not first as planned; its decks end before the last image runs. The
+projection gave 36.3 minutes on eight cores and 109.8 on two, from a serial part of 6.4
+minutes. On eight cores that is within the 45 minutes we plan for; on two cores CI would
+fail on time.
 
 The image bench is the most expensive bench per run. In the CI run of commit 4db03a3 (clean
 clone, empty HOME, nproc 8) .ci/run took 1686 s, 28.1 minutes of CI's 60, and

@@ -39,16 +39,16 @@ OpenVAF lists the bus D from D[0] up to D[7], so the instance line must too.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| tau | 0.255 ns | time constant of the output's settling |
+| tau | 0.296 ns | time constant of the output's settling |
 | hold | 1 fF | capacitance of each latch node |
 | gate | 1 mS | conductance of an open latch (1 ps with hold) |
 | leak | 1 pS | leakage of a latch node to ground; a closed latch drifts 0.1 % in 1 us |
 | edge_width | 20 mV | voltage over which a clock or an input switches |
 
 tau comes from the settle bench at tt and 1.08 V, where a full-scale step settled to 0.5
-LSB in 1.589 ns (the CI run of 859fc8e, "ampdac: the amplitude DAC block", section Results).
-A first-order step of 255 LSB takes tau ln(510) to reach 0.5 LSB, so tau = 1.589 ns /
-6.23 = 0.255 ns. The model's own step reproduces that figure within 5 %
+LSB in 1.843 ns (the CI run of 2820954, "ampdac: the amplitude DAC block", section Results).
+A first-order step of 255 LSB takes tau ln(510) to reach 0.5 LSB, so tau = 1.843 ns /
+6.23 = 0.296 ns. The model's own step reproduces that figure within 5 %
 (tests/test_envelope.py).
 
 ## What it models
@@ -73,7 +73,7 @@ static transfer curve a one-line `.dc` sweep.
 |---|---|
 | the spike on OUT at a falling clock edge that moves no bank (clock feedthrough and the logic's ground) | 0.051 to 0.082 LSB at 1.08 V over five corners |
 | glitches between the segments and binary bits at a code step | not measured apart from the settling |
-| the delay from CLK to the current: the middle of a step comes 1.03 ns after the CLK edge at the pin in the block and 0.19 ns in the model | mean of the 18 steps of more than 100 uA in the ramp run below, part 1 |
+| the delay from CLK to the current: the middle of a step comes 1.06 ns after the CLK edge at the pin in the block (1.00 to 1.13 ns) and tau ln 2 = 0.21 ns after it in the model | the 18 steps of more than 100 uA in the second deck of the ramp run below |
 | mismatch: the tables hold one extracted core without mismatch | 40 samples of the static bench |
 | corners, supply and temperature: the tables hold tt, 1.2 V and 27 C | the static and settle benches at five corners |
 | the output's dependence on V(OUT) and on the RF gate voltage | RF and OUT are held as in the static bench |
@@ -157,25 +157,30 @@ garbled, short or missing traces and sweeps.
 
 ### Results
 
-A local `signoff sim signoff/ampdac.toml ramp` on the tree of this page, 2026-12-21, nproc
-8, with other runs beside it, gave:
+The figures come from the CI run of commit 2820954 on a clean clone, nproc 8 (`signoff run
+signoff/ampdac.toml` in `make test`), and the picture from the same run's folder (`python -m
+larvix.rampplot` on it). The model in that run had tau = 0.255 ns, which moves no window's
+figure, since every window ends 12.5 ns after its edge.
 
 | Figure | Value |
 |---|---|
-| model_error_lsb | 0.00067 LSB, at code 128 |
-| model_error_ramp_lsb | 0.00067 LSB |
-| model_error_dc_lsb | 3.0e-6 LSB |
+| model_error_lsb | 0.0011 LSB, at code 128 |
+| model_error_ramp_lsb | 0.0011 LSB |
+| model_error_dc_lsb | 0.00023 LSB |
 | lsb_ua | 42.041 uA |
 | full_scale_ma | 10.7206 mA |
 | ramp_full_scale_ma | 10.7206 mA |
-| run time | 706 and 717 s for the two decks side by side, 44 s for the static part |
+| run time | 674 and 656 s for the two decks side by side, 30 s for the static part |
 
 ![The envelope model less the block at every compared code, tt](envelope_ramp.png)
 
-The model meets the row by a factor of 750. The transient windows differ from the model by
-at most 0.001 LSB at the end of each half period, both where the banks hold one code and
+The model meets the row by a factor of 400. The transient windows differ from the model by
+at most 0.0011 LSB at the end of each half period, both where the banks hold one code and
 where they hold two, so the block's settled current is the sum of the two single-bank
-tables to that precision.
+tables to that precision. The largest difference sits at the first step of the second deck,
+from codes 0 and 0 to 0 and 128, the largest step of the bench. The static part differs by
+at most 0.00023 LSB, the tables' rounding to 0.01 uA. In the same run `make envelope-check`
+read the table at code 128 within 0.00004 LSB of the static bench's sweep.
 
 ### The method
 
