@@ -110,9 +110,11 @@ def test_rename_takes_the_named_netlists_nets_device_by_device():
 @pytest.mark.parametrize("named, message", [
     (NAMED.replace("X1 Y x1_mid VSS VSS sg13_lv_nmos w=2u l=0.6u pre_layout=0\n", ""), "devices"),
     (NAMED.replace("w=2u", "w=3u"), "device 1"),
-    (NAMED.replace("X1 Y x1_mid", "X1 x1_mid x1_mid"), "named both"),
+    (NAMED.replace("X1 Y x1_mid", "X1 x1_mid x1_mid"), "both be named"),
     (NAMED.replace("X1 Y x1_mid", "X1 Y other"), "named both"),
-    (NAMED.replace("X0 x1_mid A VSS VSS", "X0 x1_mid A net9 VSS"), "piece VSS__t1"),
+    (NAMED.replace("X0 x1_mid A VSS VSS", "X0 x1_mid A net9 VSS"), "VSS__t1 here is net9"),
+    (NAMED.replace("X1 Y x1_mid", "X1 VSS x1_mid"), "a_3_4 here is VSS"),
+    (NAMED.replace("X1 Y x1_mid", "X1 x1_mid x1_mid").replace("X0 x1_mid A", "X0 Q A"), "named both"),
     (NAMED.replace("X1 Y x1_mid", "X1 a_5_6 x1_mid"), "touches no device"),
 ])
 def test_rename_refuses_another_layout(named, message):

@@ -126,12 +126,14 @@ def rename(text, named):
             raise ExtractionError(f"device {index}: {' '.join(rest)[:60]} against {' '.join(other_rest)[:60]}")
         for net, other in zip(nets, other_nets):
             base = net.split("__")[0]
-            if base in R_NETS:
+            if base in R_NETS or other in R_NETS:
                 if other != base:
-                    raise ExtractionError(f"device {index}: piece {net} of {base} is {other} in the named netlist")
+                    raise ExtractionError(f"device {index}: {net} here is {other} in the named netlist")
                 continue
-            if names.setdefault(net, other) != other or taken.setdefault(other, net) != net:
+            if names.setdefault(net, other) != other:
                 raise ExtractionError(f"device {index}: net {net} would be named both {names[net]} and {other}")
+            if taken.setdefault(other, net) != net:
+                raise ExtractionError(f"device {index}: nets {taken[other]} and {net} would both be named {other}")
     lines, kept = [], set()
     for line in text.splitlines():
         words = line.split()
