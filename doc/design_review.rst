@@ -510,10 +510,10 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        VSS. "ampdac: the amplitude DAC block", section The logic's ground.
    * - OV1
      - OpenVAF as installed runs the statements of an ``@(cross)`` event at every
-       evaluation and keeps no variable across a rejected time step. The model's registers,
-       first written as variables loaded at the clock's crossings, took every later word at
-       once: bank A held 255 before the edge that loads it, and its value alternated from
-       one time point to the next.
+       evaluation, not only at the crossing. The model's registers, first written as
+       variables loaded at the clock's crossings, took later words early: bank A held 255
+       before the edge that loads it, and its value alternated from one time point to the
+       next.
      - medium
      - Each register bit is a master and a slave latch on internal nodes, opened by the
        clock's level, so the simulator keeps the state as a node voltage.

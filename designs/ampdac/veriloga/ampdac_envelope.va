@@ -5,8 +5,9 @@
 // sinks their sum after a first-order settling of time constant tau.
 `include "disciplines.vams"
 
-// The registers hold their bits on internal nodes, not in variables: OpenVAF runs an
-// event's statements at every evaluation and keeps no variable across a rejected step.
+// The registers hold their bits on internal nodes, not in variables: OpenVAF as installed
+// runs an event's statements at every evaluation, and variables set there did not hold
+// their values from one time point to the next.
 // A bit is a master latch, open while its clock is low, and a slave latch, open while it
 // is high, each a node at 0 or 1 V held on a capacitor.
 `define FLIP_FLOP(master, slave, data, master_open, slave_open) \

@@ -108,9 +108,9 @@ way, and a run without its sweep).
 ## How the model is built
 
 OpenVAF as installed runs the statements of an `@(cross)` event at every evaluation, not
-only at the crossing, and keeps no variable across a rejected time step. We wrote the
-registers first as edge-triggered variables, and bank A held 255 before the edge that
-loads it, with its value alternating from one time point to the next (case OV1 of the
+only at the crossing: a handler that only records the time ran at every time point of a
+test. We wrote the registers first as edge-triggered variables, and bank A held 255 before
+the edge that loads it, with its value alternating from one time point to the next (case OV1 of the
 review table, doc/design_review.rst). The model therefore holds each register bit on two
 internal nodes, a master latch and a slave latch, each a capacitor that a conductance ties
 to its input while its clock is at the open level. A master opens below 40 % of VDD and a
