@@ -93,8 +93,8 @@ there, and the check fails and names both lines. We built that copy's layout and
 
 ## Extraction for the dynamic rows
 
-The settle bench runs on signoff's own extraction of the block with capacitance only
-(`parasitics = "c"`): 16,502 capacitors, 3,630 devices in the netlist of a local
+Until commit 2820954 the settle and image benches ran on signoff's own extraction of the
+block with capacitance only (`parasitics = "c"`): 16,502 capacitors, 3,630 devices in the netlist of a local
 `signoff sim` of the settle bench at tt (commit 7347e77). We tried signoff's RC extraction
 first: 27,293 resistors and 50,597 capacitors in the same kind of run, with resistance on
 every net. On it the

@@ -71,7 +71,7 @@ static transfer curve a one-line `.dc` sweep.
 
 | Left out | Size in the block, where measured |
 |---|---|
-| the spike on OUT at a falling clock edge that moves no bank (clock feedthrough and the logic's ground) | 0.051 to 0.082 LSB at 1.08 V over five corners |
+| the spike on OUT at a falling clock edge that moves no bank (clock feedthrough and the logic's ground) | 0.051 to 0.082 LSB at 1.08 V over five corners in the CI run of 2820954; the tight reference reads about a third more |
 | glitches between the segments and binary bits at a code step | not measured apart from the settling |
 | the delay from CLK to the current: the middle of a step comes 1.06 ns after the CLK edge at the pin in the block (1.00 to 1.13 ns) and tau ln 2 = 0.21 ns after it in the model | the 18 steps of more than 100 uA in the second deck of the ramp run below |
 | mismatch: the tables hold one extracted core without mismatch | 40 samples of the static bench |
