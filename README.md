@@ -143,18 +143,18 @@ projects the wall time on 2 and 8 cores by taking each phase's runs in their ord
 on the first free core. It fails when the projection for the machine's own cores passes 60
 minutes.
 
-On a clean clone of commit 2820954, 2026-12-21, on the machine's eight cores (nproc 8) with
-an empty HOME, .ci/run took 2179 s and left the tree clean: 863 tests, the layout checks
+On a clean clone of commit 7c2198d, 2026-12-21, on the machine's eight cores (nproc 8) with
+an empty HOME, .ci/run took 2215 s and left the tree clean: 870 tests, the layout checks
 with the block's connectivity, the logic's sign-off (SIGNOFF PASS), then the DAC's sign-off
-run (1738 s), SIGNOFF PASS with every binding row met, the ramp row among them (the two
-stretch rows of the 2.45 GHz bench are not measured yet), and all three faults caught, then the IR check, the envelope table's check and the
-prediction test passed. The budget table gave 208.5 core-minutes: image 5 runs 73.0,
-settle 5 runs 53.5, static 45 runs 38.5, ramp 3 runs 22.7, the halve_msb_segment fault's 5
-static runs 2.2, the prediction's Monte Carlo 11.1, the logic's flow 2.8 (CPU) and its
-sign-off 4.8. A local tight-reference run of the image bench shared the machine with that
-run. The serial part was 6.4 minutes and the longest run an image run of 16.4 minutes, and
-the projection gave 36.3 minutes on eight cores and 109.8 on two. Since the block's benches
-moved to its netlist with resistance on VSS and OUT and the ramp bench came in, CI on a
-machine of two cores would overrun its 60 minutes, and larvix.budget would then fail
+run (1805 s), SIGNOFF PASS with every binding row met, the ramp row among them (the two
+stretch rows of the 2.45 GHz bench are not measured yet), and all three faults caught,
+then the IR check, the envelope table's check and the prediction test passed. The budget
+table gave 195.5 core-minutes: image 5 runs 68.1, settle 5 runs 46.7, static 45 runs 35.9,
+ramp 3 runs 25.3, the halve_msb_segment fault's 5 static runs 3.6, the prediction's Monte
+Carlo 10.3, the logic's flow 1.2 (CPU) and its sign-off 4.3. The serial part was 6.2
+minutes and the longest run an image run of 13.9 minutes, and the projection gave 36.9
+minutes on eight cores and 103.6 on two. Since the block's benches moved to its netlist
+with resistance on VSS and OUT and the ramp bench came in, CI on a machine of two cores
+would overrun its 60 minutes, and larvix.budget would then fail
 ("ampdac: the amplitude DAC block", section Budget, names the levers
 left).

@@ -543,21 +543,22 @@ capacitance-only netlist, in the CI run of 4db03a3, the gains read 12.92 to 13.0
 ## Budget
 
 The ramp bench and the netlist with resistance on VSS and OUT raised the cost. In the CI
-run of commit 2820954 (clean clone, empty HOME, nproc 8) .ci/run took 2179 s, 36.3 minutes
-of CI's 60, and larvix.budget printed, in core-minutes: image 5 runs 73.0, settle 5 runs
-53.5, static 45 runs 38.5, ramp 3 runs 22.7, the halve_msb_segment fault's 5 static runs
-2.2, the prediction's Monte Carlo 11.1, unit 0.1, the logic's flow 2.8 (CPU) and its
-sign-off 4.8, 208.5 in all. An image run took 718 to 984 s and a settle run 616 to 673 s,
-with up to nine runs side by side, against 384 to 418 s and 255 to 277 s on the
-capacitance-only netlist in the CI run of 245e7e5. Alone, the settle deck at tt took 371 s on
-the new netlist and 369 s on the old one, so the rest is the load of the machine, on which
-a local tight-reference run of the image bench ran beside CI in that run. The ramp's two
-decks took 674 and 656 s side by side and its static part 30 s. signoff queues its runs in
-the order of the specification's rows, and model_ramp comes after image there, so the ramp
-starts last and not first as planned; its decks end before the last image runs. The
-projection gave 36.3 minutes on eight cores and 109.8 on two, from a serial part of 6.4
-minutes. On eight cores that is within the 45 minutes we plan for; on two cores CI would
-fail on time.
+run of commit 7c2198d (clean clone, empty HOME, nproc 8, nothing else on the machine)
+.ci/run took 2215 s, 36.9 minutes of CI's 60, and larvix.budget printed, in core-minutes:
+image 5 runs 68.1, settle 5 runs 46.7, static 45 runs 35.9, ramp 3 runs 25.3, the
+halve_msb_segment fault's 5 static runs 3.6, the prediction's Monte Carlo 10.3, the logic's
+flow 1.2 (CPU) and its sign-off 4.3, 195.5 in all. An image run took 808 to 834 s and a
+settle run 549 to 575 s, against 384 to 418 s and 255 to 277 s on the capacitance-only
+netlist in the CI run of 245e7e5. A settle run alone took 371 s on the new netlist and 369
+s on the old one, so the new netlist costs about twice as much only when eight runs share
+the machine; its matrices are larger and the runs slow each other. The ramp's two decks
+took 722 and 748 s side by side and its static part 47 s. signoff queues its runs in the
+order of the specification's rows, and model_ramp comes after image there, so the ramp
+starts after the settle runs and not first as planned; its decks still end before the last
+image runs. The projection gave 36.9 minutes on eight cores and 103.6 on two, from a
+serial part of 6.2 minutes. On eight cores that is within the 45 minutes we plan for; on
+two cores CI would fail on time. In the CI run of 2820954, with a tight-reference run
+beside it, the same benches summed 208.5 core-minutes and .ci/run took 2179 s.
 
 The image bench is the most expensive bench per run. In the CI run of commit 4db03a3 (clean
 clone, empty HOME, nproc 8) .ci/run took 1686 s, 28.1 minutes of CI's 60, and
