@@ -5,8 +5,8 @@ import re
 from pathlib import Path
 
 from larvix import placement
-from larvix.blockschematic import DAC_PORTS, box_sym
-from larvix.schematic import HEADER, counter, esc, label, text
+from larvix.blockschematic import dac_sym
+from larvix.schematic import HEADER, control_net, counter, esc, label, text
 from larvix.unitcell import RF_BIAS_V
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -234,9 +234,7 @@ def code_bit_functions():
 
 def model_sym(note):
     """The envelope model's symbol: the block's pins in the block's order, an OSDI device."""
-    directions = {port: "inout" if port in ("OUT", "VDD", "VSS") else "in" for port in DAC_PORTS}
-    kind = f'type=primitive\nformat="@name @pinlist @model"\ntemplate="name=N1 model={MODEL}"\n'
-    return box_sym(DAC_PORTS, directions, kind, note)
+    return dac_sym(note, f'type=primitive\nformat="@name @pinlist @model"\ntemplate="name=N1 model={MODEL}"\n')
 
 
 def ramp_tb_sch(block_pins, buffer_pins, model_pins, register_names):
@@ -261,7 +259,7 @@ def ramp_dc_tb_sch(core_pins, model_pins):
     s = HEADER + text(NOTE, -600, -600) + text(note, -600, -560)
     s += "C {ampdac_core.sym} 0 0 0 0 {name=xcore}\n"
     for pin, (x, y) in core_pins.items():
-        net = {"OUT": "out", "RF": "rf", "VSS": "0"}.get(pin) or (pin[2] + pin[4:-1]).lower()
+        net = control_net(pin)
         s += label(x, y, net, next(c))
     s += "C {ampdac_envelope.sym} 0 800 0 0 {name=Nmodel model=" + MODEL + "}\n"
     model_nets = {"OUT": "out_model", "RF": "rf", "VDD": "vdd", "VSS": "0", "CLK": "0", "INTERP": "0"}

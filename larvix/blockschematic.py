@@ -429,9 +429,12 @@ def logic_sym(note):
     return box_sym(LOGIC_PORTS, directions, kind, note)
 
 
-def dac_sym(note):
+DAC_KIND = 'type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n'
+
+
+def dac_sym(note, kind=DAC_KIND):
+    """The block's symbol; with another kind, a device with the block's pins (the envelope model)."""
     directions = {port: "inout" if port in ("OUT", "VDD", "VSS") else "in" for port in DAC_PORTS}
-    kind = 'type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n'
     return box_sym(DAC_PORTS, directions, kind, note)
 
 

@@ -212,17 +212,19 @@ print dnl_128_meas
 """
 
 
+def control_net(pin):
+    """A core pin's net in the static benches: both banks on the code's lines (A_T[15] -> t15),
+    OUT, RF and VSS on their own."""
+    return {"OUT": "out", "RF": "rf", "VSS": "0"}.get(pin) or (pin[2] + pin[4:-1]).lower()
+
+
 def static_tb_sch(pins):
     c = counter()
     s = HEADER + text(NOTE, -600, -600)
     s += text(f"code swept 0..255 on both banks; OUT at vdd, RF bias {RF_BIAS_V} V at every corner", -600, -560)
     s += "C {ampdac_core.sym} 0 0 0 0 {name=xdut}\n"
     for pin, (x, y) in pins.items():
-        if pin in ("OUT", "RF", "VSS"):
-            net = {"OUT": "out", "RF": "rf", "VSS": "0"}[pin]
-        else:
-            net = (pin[2] + pin[4:-1]).lower()       # A_T[15] -> t15
-        s += label(x, y, net, next(c))
+        s += label(x, y, control_net(pin), next(c))
     for i, (name, net, value) in enumerate([("Vout", "out", "{vdd}"), ("Vrf", "rf", f"{RF_BIAS_V}"),
                                              ("Vcode", "code", "0")]):
         x = 300 + 120 * i
