@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from larvix import placement
-from larvix.blockschematic import dac_sym
+from larvix.blockschematic import DATA, DATA_BUS, dac_sym
 from larvix.schematic import HEADER, control_net, counter, esc, label, text
 from larvix.unitcell import RF_BIAS_V
 
@@ -263,7 +263,7 @@ def ramp_dc_tb_sch(core_pins, model_pins):
         s += label(x, y, net, next(c))
     s += "C {ampdac_envelope.sym} 0 800 0 0 {name=Nmodel model=" + MODEL + "}\n"
     model_nets = {"OUT": "out_model", "RF": "rf", "VDD": "vdd", "VSS": "0", "CLK": "0", "INTERP": "0"}
-    model_nets.update({f"D[{k}]": f"d{k}" for k in range(8)})
+    model_nets.update(BUS)
     for pin, (x, y) in model_pins.items():
         s += label(x, 800 + y, model_nets[pin], next(c))
     sources = [("Vvdd", "vdd", "{vdd}"), ("Vout", "out", "{vdd}"), ("Vmodel", "out_model", "{vdd}"),
@@ -283,8 +283,10 @@ def ramp_dc_tb_sch(core_pins, model_pins):
     return s
 
 
-BLOCK_NETS = {"OUT": "out", "RF": "rf", "VDD": "vdd", "VSS": "0", "CLK": "clk", "INTERP": "interp",
-              **{f"D[{k}]": f"d{k}" for k in range(8)}}
+BITS = {f"D[{k}]": f"d{k}" for k in range(8)}
+# the symbols' bus D[7:0] takes the bench's bit nets in its own order
+BUS = {DATA_BUS: ",".join(BITS[bit] for bit in DATA)}
+BLOCK_NETS = {"OUT": "out", "RF": "rf", "VDD": "vdd", "VSS": "0", "CLK": "clk", "INTERP": "interp", **BITS, **BUS}
 
 
 def bench_sch(block_pins, buffer_pins, note, codes, interp_ns, clock, control):

@@ -16,7 +16,13 @@ POWER = ("VDD", "VSS")
 CONTROLS = CORE_PORTS[3:]
 INPUTS = ["CLK", "INTERP"] + [f"D[{k}]" for k in range(8)]
 LOGIC_PORTS = INPUTS + CONTROLS + list(POWER)
-DAC_PORTS = ["OUT", "RF", "VDD", "VSS", "CLK"] + [f"D[{k}]" for k in range(8)] + ["INTERP"]
+# the block's data bus, most significant bit first as a designer reads D[7:0]
+DATA_BUS = "D[7:0]"
+DATA = [f"D[{k}]" for k in reversed(range(8))]
+DAC_PINS = ["OUT", "RF", "VDD", "VSS", "CLK", DATA_BUS, "INTERP"]
+DAC_PORTS = ["OUT", "RF", "VDD", "VSS", "CLK"] + DATA + ["INTERP"]
+DAC_DIRECTIONS = {"OUT": "out", "RF": "in", "VDD": "inout", "VSS": "inout", "CLK": "in", "INTERP": "in",
+                  DATA_BUS: "in", **{bit: "in" for bit in DATA}}
 CONSTANTS = {"1'b0": "VSS", "1'b1": "VDD"}
 ROWS = 15
 PITCH = (560, 180)
@@ -399,7 +405,8 @@ def box_sym(ports, directions, kind, note, half_width=80):
         elif port == "VSS":
             s += f"L 4 0 {height} 0 {height + 20} {{}}\n"
         else:
-            s += f"L 4 {x} {y} {x + 20 if x < 0 else x - 20} {y} {{}}\n"
+            bus = "bus=true" if "[" in port and ":" in port else ""
+            s += f"L 4 {x} {y} {x + 20 if x < 0 else x - 20} {y} {{{bus}}}\n"
         s += f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={directions[port]}}}\n"
         if x == 0:
             s += f"T {{{port}}} 4 {y - 14 if y < 0 else y - 4} 0 0 0.2 0.2 {{}}\n"
@@ -433,9 +440,9 @@ DAC_KIND = 'type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1
 
 
 def dac_sym(note, kind=DAC_KIND):
-    """The block's symbol; with another kind, a device with the block's pins (the envelope model)."""
-    directions = {port: "inout" if port in ("OUT", "VDD", "VSS") else "in" for port in DAC_PORTS}
-    return box_sym(DAC_PORTS, directions, kind, note)
+    """The block's symbol, D a bus; with another kind, a device with the block's pins (the
+    envelope model)."""
+    return box_sym(DAC_PINS, DAC_DIRECTIONS, kind, note)
 
 
 def port_pins(ports, kinds, x, y):
@@ -477,8 +484,8 @@ def dac_sch(logic_pins, note):
     s += "C {ampdac_core.sym} 600 0 0 0 {name=xcore}\n"
     for pin, (x, y) in core_pins.items():
         s += label(600 + x, y, core_nets[pin], next(c))
-    kinds = {port: "iopin" if port in ("OUT", "VDD", "VSS") else "ipin" for port in DAC_PORTS}
-    return s + port_pins(DAC_PORTS, kinds, -600, -400)
+    kinds = {pin: {"in": "ipin", "out": "opin"}.get(DAC_DIRECTIONS[pin], "iopin") for pin in DAC_PINS}
+    return s + port_pins(DAC_PINS, kinds, -600, -400)
 
 
 def shown(path):

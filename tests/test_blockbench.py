@@ -198,17 +198,17 @@ def test_code_bits_decode_every_code(slack):
 
 def test_model_symbol_has_the_blocks_pins_in_the_blocks_order():
     text, pins = blockbench.model_sym("note")
-    assert list(pins) == ["OUT", "RF", "VDD", "VSS", "CLK"] + [f"D[{k}]" for k in range(8)] + ["INTERP"]
+    assert list(pins) == ["OUT", "RF", "VDD", "VSS", "CLK", "D[7:0]", "INTERP"]
     assert "type=primitive" in text and "@model" in text
 
 
 def test_committed_ramp_decks_run_both_parts_and_write_their_traces():
     deck = (ROOT / "designs/ampdac/netlist/ampdac_ramp_tb.spice").read_text()
     assert "Vd7 d7_source 0 {vdd * part}" in deck and deck.count(".param part=0") == 1
-    assert "Nmodel out_model rf vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 interp ampdac_envelope_model" in deck
+    assert "Nmodel out_model rf vdd 0 clk d7 d6 d5 d4 d3 d2 d1 d0 interp ampdac_envelope_model" in deck
     assert "Vinterp interp_source 0 {vdd}" in deck
     assert "wrdata ramp_trace.txt iout imodel v(clk) v(interp)" in deck
     assert "method=gear" in deck and f"0 {blockbench.STEP_LIMIT_NS:g}n" in deck
     static = (ROOT / "designs/ampdac/netlist/ampdac_ramp_dc_tb.spice").read_text()
     assert "dc vcode 0 255 1" in static and "wrdata ramp_dc.txt icore imodel" in static
-    assert "Nmodel out_model rf vdd 0 0 d0 d1 d2 d3 d4 d5 d6 d7 0 ampdac_envelope_model" in static
+    assert "Nmodel out_model rf vdd 0 0 d7 d6 d5 d4 d3 d2 d1 d0 0 ampdac_envelope_model" in static

@@ -139,11 +139,11 @@ def test_port_order():
                               + [f"A_B[{k}]" for k in range(4)] + [f"A_T[{k}]" for k in range(1, 16)]
                               + [f"B_B[{k}]" for k in range(4)] + [f"B_T[{k}]" for k in range(1, 16)]
                               + ["VDD", "VSS"])
-    assert bs.DAC_PORTS == ["OUT", "RF", "VDD", "VSS", "CLK"] + [f"D[{k}]" for k in range(8)] + ["INTERP"]
+    assert bs.DAC_PORTS == ["OUT", "RF", "VDD", "VSS", "CLK"] + [f"D[{k}]" for k in range(7, -1, -1)] + ["INTERP"]
     sym, pins = bs.logic_sym("note")
     assert list(pins) == bs.LOGIC_PORTS
     assert re.findall(r"\{name=(\S+) dir=", sym) == bs.LOGIC_PORTS
-    assert re.findall(r"\{name=(\S+) dir=", bs.dac_sym("note")[0]) == bs.DAC_PORTS
+    assert re.findall(r"\{name=(\S+) dir=", bs.dac_sym("note")[0]) == bs.DAC_PINS
 
 
 def test_control_map_is_the_identity():

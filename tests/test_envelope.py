@@ -114,7 +114,7 @@ def model(tmp_path_factory):
 
 def simulate(model, folder, sources, analysis, lines, names):
     deck = ["* envelope model test", ".model env ampdac_envelope",
-            "Nenv out rf vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 interp env",
+            "Nenv out rf vdd 0 clk d7 d6 d5 d4 d3 d2 d1 d0 interp env",
             f"Vvdd vdd 0 {VDD}", f"Vout out 0 {VDD}", "Vrf rf 0 0.55", *sources,
             ".options method=gear", ".control", analysis, "let iout = -i(vout)", *lines,
             *(f"print {name}" for name in names), ".endc", ".end"]
@@ -135,7 +135,7 @@ def test_model_reads_one_codes_current_in_a_dc_analysis(model, tmp_path):
     assert found["current"] == pytest.approx(2e-8 + 2 * 20e-6 * 128, rel=1e-9)
 
 
-def test_model_takes_d0_first_after_clk(model, tmp_path):
+def test_model_takes_the_bus_most_significant_bit_first(model, tmp_path):
     found = simulate(model, tmp_path, code_sources(1), "op", ["let current = iout"], ["current"])
     assert found["current"] == pytest.approx(2e-8 + 2 * 20e-6, rel=1e-9)
 

@@ -14,21 +14,22 @@
     I(master) <+ ddt(hold * V(master)) + gate * (master_open) * (V(master) - (data)) + leak * V(master); \
     I(slave) <+ ddt(hold * V(slave)) + gate * (slave_open) * (V(slave) - V(master)) + leak * V(slave);
 
-`define REGISTER_BIT(bit) \
-    data = 0.5 * (1 + tanh((V(D[bit], VSS) - 0.5 * supply) / edge_width)); \
+`define REGISTER_BIT(bit, pin) \
+    data = 0.5 * (1 + tanh((V(pin, VSS) - 0.5 * supply) / edge_width)); \
     `FLIP_FLOP(code_master[bit], code_slave[bit], data, master_open_a, slave_open_a) \
     `FLIP_FLOP(a_master[bit], a_slave[bit], V(code_slave[bit]), master_open_a, slave_open_a) \
     `FLIP_FLOP(b_master[bit], b_slave[bit], V(code_slave[bit]), master_open_b, slave_open_b) \
-    if (V(D[bit], VSS) > 0.5 * supply) word = word + (1 << bit); \
+    if (V(pin, VSS) > 0.5 * supply) word = word + (1 << bit); \
     if (V(a_slave[bit]) > 0.5) bank_a = bank_a + (1 << bit); \
     if (V(b_slave[bit]) > 0.5) bank_b = bank_b + (1 << bit);
 
-module ampdac_envelope(OUT, RF, VDD, VSS, CLK, D, INTERP);
-    inout OUT, VDD, VSS;
-    input RF, CLK, INTERP;
-    input [7:0] D;
-    electrical CLK, INTERP, OUT, RF, VDD, VSS;
-    electrical [7:0] D;
+// D7 to D0 are the block's bus D[7:0], most significant bit first: OpenVAF lists a vector
+// port's bits from index 0 whatever its declared range.
+module ampdac_envelope(OUT, RF, VDD, VSS, CLK, D7, D6, D5, D4, D3, D2, D1, D0, INTERP);
+    output OUT;
+    inout VDD, VSS;
+    input RF, CLK, INTERP, D7, D6, D5, D4, D3, D2, D1, D0;
+    electrical CLK, INTERP, OUT, RF, VDD, VSS, D7, D6, D5, D4, D3, D2, D1, D0;
     electrical [7:0] code_master, code_slave, a_master, a_slave, b_master, b_slave;
     electrical settled;
 
@@ -66,14 +67,14 @@ module ampdac_envelope(OUT, RF, VDD, VSS, CLK, D, INTERP);
         word = 0;
         bank_a = 0;
         bank_b = 0;
-        `REGISTER_BIT(0)
-        `REGISTER_BIT(1)
-        `REGISTER_BIT(2)
-        `REGISTER_BIT(3)
-        `REGISTER_BIT(4)
-        `REGISTER_BIT(5)
-        `REGISTER_BIT(6)
-        `REGISTER_BIT(7)
+        `REGISTER_BIT(0, D0)
+        `REGISTER_BIT(1, D1)
+        `REGISTER_BIT(2, D2)
+        `REGISTER_BIT(3, D3)
+        `REGISTER_BIT(4, D4)
+        `REGISTER_BIT(5, D5)
+        `REGISTER_BIT(6, D6)
+        `REGISTER_BIT(7, D7)
 
         // A .op or .dc holds no clock edge, so there both banks show the code on D.
         if (analysis("dc"))

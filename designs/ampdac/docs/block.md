@@ -21,7 +21,7 @@ logic's routed GDS (build/gds/ampdac.gds).
 
 | Pin | Direction | Layer | Where | Function |
 |---|---|---|---|---|
-| OUT | inout | Metal4 | bus along the core's top edge | output current, held at vdd by the RF load's DC path |
+| OUT | out | Metal4 | bus along the core's top edge | output current, held at vdd by the RF load's DC path |
 | RF | in | Metal4 | shared strap on the core's centre line | gates of all current sources: DC bias and carrier |
 | VDD | supply | TopMetal2 | bar across the logic | the logic's supply, 1.2 V |
 | VSS | supply | TopMetal2 | bar near the core's top edge | sources, dummies, shields, substrate ties and the logic's ground |

@@ -20,21 +20,23 @@ pins in the block's order:
     pre_osdi build/veriloga/ampdac_envelope.osdi
     .endc
     .model dac ampdac_envelope
-    Ndac out rf vdd 0 clk d0 d1 d2 d3 d4 d5 d6 d7 interp dac
+    Ndac out rf vdd 0 clk d7 d6 d5 d4 d3 d2 d1 d0 interp dac
 
-An instance of the block (`xdac out rf vdd 0 clk d0 ... d7 interp ampdac`) becomes the
+An instance of the block (`xdac out rf vdd 0 clk d7 ... d0 interp ampdac`) becomes the
 model by its first letter and its last word. The xschem symbol
-designs/ampdac/xschem/ampdac_envelope.sym has the block's pins where ampdac.sym has them.
-OpenVAF lists the bus D from D[0] up to D[7], so the instance line must too.
+designs/ampdac/xschem/ampdac_envelope.sym has the block's pins where ampdac.sym has them,
+the bus D[7:0] among them, most significant bit first. OpenVAF lists a vector port's bits
+from index 0 whatever its declared range, so the model takes the bus as eight scalar pins,
+D7 first.
 
 | Pin | Direction | What the model does with it |
 |---|---|---|
-| OUT | inout | sinks the output current to VSS, whatever its voltage |
+| OUT | out | sinks the output current to VSS, whatever its voltage |
 | RF | in | nothing: the tables hold the current at the RF bias of 0.55 V |
 | VDD | inout | sets the logic threshold at half of V(VDD, VSS); draws no current |
 | VSS | inout | the reference of every input and the return of OUT |
 | CLK | in | code clock: D is registered on its rising edge, bank A takes the word on the next |
-| D[0] to D[7] | in | amplitude code, D[0] the least significant bit |
+| D[7:0] | in | amplitude code, D[7] the most significant bit |
 | INTERP | in | 1: bank B takes the word on the falling edge of CLK; 0: on the rising edge |
 
 | Parameter | Default | Meaning |
