@@ -102,9 +102,10 @@ def obstructions(ly, cell, pins, outline, layers):
             raise LayoutError(f"{cell.name} draws on {layer}, which the technology LEF lacks")
         own = db.Region([b for name, b in pins.values() if name == layer])
         if level < lowest:
-            # The cover is as wide as the block, so the cut around a pin takes the layer's widest spacing.
+            # The cover is as wide as the block, so the cut around a pin takes the layer's widest
+            # spacing; the metal drawn in the cut stays an obstruction.
             space = round(layers[layer] / DBU)
-            found[layer] = shapes_of(db.Region(outline) - own.sized(space))
+            found[layer] = shapes_of((db.Region(outline) - own.sized(space)) + (drawn - own))
             covered.append(layer)
         else:
             found[layer] = shapes_of(drawn - own)
