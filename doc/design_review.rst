@@ -8,8 +8,8 @@ DR17 from its third round, with the severity given there. Cases SR1 and SR2
 come from the second review of the plan, MX1 and MX2 from the drawing of the matrix,
 CX1, ST1 and PC1 from the core and its static bench, SZ1 from the Pelgrom fit and
 the sizing, FT1 from the block's settle bench, MT1 and MT2 from two mutation draws
-over the project's own checks, SG1 and SG2 from the segmentation study, and GB1, OV1 and
-RB1 from the envelope model and its ramp bench. The figures in the failing cases of DR1 to
+over the project's own checks, SG1 and SG2 from the segmentation study, GB1, OV1 and
+RB1 from the envelope model and its ramp bench, and HV1 to HV4 from the hand-over views. The figures in the failing cases of DR1 to
 DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
@@ -55,8 +55,15 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - medium
      - Every bench is drawn once in signoff's form. A make target derives the CACE template
        from it, and a test shows that both give the same figure at tt.
-     - The unit bench is drawn once in signoff's form (tests/test_schematic.py reads its
-       netlist). The CACE template and its test come with the datasheet (views:cace).
+     - ``make cace-templates`` (larvix.datasheet) writes CACE's templates from the benches'
+       netlists and the datasheet's limits from signoff's configuration.
+       ``make cace-check`` in ``make test`` runs CACE on the static bench at tt after
+       signoff run and holds dnl_lsb, inl_lsb and min_step_lsb within CACE's printed
+       rounding of the plain deck's, and the swept currents within 1e-6 LSB.
+       tests/test_datasheet.py: the committed datasheet and templates against a fresh
+       write, the tokens, a figure just inside and just past the rounding either way, a
+       figure missing on either side, a failing post command, a garbled summary.
+       "ampdac: the hand-over views", section Datasheet.
    * - DR3
      - On a clean clone the Verilog-A model does not exist when signoff judges it, so the
        ramp row cannot run. A model fitted at schematic level is 2.2 LSB off at code 255,
@@ -529,3 +536,39 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - The slack is added to the code before the division: floor((v + 0.25) / 2^k).
      - tests/test_blockbench.py: every code decodes to its bits, also with 1 uV of error
        in the sweep either way; the old form fails on 127, 254 and 255.
+   * - HV1
+     - OpenVAF lists a vector port's bits from index 0 whatever its declared range
+       (``input [7:0] D`` and ``[0:7]`` alike). With the bus D[7:0] on the symbols the
+       instance line gives D[7] first, so a model with a vector port would read D[7]'s net
+       as its bit 0: code 1 as code 128.
+     - medium
+     - The model takes the bus as eight scalar pins, D7 first.
+     - tests/test_envelope.py: code 1 on the instance line's last data pin reads one code's
+       current; the ramp row in signoff run, whose deck joins the model's bus as the
+       block's.
+   * - HV2
+     - CACE holds a result in SI units and scales the datasheet's limit by its unit's
+       prefix. Written in the bench's units, unit_ua read 21035 uA and failed the 40 uA
+       row.
+     - medium
+     - The figures' writer scales each figure to SI units by CACE's own unit conversion.
+     - tests/test_datasheet.py: the scale of uA, mA, ns, LSB, dB, V and deg, the data line
+       in SI units; ``make cace-check``, which holds CACE's figures against the plain deck's.
+   * - HV3
+     - OpenROAD's LEF reader only warns on a layer that the technology LEF lacks and exits
+       0, and once read a LEF cut short inside a pin without a word.
+     - medium
+     - The LEF test fails on any warning or error line of OpenROAD as well as on a wrong
+       size, pin, layer or obstruction.
+     - tests/test_lef.py: a pin removed, a pin moved to Metal3, the size one grid step off,
+       a missing semicolon, a missing file.
+   * - HV4
+     - CACE extracts the layout itself with Magic when it is run with ``--source pex``;
+       with ``--source schematic`` it netlists the schematic and labels its summary
+       "netlist source: schematic", though no template reads that netlist.
+     - low
+     - None in CACE. Each template includes the extracted netlists of signoff's run, and
+       CACE runs with ``--source schematic``; the page says where the figures come from.
+     - tests/test_datasheet.py: the unit template includes signoff's extracted unit and
+       none of the schematic's subcircuits. "ampdac: the hand-over views", section
+       Datasheet.

@@ -106,6 +106,25 @@ def spice_runs(folder):
     return found
 
 
+def cace_runs(folder):
+    """Every ngspice run of a CACE run under folder as a Run of the context "cace", its
+    parameter as the bench. CACE writes the deck before ngspice starts and ngspice's output
+    when it ends."""
+    found = []
+    for output in sorted(Path(folder).glob("RUN_*/parameters/*/run_*/ngspice_stdout.out")):
+        run = output.parent
+        decks = [deck for deck in run.glob("*.spice")]
+        if len(decks) != 1:
+            raise BudgetError(f"{run}: {len(decks)} decks, expected one")
+        parameter = run.parent.name
+        start = decks[0].stat().st_mtime
+        end = max(output.stat().st_mtime, start)
+        found.append(Run("cace", parameter, points_of(decks[0]), end - start, "cace", start, end))
+    if not found:
+        raise BudgetError(f"no CACE runs under {folder}: run `make cace-check` first")
+    return found
+
+
 ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
                      r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?)")
 
@@ -251,6 +270,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Runs, points, wall time and core-minutes of each bench")
     ap.add_argument("folder", nargs="?", default="build/signoff/ampdac")
     ap.add_argument("--montecarlo", help="folder of larvix's own Monte Carlo runs, counted too")
+    ap.add_argument("--cace", help="folder of CACE's runs beside the plain deck, counted too")
     ap.add_argument("--flow", help="log folder of the logic's flow, counted by its CPU time")
     ap.add_argument("--logic-signoff", help="report.json of the logic's sign-off, counted as wall time x cores")
     ap.add_argument("--dac-signoff", help="report.json of the DAC's sign-off, whose wall time is printed")
@@ -264,6 +284,8 @@ def main(argv=None):
         found = runs(args.folder)
         if args.montecarlo:
             found += spice_runs(args.montecarlo)
+        if args.cace:
+            found += cace_runs(args.cace)
         rows = table(found)
         steps, flow_wall, flow_cpu = flow_times(args.flow) if args.flow else (0, 0.0, 0.0)
         logic_wall = signoff_seconds(args.logic_signoff) if args.logic_signoff else 0.0

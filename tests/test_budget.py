@@ -420,3 +420,27 @@ def test_no_stamp_no_projection(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "projected wall time: none made, no --start stamp given" in out
     assert "serial part" not in out
+
+
+def cace_run(root, parameter, seconds, start=1000.0, decks=1):
+    folder = root / "RUN_2026" / "parameters" / parameter / "run_0"
+    folder.mkdir(parents=True)
+    for k in range(decks):
+        (folder / f"{parameter}{k or ''}.spice").write_text(DC)
+        os.utime(folder / f"{parameter}{k or ''}.spice", (start, start))
+    (folder / "ngspice_stdout.out").write_text("done\n")
+    os.utime(folder / "ngspice_stdout.out", (start + seconds, start + seconds))
+
+
+def test_cace_run_counts_from_its_deck_to_ngspices_output(tmp_path):
+    cace_run(tmp_path, "static_tt", 50.0)
+    found = budget.cace_runs(tmp_path)
+    assert [(r.context, r.bench, r.points, r.seconds) for r in found] == [("cace", "static_tt", 256, 50.0)]
+
+
+def test_cace_without_runs_or_with_two_decks_fails(tmp_path):
+    with pytest.raises(budget.BudgetError, match="no CACE runs"):
+        budget.cace_runs(tmp_path)
+    cace_run(tmp_path, "static_tt", 50.0, decks=2)
+    with pytest.raises(budget.BudgetError, match="2 decks"):
+        budget.cace_runs(tmp_path)

@@ -17,7 +17,8 @@ SEVERITY = {"DR1": "high", "DR2": "medium", "DR3": "high", "DR4": "high", "DR5":
             "LU.b": "high", "MX1": "high", "MX2": "high", "CX1": "high", "ST1": "high",
             "PC1": "high", "SZ1": "high", "SR1": "high", "SR2": "high", "FT1": "high",
             "MT1": "medium", "MT2": "medium", "SG1": "medium", "SG2": "medium",
-            "DR14": "high", "DR17": "low", "GB1": "high", "OV1": "medium", "RB1": "high"}
+            "DR14": "high", "DR17": "low", "GB1": "high", "OV1": "medium", "RB1": "high",
+            "HV1": "medium", "HV2": "medium", "HV3": "medium", "HV4": "low"}
 
 
 def rows(text):

@@ -14,8 +14,8 @@ polar transmitter (4 thermometer + 4 binary bits, two 16x16 matrices with dummy 
     make test       # the tests: pytest of the engine, the layout checks, the Pelgrom fit
                     # against the kit, the prediction's Monte Carlo, the logic's sign-off and
                     # its bank clocks, the DAC's sign-off run, then the IR check, the
-                    # envelope model's table against the static bench, the prediction test
-                    # and the CI budget
+                    # envelope model's table against the static bench, CACE beside the
+                    # plain deck, the prediction test and the CI budget
 
 Both make the project's virtual environment under build/venv first (`make setup`, from
 pyproject.toml). Nothing else needs installing.
@@ -54,6 +54,13 @@ pyproject.toml). Nothing else needs installing.
     make veriloga    build/veriloga/ampdac_envelope.osdi: the envelope model built by OpenVAF
     make envelope-check     after a sign-off run: the committed table at code 128 against the static
                      bench's sweep at tt, within 0.01 LSB
+    make lef         designs/ampdac/lef/ampdac.lef: the block's LEF abstract from its GDS (larvix.layout.lef)
+    make cace-templates     designs/ampdac/cace: CACE's datasheet ampdac.yaml and its templates, from
+                     signoff/ampdac.toml and the benches' netlists (larvix.datasheet)
+    make cace-check  after a sign-off run: CACE on the static bench at tt beside signoff's run of the
+                     same deck
+    make datasheet   after a sign-off run, outside CI: CACE on every parameter of the datasheet, and
+                     designs/ampdac/docs/datasheet.md with CACE's figures beside the sign-off's
     make check-layout       the matrix's dummy ring and shield checks on its GDS, and the block's
                             connectivity check (decoder lines to the cells of the matrix map)
     make matrix-parasitics  VSS and OUT resistance and control-to-RF coupling of the
@@ -115,17 +122,20 @@ model `ampdac_envelope` (Verilog-A, built by OpenVAF) stands in for the block in
 transmitter's simulation: its registers clock as the logic's, and each bank's current
 comes from a table characterised on the extracted core at tt. Its ramp bench holds it
 against the extracted block on both sides of all 15 segment boundaries and against the
-extracted core at every code (the model_ramp row). Also built: the kit reader, the matrix map, the image theory, the IR
+extracted core at every code (the model_ramp row). The hand-over views: the block's symbol
+with the bus D[7:0], held against its schematic, netlist and layout labels; its LEF
+abstract, read back by OpenROAD; and its CACE datasheet, whose templates are derived from
+signoff's testbenches. Also built: the kit reader, the matrix map, the image theory, the IR
 check and the budget table. The designs are described in "The Pelgrom fit, the unit size and
 the prediction test", "ampdac_unit: the DAC's unit cell", "ampdac_array: the 16x16 matrix", "ampdac_array: the matrix map", "ampdac_core: the
 two-matrix core and its static linearity", "ampdac_logic: the DAC's input register,
 decoder and banks", "ampdac: the amplitude DAC block", "The DAC's image: sinc theory", "The segmentation
-study: how many thermometer bits" and "ampdac: the envelope model", all under
-designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
+study: how many thermometer bits", "ampdac: the envelope model", "ampdac: the hand-over
+views" and "ampdac: the datasheet", all under designs/ampdac/docs/. The review table, doc/design_review.rst, gives each failing case
 that a review of the plan or the work found, its severity, its fix and what covers it.
 
-Not built: everything on signoff/pending, each with its reason (the symbol, LEF and
-datasheet views, the placement study, the charge pump).
+Not built: everything on signoff/pending, each with its reason (the placement study, the
+charge pump).
 
 ## CI
 

@@ -29,6 +29,9 @@ logic's routed GDS (build/gds/ampdac.gds).
 | D[7:0] | in | Metal2 | logic's bottom edge, beside CLK | amplitude code, taken on the rising edge |
 | INTERP | in | Metal2 | logic's bottom edge, beside CLK | 1: bank B on the falling edge; 0: on the rising edge |
 
+The symbol, the LEF abstract and the datasheet that an integrator takes are on the page
+"ampdac: the hand-over views".
+
 INTERP must change with D, a quarter period or more after the rising edge of CLK and
 before the falling one (the logic's page, section Ports).
 
