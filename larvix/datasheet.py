@@ -481,7 +481,7 @@ def check(parameter, plain_dir, folder, yaml=CACE_DIR / "ampdac.yaml"):
                                      if FIGURE.match(line)), plain_dir / "post.log")
     run = subprocess.run([cace_command(), str(yaml), "-p", parameter, "--source", "schematic",
                           "--no-progress-bar", "--run-path", str(folder.resolve()), "--no-plot"],
-                         cwd=ROOT, capture_output=True, text=True)
+                         cwd=ROOT, capture_output=True, text=True, env=cace_environment())
     (folder / "cace.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise DatasheetError(f"CACE exited with {run.returncode}: see {folder / 'cace.log'}")
@@ -504,6 +504,14 @@ def cace_command():
     return str(Path(sys.executable).parent / "cace")
 
 
+def cace_environment():
+    """CACE's environment: the kit named, and a HOME that holds xschem's folder, without which
+    xschem runs that start together may exit with no netlist."""
+    home = ROOT / "build" / "xschem-home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    return dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
 def commit():
     """The tree's commit, and whether files differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -521,7 +529,7 @@ def run_all(folder, jobs, yaml=CACE_DIR / "ampdac.yaml"):
     folder.mkdir(parents=True)
     done = subprocess.run([cace_command(), str(yaml), "--source", "schematic", "--no-progress-bar",
                            "--run-path", str(folder.resolve()), "-j", str(jobs), "--parallel-parameters", str(jobs)],
-                          cwd=ROOT, capture_output=True, text=True)
+                          cwd=ROOT, capture_output=True, text=True, env=cace_environment())
     (folder / "cace.log").write_text(done.stdout + done.stderr)
     (folder / "note.txt").write_text(f"CACE {version('cace')} ran every parameter in one run at commit {commit()}, "
                                      f"{jobs} jobs on {len(os.sched_getaffinity(0))} cores, {time.strftime('%Y-%m-%d')}.\n")
