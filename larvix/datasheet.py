@@ -231,6 +231,12 @@ def post_figures(bench, run_dir, config=CONFIG):
     return parse_figures(done.stdout, post)
 
 
+def table_lsb(tables):
+    """The block's LSB from the model's tables: both banks' full-scale span over 255 codes."""
+    full = [a + b for a, b in zip(tables["a"], tables["b"])]
+    return ramp.lsb_of(full)
+
+
 def ramp_figures(bench, run_dir, part):
     """The ramp's figures of one CACE run: a part's windows against the model's table, or the
     .dc sweep of model and core. The LSB of a part comes from the table, which holds the same
@@ -243,8 +249,7 @@ def ramp_figures(bench, run_dir, part):
     else:
         if part not in ramp.PARTS:
             raise DatasheetError(f"the ramp has no part {part}")
-        full = [a + b for a, b in zip(*tables)]
-        lsb = (full[-1] - full[0]) / (ramp.CODES - 1)
+        lsb = table_lsb(tables)
         rows = ramp.ramp_errors(ramp.read_trace(Path(run_dir) / ramp.TRACE), ramp.part_codes(part), tables, lsb)
         error = ramp.worst([(row[5], row[2], f"part {part}") for row in rows])
     return {"model_error_lsb": abs(error[0]), "model_error_code": error[1]}

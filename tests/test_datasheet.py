@@ -265,3 +265,10 @@ def test_ramp_takes_the_kits_cells_as_its_command_does():
     text = ds.deck_text(ds.BENCHES["ramp"])
     assert ".include CACE{PDK_ROOT}/CACE{PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in text
     assert "sg13g2_buf_1.spice" not in text
+
+
+def test_ramp_lsb_comes_from_both_banks_of_the_table():
+    tables = {"a": [1e-8 + 20e-6 * k for k in range(256)], "b": [1e-8 + 21e-6 * k for k in range(256)]}
+    assert ds.table_lsb(tables) == pytest.approx(41e-6)
+    with pytest.raises(ds.ramp.RampError):
+        ds.table_lsb({"a": tables["a"][::-1], "b": tables["b"][::-1]})
