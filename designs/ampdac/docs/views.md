@@ -113,7 +113,10 @@ from the extracted netlists.
 
 `make datasheet` runs CACE on every parameter, outside CI, and writes the page
 "ampdac: the datasheet" (designs/ampdac/docs/datasheet.md) with CACE's figures beside
-those of the sign-off run whose netlists it used. In CI, `make cace-check` runs CACE on
+those of the sign-off run whose netlists it used. It also keeps CACE's own documents of
+the run in designs/ampdac/cace/docs: the datasheet's pins and conditions (ampdac.md), its
+summary of every parameter (ampdac_schematic.md, named after CACE's netlist source) and
+the symbol as xschem draws it (ampdac_symbol.svg), each under a line naming the run. In CI, `make cace-check` runs CACE on
 the static bench at tt after the sign-off and holds its figures (dnl_lsb, inl_lsb,
 min_step_lsb) within CACE's printed rounding of the plain deck's, and its swept currents
 within 1e-6 LSB of the plain deck's sweep.
