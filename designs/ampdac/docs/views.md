@@ -111,6 +111,12 @@ which only netlists the schematic: with `pex` it would extract the layout again 
 Magic. Its summary therefore says "netlist source: schematic" while every figure comes
 from the extracted netlists.
 
+Four rows of the specification are not in CACE's datasheet: the two area rows, which no
+bench measures (CACE's magic_area tool runs only when its netlist source is the layout,
+and with `--source schematic` it skipped the block's area in a trial), and the two stretch
+rows of the 2.45 GHz bench, which is not built yet (stretch:* on signoff/pending). The
+datasheet's page gives them with the sign-off's figure.
+
 `make datasheet` runs CACE on every parameter, outside CI, and writes the page
 "ampdac: the datasheet" (designs/ampdac/docs/datasheet.md) with CACE's figures beside
 those of the sign-off run whose netlists it used. It also keeps CACE's own documents of
