@@ -62,8 +62,10 @@ not built yet is named by its row on signoff/pending, where it stays until the p
        rounding of the plain deck's, and the swept currents within 1e-6 LSB.
        tests/test_datasheet.py: the committed datasheet and templates against a fresh
        write, the tokens, a figure just inside and just past the rounding either way, a
-       figure missing on either side, a failing post command, a garbled summary.
-       "ampdac: the hand-over views", section Datasheet.
+       figure missing on either side, a failing post command, a garbled summary. In CACE
+       run RUN_2026-12-21_17-54-22 of ``make datasheet`` (every bench, 52 figures) each
+       figure agreed with the sign-off's to the digits CACE prints ("ampdac: the
+       datasheet"). "ampdac: the hand-over views", section Datasheet.
    * - DR3
      - On a clean clone the Verilog-A model does not exist when signoff judges it, so the
        ramp row cannot run. A model fitted at schematic level is 2.2 LSB off at code 255,

@@ -113,7 +113,7 @@ from the extracted netlists.
 
 Four rows of the specification are not in CACE's datasheet: the two area rows, which no
 bench measures (CACE's magic_area tool runs only when its netlist source is the layout,
-and with `--source schematic` it skipped the block's area in a trial), and the two stretch
+and with `--source schematic` it skipped the block's area in a trial run here), and the two stretch
 rows of the 2.45 GHz bench, which is not built yet (stretch:* on signoff/pending). The
 datasheet's page gives them with the sign-off's figure.
 
@@ -122,7 +122,14 @@ datasheet's page gives them with the sign-off's figure.
 those of the sign-off run whose netlists it used. It also keeps CACE's own documents of
 the run in designs/ampdac/cace/docs: the datasheet's pins and conditions (ampdac.md), its
 summary of every parameter (ampdac_schematic.md, named after CACE's netlist source) and
-the symbol as xschem draws it (ampdac_symbol.svg), each under a line naming the run. In CI, `make cace-check` runs CACE on
+the symbol as xschem draws it (ampdac_symbol.svg), each under a line naming the run. The committed page comes from CACE run RUN_2026-12-21_17-54-22 of `make datasheet`
+(CACE 2.13.0, commit 2b91625, 8 jobs on 8 cores, nproc 8, 21.5 minutes) on the netlists of a
+`signoff run signoff/ampdac.toml` of the same sources (967ffbc's, SIGNOFF PASS, 2026-12-21).
+CACE passed all 52 of its figures, and each figure on the page, read row by row, agrees
+with the sign-off's to the digits that CACE prints: the mismatch samples too, since CACE's
+seeds 1 to 40 are signoff's.
+
+In CI, `make cace-check` runs CACE on
 the static bench at tt after the sign-off and holds its figures (dnl_lsb, inl_lsb,
 min_step_lsb) within CACE's printed rounding of the plain deck's, and its swept currents
 within 1e-6 LSB of the plain deck's sweep.
