@@ -153,17 +153,18 @@ projects the wall time on 2 and 8 cores by taking each phase's runs in their ord
 on the first free core. It fails when the projection for the machine's own cores passes 60
 minutes.
 
-On a clean clone of commit 7c2198d, 2026-12-21, on the machine's eight cores (nproc 8) with
-an empty HOME, .ci/run took 2215 s and left the tree clean: 870 tests, the layout checks
+On a clean clone of commit 4573e09, 2026-12-21, on the machine's eight cores (nproc 8) with
+an empty HOME, .ci/run took 2271 s and left the tree clean: 978 tests, the layout checks
 with the block's connectivity, the logic's sign-off (SIGNOFF PASS), then the DAC's sign-off
-run (1805 s), SIGNOFF PASS with every binding row met, the ramp row among them (the two
-stretch rows of the 2.45 GHz bench are not measured yet), and all three faults caught,
-then the IR check, the envelope table's check and the prediction test passed. The budget
-table gave 195.5 core-minutes: image 5 runs 68.1, settle 5 runs 46.7, static 45 runs 35.9,
-ramp 3 runs 25.3, the halve_msb_segment fault's 5 static runs 3.6, the prediction's Monte
-Carlo 10.3, the logic's flow 1.2 (CPU) and its sign-off 4.3. The serial part was 6.2
-minutes and the longest run an image run of 13.9 minutes, and the projection gave 36.9
-minutes on eight cores and 103.6 on two. Since the block's benches moved to its netlist
+run (1791 s), SIGNOFF PASS with every binding row met, the LEF judged by signoff's lef check
+and held to the run's own GDS (the two stretch rows of the 2.45 GHz bench are not measured
+yet), and all three faults caught, then the IR check, the envelope table's check, CACE
+beside the plain deck on the static bench at tt and the prediction test passed. The budget
+table gave 198.9 core-minutes: image 5 runs 69.6, settle 5 runs 45.0, static 45 runs 37.2,
+ramp 3 runs 26.3, the halve_msb_segment fault's 5 static runs 3.5, CACE's static run 0.8,
+the prediction's Monte Carlo 10.9, the logic's flow 1.2 (CPU) and its sign-off 4.3. The
+serial part was 6.6 minutes and the longest run an image run of 14.5 minutes, and the
+projection gave 37.7 minutes on eight cores and 106.0 on two. Since the block's benches moved to its netlist
 with resistance on VSS and OUT and the ramp bench came in, CI on a machine of two cores
 would overrun its 60 minutes, and larvix.budget would then fail
 ("ampdac: the amplitude DAC block", section Budget, names the levers

@@ -132,4 +132,5 @@ seeds 1 to 40 are signoff's.
 In CI, `make cace-check` runs CACE on
 the static bench at tt after the sign-off and holds its figures (dnl_lsb, inl_lsb,
 min_step_lsb) within CACE's printed rounding of the plain deck's, and its swept currents
-within 1e-6 LSB of the plain deck's sweep.
+within 1e-6 LSB of the plain deck's sweep. In the CI run of 4573e09 (nproc 8) they differed
+by 1.2e-8 LSB at most, and the budget table counted CACE's run at 46 s, 0.8 core-minutes.
