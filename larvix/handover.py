@@ -7,6 +7,8 @@ from typing import NamedTuple
 
 import klayout.db as db
 
+from larvix.layout.pcells import LayoutError, read_cell
+
 ROOT = Path(__file__).resolve().parents[1]
 SYMBOL = ROOT / "designs/ampdac/xschem/ampdac.sym"
 SCHEMATIC = ROOT / "designs/ampdac/xschem/ampdac.sch"
@@ -107,13 +109,10 @@ def netlist_ports(path, cell):
 
 def layout_pins(gds, cell):
     """Sorted names of the labels drawn in a cell itself, not in its children."""
-    if not Path(gds).is_file():
-        raise ViewError(f"missing {gds}")
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(cell):
-        raise ViewError(f"{gds} has no cell {cell}")
-    top = ly.cell(cell)
+    try:
+        ly, top = read_cell(gds, cell)
+    except LayoutError as err:
+        raise ViewError(str(err)) from None
     return sorted({shape.text.string for layer in ly.layer_indexes()
                    for shape in top.shapes(layer).each(db.Shapes.STexts)})
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from larvix.blockschematic import DAC_PORTS
-from larvix.layout.pcells import DBU, LAYERS, PIN, TEXT, LayoutError, label, new_layout, rect
+from larvix.layout.pcells import DBU, LAYERS, PIN, TEXT, LayoutError, label, new_layout, read_cell, rect
 from larvix.schematic import CONTROLS, core_port
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -43,14 +43,9 @@ def ports_of(ly, cell):
 
 def copy_cell(ly, gds, name):
     """A cell and its hierarchy read from a GDS file into the layout."""
-    if not Path(gds).is_file():
-        raise LayoutError(f"missing layout {gds}")
-    source = db.Layout()
-    source.read(str(gds))
-    if not source.has_cell(name):
-        raise LayoutError(f"{gds} has no cell {name}")
+    _, source = read_cell(gds, name)
     cell = ly.create_cell(name)
-    cell.copy_tree(source.cell(name))
+    cell.copy_tree(source)
     return cell
 
 

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from larvix.blockschematic import DAC_DIRECTIONS, DAC_PORTS
 from larvix.layout.block import ROOT, ports_of
-from larvix.layout.pcells import DBU, KIT, LAYERS, PIN, TEXT, LayoutError
+from larvix.layout.pcells import DBU, KIT, LAYERS, PIN, TEXT, LayoutError, read_cell
 
 GRID = 5            # manufacturing grid, in database units
 METALS = list(PIN)  # Metal1 up to TopMetal2
@@ -119,18 +119,9 @@ def shown(path):
 
 def abstract(gds, name):
     """The LEF text of one cell of a GDS file."""
-    if not Path(gds).is_file():
-        raise LayoutError(f"missing layout {gds}")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as err:
-        raise LayoutError(f"cannot read {gds}: {err}") from None
+    ly, cell = read_cell(gds, name)
     if abs(ly.dbu - DBU) > 1e-9:
         raise LayoutError(f"{gds} has a database unit of {ly.dbu} um, not {DBU}")
-    if not ly.has_cell(name):
-        raise LayoutError(f"{gds} has no cell {name}")
-    cell = ly.cell(name)
     outline = cell.bbox()
     if outline.empty():
         raise LayoutError(f"cell {name} of {gds} is empty")

@@ -32,6 +32,20 @@ class LayoutError(Exception):
     """The kit's PCells or layers cannot be had."""
 
 
+def read_cell(path, name):
+    """A GDS file's layout and its cell of that name."""
+    if not Path(path).is_file():
+        raise LayoutError(f"missing layout {path}")
+    ly = db.Layout()
+    try:
+        ly.read(str(path))
+    except RuntimeError as err:
+        raise LayoutError(f"cannot read {path}: {err}") from None
+    if not ly.has_cell(name):
+        raise LayoutError(f"{path} has no cell {name}")
+    return ly, ly.cell(name)
+
+
 def load_pcells():
     """Import the kit's PCell library; a missing kit is an error with its cause."""
     root = os.environ.get("PDK_ROOT")
