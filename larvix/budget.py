@@ -113,7 +113,7 @@ def cace_runs(folder):
     found = []
     for output in sorted(Path(folder).glob("RUN_*/parameters/*/run_*/ngspice_stdout.out")):
         run = output.parent
-        decks = [deck for deck in run.glob("*.spice")]
+        decks = list(run.glob("*.spice"))
         if len(decks) != 1:
             raise BudgetError(f"{run}: {len(decks)} decks, expected one")
         parameter = run.parent.name

@@ -1,4 +1,7 @@
 """Layout checks of the matrix that no extraction sees."""
+from pathlib import Path
+
+from larvix.layout import pcells
 
 
 class CheckError(Exception):
@@ -14,3 +17,13 @@ def report(name, check, *args):
         return 2
     print("\n".join(lines))
     return 0 if passed else 1
+
+
+def read_layout(path):
+    """A GDS file's layout; a missing or unreadable file is a check that cannot run."""
+    if not Path(path).is_file():
+        raise CheckError(f"no GDS file {path}")
+    try:
+        return pcells.read_layout(path)
+    except pcells.LayoutError as error:
+        raise CheckError(str(error)) from None

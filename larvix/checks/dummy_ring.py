@@ -3,12 +3,11 @@ import argparse
 import re
 import sys
 from collections import namedtuple
-from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
-from larvix.checks import CheckError, report
+from larvix.checks import CheckError, read_layout, report
 from larvix.layout.pcells import LAYERS
 
 DEVICE_LAYERS = ("Activ", "GatPoly")
@@ -18,17 +17,6 @@ SIDES = ("bottom edge", "top edge", "left edge", "right edge", "bottom-left corn
          "bottom-right corner", "top-left corner", "top-right corner", "inside")
 
 Placement = namedtuple("Placement", "kind cell x y")
-
-
-def read_layout(path):
-    if not Path(path).is_file():
-        raise CheckError(f"no GDS file {path}")
-    ly = db.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-    return ly
 
 
 def cells_named(ly, name):

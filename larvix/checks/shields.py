@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from larvix.checks import CheckError, report
+from larvix.checks import CheckError, read_layout, report
 
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
@@ -60,17 +60,6 @@ def read_layer_map(path):
         if name not in labels:
             raise CheckError(f"layer map {path} has no NAME line for {name} labels")
     return stack, {name: sorted(labels[name]) for name in METALS}
-
-
-def read_layout(path):
-    if not Path(path).is_file():
-        raise CheckError(f"no GDS file {path}")
-    ly = db.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-    return ly
 
 
 def extract(ly, top, stack, labels):

@@ -32,8 +32,8 @@ class LayoutError(Exception):
     """The kit's PCells or layers cannot be had."""
 
 
-def read_cell(path, name):
-    """A GDS file's layout and its cell of that name."""
+def read_layout(path):
+    """A GDS file's layout."""
     if not Path(path).is_file():
         raise LayoutError(f"missing layout {path}")
     ly = db.Layout()
@@ -41,6 +41,12 @@ def read_cell(path, name):
         ly.read(str(path))
     except RuntimeError as err:
         raise LayoutError(f"cannot read {path}: {err}") from None
+    return ly
+
+
+def read_cell(path, name):
+    """A GDS file's layout and its cell of that name."""
+    ly = read_layout(path)
     if not ly.has_cell(name):
         raise LayoutError(f"{path} has no cell {name}")
     return ly, ly.cell(name)
