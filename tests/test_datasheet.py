@@ -114,13 +114,6 @@ def test_datasheet_judges_every_row_that_a_bench_prints_at_its_corners():
 
 # --- figures of a run --------------------------------------------------------------------
 
-def test_figures_parse_and_refuse_garbled_lines():
-    assert ds.parse_figures("* note\n\na = 1.5\nb = -2e-3\n", "x") == {"a": 1.5, "b": -2e-3}
-    for bad in ("a = one", "a: 1", "a = nan", "a = 1\na = 2"):
-        with pytest.raises(ds.DatasheetError):
-            ds.parse_figures(bad, "x")
-
-
 @pytest.mark.parametrize("unit, scale", [("uA", 1e-6), ("mA", 1e-3), ("ns", 1e-9), ("LSB", 1.0), ("dB", 1.0),
                                          ("V", 1.0), ("deg", 1.0), ("", 1.0)])
 def test_si_scale_follows_cace(unit, scale):
@@ -135,15 +128,40 @@ def test_data_line_is_in_variable_order_and_si_units(tmp_path):
         ds.write_data({"cs_margin_v": 0.3}, {"cs_margin_v": "V", "unit_ua": "uA"}, path)
 
 
-def test_a_failing_post_command_fails(tmp_path):
-    config = tmp_path / "bench.toml"
+def config_with_post(folder, code):
+    """A configuration whose unit bench's post command runs code."""
+    (folder / "post.py").write_text(code + "\n")
+    config = folder / "bench.toml"
     config.write_text(f'[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n'
-                      f'[[bench]]\nname = "unit"\npost = "{sys.executable} -c \'import sys; sys.exit(3)\'"\n'
+                      f'[[bench]]\nname = "unit"\npost = "{sys.executable} {folder / "post.py"}"\n'
                       f'[[spec]]\nname = "a"\nfigure = "unit.unit_ua"\nmax = 1\n')
+    return config
+
+
+def test_figures_join_the_post_commands_and_the_decks_own(tmp_path):
+    config = config_with_post(tmp_path, 'print("* note"); print("cs_margin_v = 0.295")')
+    (tmp_path / "deck_figures.txt").write_text("unit_ua = 2.103532e+01\n")
+    found = ds.figures("unit", tmp_path, ["cs_margin_v", "unit_ua"], config=config)
+    assert found == {"cs_margin_v": 0.295, "unit_ua": pytest.approx(21.03532)}
+
+
+@pytest.mark.parametrize("post, deck, message", [('print("cs_margin_v = nan")', "unit_ua = 1", "not finite"),
+                                                  ('print("cs_margin_v = one")', "unit_ua = 1", "not a number"),
+                                                  ('print("unit_ua = 2")', "unit_ua = 1", "printed twice"),
+                                                  ('print("cs_margin_v = 1")', "", "no figure unit_ua")])
+def test_figures_refuse_a_garbled_twice_printed_or_missing_figure(tmp_path, post, deck, message):
+    config = config_with_post(tmp_path, post)
+    (tmp_path / "deck_figures.txt").write_text(deck + "\n")
+    with pytest.raises(ds.spice.SpiceError, match=message):
+        ds.figures("unit", tmp_path, ["cs_margin_v", "unit_ua"], config=config)
+
+
+def test_a_failing_post_command_fails(tmp_path):
+    config = config_with_post(tmp_path, "import sys; sys.exit(3)")
     with pytest.raises(ds.DatasheetError, match="failed"):
-        ds.post_figures("unit", tmp_path, config)
+        ds.post_output("unit", tmp_path, config)
     with pytest.raises(ds.DatasheetError, match="no post command"):
-        ds.post_figures("static", tmp_path, config)
+        ds.post_output("static", tmp_path, config)
 
 
 # --- CACE beside the plain deck ------------------------------------------------------------
