@@ -43,8 +43,8 @@ left, OUT on the right, VDD on top, VSS at the bottom.
 
 `make lef` writes designs/ampdac/lef/ampdac.lef from build/gds/ampdac.gds
 (larvix.layout.lef, KLayout Python); in CI the run's own LEF is built into build/lef and
-signoff's rebuilt check holds the committed view equal to it. Two GDS files built in
-separate runs gave the same LEF. The block's cell in signoff/ampdac.toml names the LEF, so
+signoff's rebuilt check holds the committed view equal to it. The GDS of the CI run of d9da9e9
+and that of a local build (2026-12-21) gave the same LEF, but for its first line. The block's cell in signoff/ampdac.toml names the LEF, so
 signoff's lef check judges it: its size, each pin on its own net's metal, and all metal
 under a PIN or OBS.
 
@@ -59,8 +59,9 @@ under a PIN or OBS.
 CLK, INTERP and D sit on Metal2 at the logic's bottom edge, 0.2 um wide; RF (Metal4) and
 the supply bars (TopMetal2) lie inside the block. A router reaches an inner pin only from
 the layers above the covered ones, so we cover the layers below the lowest inner pin and
-keep the real shapes from Metal4 up. Real shapes on every layer gave 688 kB and 16,265
-rectangles; a cover of every layer gave 3.7 kB but left RF, VDD and VSS out of reach. The
+keep the real shapes from Metal4 up. In trial writes from the local build's GDS
+(2026-12-21), real shapes on every layer gave 688 kB and 16,265 rectangles, and a cover of
+every layer 3.7 kB, which leaves RF, VDD and VSS out of reach. The
 file holds 2,530 OBS rectangles in 107,276 bytes. The first cut took the wires beside
 the pins out of the cover too: 12 pieces of Metal2, 2.04 um2, lay under no PIN or OBS, as a
 klayout.db count of that cut's regions gave. signoff's lef check was run only on the LEF as
