@@ -9,9 +9,12 @@ come from the second review of the plan, MX1 and MX2 from the drawing of the mat
 CX1, ST1 and PC1 from the core and its static bench, SZ1 from the Pelgrom fit and
 the sizing, FT1 from the block's settle bench, MT1 and MT2 from two mutation draws
 over the project's own checks, SG1 and SG2 from the segmentation study, GB1, OV1 and
-RB1 from the envelope model and its ramp bench, and HV1 to HV4 from the hand-over views. The figures in the failing cases of DR1 to
+RB1 from the envelope model and its ramp bench, HV1 to HV4 from the hand-over views, and
+RF1 from a report on the drive of the RF pin. The figures in the failing cases of DR1 to
 DR10 are the review's own, from its ngspice probes at schematic
 level and on a synthetic RC netlist of both matrices, and none of them was run again here.
+The impedances of case RF1 come from that report's runs on the extracted block and were
+not run again here either.
 Severity is high when a binding row, a fault catch or the CI time limit fails, medium when
 a hand-over view or a study fails or a check of ours lacks the test of its verdict, and low
 for a stretch row.
@@ -574,3 +577,9 @@ not built yet is named by its row on signoff/pending, where it stays until the p
      - tests/test_datasheet.py: the unit template includes signoff's extracted unit and
        none of the schematic's subcircuits. "ampdac: the hand-over views", section
        Datasheet.
+   * - RF1
+     - Settling grows with RF's source impedance, and from 150 ohm a full-scale step misses
+       the settling row. The settle bench drives RF ideally.
+     - high
+     - Pin tables ask for at most 50 ohm.
+     - No bench drives RF through a resistance.

@@ -9,7 +9,7 @@ import pytest
 TABLE = Path(__file__).resolve().parents[1] / "doc" / "design_review.rst"
 COLUMNS = ("Case", "Failing case", "Severity", "Fix or reason for none", "Covered by")
 # Severities as the design review of the plan gives them; LU.b, MX1, MX2, CX1, ST1, PC1, SZ1,
-# SR1, SR2 and FT1 each fail a binding row, a sign-off check or a fault catch, so they are high;
+# SR1, SR2, FT1 and RF1 each fail a binding row, a sign-off check or a fault catch, so they are high;
 # MT1 and MT2 are checks of ours without the test of their verdict; SG1 and SG2 are gaps of a study.
 SEVERITY = {"DR1": "high", "DR2": "medium", "DR3": "high", "DR4": "high", "DR5": "high",
             "DR6": "high", "DR7": "high", "DR8": "high", "DR9": "low", "DR10": "medium",
@@ -18,7 +18,7 @@ SEVERITY = {"DR1": "high", "DR2": "medium", "DR3": "high", "DR4": "high", "DR5":
             "PC1": "high", "SZ1": "high", "SR1": "high", "SR2": "high", "FT1": "high",
             "MT1": "medium", "MT2": "medium", "SG1": "medium", "SG2": "medium",
             "DR14": "high", "DR17": "low", "GB1": "high", "OV1": "medium", "RB1": "high",
-            "HV1": "medium", "HV2": "medium", "HV3": "medium", "HV4": "low"}
+            "HV1": "medium", "HV2": "medium", "HV3": "medium", "HV4": "low", "RF1": "high"}
 
 
 def rows(text):

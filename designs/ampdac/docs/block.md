@@ -22,7 +22,7 @@ logic's routed GDS (build/gds/ampdac.gds).
 | Pin | Direction | Layer | Where | Function |
 |---|---|---|---|---|
 | OUT | out | Metal4 | bus along the core's top edge | output current, held at vdd by the RF load's DC path |
-| RF | in | Metal4 | shared strap on the core's centre line | gates of all current sources: DC bias and carrier |
+| RF | in | Metal4 | shared strap on the core's centre line | gates of all current sources: DC bias 0.55 V and carrier, driven from at most 50 ohm |
 | VDD | supply | TopMetal2 | bar across the logic | the logic's supply, 1.2 V |
 | VSS | supply | TopMetal2 | bar near the core's top edge | sources, dummies, shields, substrate ties and the logic's ground |
 | CLK | in | Metal2 | middle of the logic's bottom edge | code clock, 40 MHz, high for 49 to 51 % of its period at the pin |
@@ -31,6 +31,12 @@ logic's routed GDS (build/gds/ampdac.gds).
 
 The symbol, the LEF abstract and the datasheet that an integrator takes are on the page
 "ampdac: the hand-over views".
+
+RF must be driven from at most 50 ohm. Every switch edge kicks the shared gate node
+through the current sources' gate-drain capacitance, and both the overshoot of a code step
+and its settling grow with the impedance of the RF source. From 150 ohm a full-scale code
+step misses the settling row (case RF1 of the review table). Our benches drive RF from an
+ideal source.
 
 INTERP must change with D, a quarter period or more after the rising edge of CLK and
 before the falling one (the logic's page, section Ports).
@@ -124,9 +130,10 @@ name the netlist they were measured on.
 
 The testbench ampdac_settle_tb (xschem, netlisted to a plain deck) runs one sequence of
 codes in each mode. OUT is held at vdd by the source that senses its current, RF sits at
-0.55 V, and CLK, D and INTERP come from ideal sources through sg13g2_buf_1 cells of the
-kit. Every register of the logic starts at 0 by `.ic` on the node that its Q follows, so
-one clock of warm-up serves. The first rising edge of CLK is at 5 ns.
+0.55 V from an ideal source, and CLK, D and INTERP come from ideal sources through
+sg13g2_buf_1 cells of the kit. Every register of the logic starts at 0 by `.ic` on the
+node that its Q follows, so one clock of warm-up serves. The first rising edge of CLK is
+at 5 ns.
 
 | Time (rising edge of CLK) | What happens |
 |---|---|
@@ -185,7 +192,8 @@ runs beside them.
 The table comes from the CI run of commit 2820954 on a clean clone, on the machine's eight
 cores (`signoff run signoff/ampdac.toml` in `make test`), on the block's netlist with
 resistance on VSS and OUT, and the picture from the same run's traces (`python -m
-larvix.settleplot` on its run folders). Every run is at 1.08 V, as the row asks. In that
+larvix.settleplot` on its run folders). Every run is at 1.08 V, as the row asks, with RF
+driven from an ideal 0.55 V source (section Pins gives the drive that RF needs). In that
 run drc, lvs and extraction of ampdac passed, the connectivity check passed (38 lines, 2 x
 255 cells as the map puts them), the settling row and the project's feedthrough row were
 met at every corner, and the stretch row block_area was met at 16,867 um2.

@@ -3,7 +3,8 @@
 # ampdac: the datasheet
 
 The DAC's rows as CACE measured them (`make datasheet`, larvix.datasheet) beside the sign-off's figures from
-its values table, on the same extracted netlists. CACE 2.13.0 ran every parameter in one run at commit 2b91625, 8 jobs on 8 cores, 2026-12-21.
+its values table, on the same extracted netlists. The settling rows come from the settle bench, which drives
+RF from an ideal 0.55 V source. CACE 2.13.0 ran every parameter in one run at commit 2b91625, 8 jobs on 8 cores, 2026-12-21.
 
 Where a row holds at several corners or samples, a cell gives the figure with the least margin to the
 limit. A ramp part's LSB comes from the model's table in CACE and from the core's sweep in the sign-off.

@@ -17,7 +17,7 @@ schematic (`make block-schematic`). The code is one bus pin, D[7:0], and the net
 | Pin | Direction | Side of the symbol | Layout layer | Function |
 |---|---|---|---|---|
 | OUT | out | right | Metal4 | output current, sunk from the load that holds it at vdd |
-| RF | in | left | Metal4 | gates of all current sources: DC bias and carrier |
+| RF | in | left | Metal4 | gates of all current sources: DC bias 0.55 V and carrier, driven from at most 50 ohm ("ampdac: the amplitude DAC block", section Pins) |
 | VDD | inout | top | TopMetal2 | the logic's supply |
 | VSS | inout | bottom | TopMetal2 | sources, dummies, shields, substrate ties and the logic's ground |
 | CLK | in | left | Metal2 | code clock, 40 MHz |
@@ -123,7 +123,9 @@ datasheet's page gives them with the sign-off's figure.
 those of the sign-off run whose netlists it used. It also keeps CACE's own documents of
 the run in designs/ampdac/cace/docs: the datasheet's pins and conditions (ampdac.md), its
 summary of every parameter (ampdac_schematic.md, named after CACE's netlist source) and
-the symbol as xschem draws it (ampdac_symbol.svg), each under a line naming the run. The committed page comes from CACE run RUN_2026-12-21_17-54-22 of `make datasheet`
+the symbol as xschem draws it (ampdac_symbol.svg), each under a line naming the run.
+They are that run's documents, so ampdac.md gives RF's description as the yaml had it
+then, without the drive of at most 50 ohm. The committed page comes from CACE run RUN_2026-12-21_17-54-22 of `make datasheet`
 (CACE 2.13.0, commit 2b91625, 8 jobs on 8 cores, nproc 8, 21.5 minutes) on the netlists of a
 `signoff run signoff/ampdac.toml` of the same sources (967ffbc's, SIGNOFF PASS, 2026-12-21).
 CACE passed all 52 of its figures, and each figure on the page, read row by row, agrees
