@@ -32,10 +32,10 @@ logic's routed GDS (build/gds/ampdac.gds).
 The symbol, the LEF abstract and the datasheet that an integrator takes are on the page
 "ampdac: the hand-over views".
 
-RF must be driven from at most 50 ohm. Every switch edge kicks the shared gate node
-through the current sources' gate-drain capacitance, and both the overshoot of a code step
-and its settling grow with the impedance of the RF source. From 150 ohm a full-scale code
-step misses the settling row (case RF1 of the review table). Our benches drive RF from an
+RF's drive matters because every switch edge kicks the shared gate node through the
+current sources' gate-drain capacitance, and both the overshoot of a code step and its
+settling grow with the impedance of the RF source. From 150 ohm a full-scale code step
+misses the settling row (case RF1 of the review table). Our benches drive RF from an
 ideal source.
 
 INTERP must change with D, a quarter period or more after the rising edge of CLK and
